@@ -1,0 +1,117 @@
+clockgen: phase timing and edges at 256 kHz
+
+.param tclk = {1/256k}
+
+* supplies
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vddd 0.5
+Cvdd vddd 0 100n
+
+* half-supply reference for the thresholds
+Vhalf half 0 {vdd/2}
+
+* CLK through 50 ohm, 2 ns edges
+Vclk clk_source 0 PULSE(0 {vdd} 1u 2n 2n {tclk/2-2n} {tclk})
+Rclk clk_source clk 50
+
+Xdut vddd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc clockgen
+
+* switch-gate load estimate
+Cp1 p1 0 150f
+Cp1b p1b 0 150f
+Cp1e p1e 0 150f
+Cp1eb p1eb 0 150f
+Cp2 p2 0 150f
+Cp2b p2b 0 150f
+Cp2e p2e 0 150f
+Cp2eb p2eb 0 150f
+Cen1 en1 0 50f
+Cen1b en1b 0 50f
+Cclkc clkc 0 20f
+
+.tran 0.1n 13.7u 0 0.5n
+
+.control
+set num_threads=1
+save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(clkc) v(half) i(vvdd)
+run
+
+let half_level = v(half)[0]
+let low_level = 0.2 * half_level
+let high_level = 1.8 * half_level
+
+* gaps and leads in the third period (CLK rises at 8.8 us and falls at 10.8 us)
+meas tran restore_gap trig v(p1) val=$&half_level fall=3 targ v(p2e) val=$&half_level rise=3
+meas tran p2_gap trig v(p2) val=$&half_level fall=3 targ v(p1e) val=$&half_level rise=3
+meas tran p1_lead trig v(p1e) val=$&half_level fall=3 targ v(p1) val=$&half_level fall=3
+meas tran p2_lead trig v(p2e) val=$&half_level fall=3 targ v(p2) val=$&half_level fall=3
+meas tran clkc_delay trig v(p2) val=$&half_level fall=3 targ v(clkc) val=$&half_level rise=3
+meas tran clkc_lead trig v(clkc) val=$&half_level fall=3 targ v(p2e) val=$&half_level rise=3
+meas tran clkc_window trig v(clkc) val=$&half_level rise=3 targ v(clkc) val=$&half_level fall=3
+meas tran idd avg i(vvdd) from=8.8125u to=12.71875u
+
+* 10-90% edges
+meas tran rise_p1 trig v(p1) val=$&low_level rise=3 targ v(p1) val=$&high_level rise=3
+meas tran fall_p1 trig v(p1) val=$&high_level fall=3 targ v(p1) val=$&low_level fall=3
+meas tran rise_p1b trig v(p1b) val=$&low_level rise=3 targ v(p1b) val=$&high_level rise=3
+meas tran fall_p1b trig v(p1b) val=$&high_level fall=3 targ v(p1b) val=$&low_level fall=3
+meas tran rise_p1e trig v(p1e) val=$&low_level rise=3 targ v(p1e) val=$&high_level rise=3
+meas tran fall_p1e trig v(p1e) val=$&high_level fall=3 targ v(p1e) val=$&low_level fall=3
+meas tran rise_p1eb trig v(p1eb) val=$&low_level rise=3 targ v(p1eb) val=$&high_level rise=3
+meas tran fall_p1eb trig v(p1eb) val=$&high_level fall=3 targ v(p1eb) val=$&low_level fall=3
+meas tran rise_p2 trig v(p2) val=$&low_level rise=3 targ v(p2) val=$&high_level rise=3
+meas tran fall_p2 trig v(p2) val=$&high_level fall=3 targ v(p2) val=$&low_level fall=3
+meas tran rise_p2b trig v(p2b) val=$&low_level rise=3 targ v(p2b) val=$&high_level rise=3
+meas tran fall_p2b trig v(p2b) val=$&high_level fall=3 targ v(p2b) val=$&low_level fall=3
+meas tran rise_p2e trig v(p2e) val=$&low_level rise=3 targ v(p2e) val=$&high_level rise=3
+meas tran fall_p2e trig v(p2e) val=$&high_level fall=3 targ v(p2e) val=$&low_level fall=3
+meas tran rise_p2eb trig v(p2eb) val=$&low_level rise=3 targ v(p2eb) val=$&high_level rise=3
+meas tran fall_p2eb trig v(p2eb) val=$&high_level fall=3 targ v(p2eb) val=$&low_level fall=3
+
+* overlap
+* Both flags are integrated over a half period around each CLK edge, and the largest is kept.
+* A single overlap per edge is assumed, which holds for this generator.
+let p1_high = (v(p1) gt v(half)) or (v(p1e) gt v(half))
+let p2_high = (v(p2) gt v(half)) or (v(p2e) gt v(half))
+let both = p1_high and p2_high
+let overlap = 0
+foreach window 0 1 2 3 4 5 6
+  let window_start = 1e-6 + ($window - 0.5) * 1.953125e-6
+  let window_stop = window_start + 1.953125e-6
+  meas tran overlap_$window integ both from=$&window_start to=$&window_stop
+  if overlap_$window > overlap
+    let overlap = overlap_$window
+  end
+end
+
+* slowest phase edge
+let edge = 0
+foreach name rise_p1 fall_p1 rise_p1b fall_p1b rise_p1e fall_p1e rise_p1eb fall_p1eb rise_p2 fall_p2 rise_p2b fall_p2b rise_p2e fall_p2e rise_p2eb fall_p2eb
+  if $name > edge
+    let edge = $name
+  end
+end
+
+let restore_gap_ns = restore_gap * 1e9
+let p2_gap_ns = p2_gap * 1e9
+let p1_lead_ns = p1_lead * 1e9
+let p2_lead_ns = p2_lead * 1e9
+let clkc_delay_ns = clkc_delay * 1e9
+let clkc_lead_ns = clkc_lead * 1e9
+let clkc_window_ns = clkc_window * 1e9
+let overlap_ns = overlap * 1e9
+let edge_ns = edge * 1e9
+let idd_ua = -idd * 1e6
+echo "restore_gap_ns = $&restore_gap_ns"
+echo "p2_gap_ns = $&p2_gap_ns"
+echo "p1_lead_ns = $&p1_lead_ns"
+echo "p2_lead_ns = $&p2_lead_ns"
+echo "clkc_delay_ns = $&clkc_delay_ns"
+echo "clkc_lead_ns = $&clkc_lead_ns"
+echo "clkc_window_ns = $&clkc_window_ns"
+echo "overlap_ns = $&overlap_ns"
+echo "edge_ns = $&edge_ns"
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end

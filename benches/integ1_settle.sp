@@ -1,0 +1,67 @@
+* integ1_settle: first integrator settling from bias switch-on, full-scale steps
+
+.include $ROOT/benches/supplies.spice
+.include $ROOT/benches/integ1_fixture.spice
+
+* ten cycles at x = 0 settle the CMFB; then cycle 11 steps down with x = -FS,
+* y = +1, and cycle 12 back up with x = +FS, y = -1 (0.45 V differential each)
+VINP vinp_board 0 PWL(0 0.9 {10.25*period} 0.9 {10.25*period+2n} 0.45 {11.25*period} 0.45 {11.25*period+2n} 1.35)
+RINP vinp_board vinp 1k
+VINN vinn_board 0 PWL(0 0.9 {10.25*period} 0.9 {10.25*period+2n} 1.35 {11.25*period} 1.35 {11.25*period+2n} 0.45)
+RINN vinn_board vinn 1k
+VCAL cal 0 0
+
+.tran 1n {12.5*period+200n} 0 2n
+.save v(v1p) v(v1n) v(en1) v(p2e) v(vdda_board)
+
+.control
+set num_threads=1
+run
+let half = v(vdda_board)[0]/2
+let d = v(v1p) - v(v1n)
+let cm = (v(v1p) + v(v1n))/2
+
+* EN1 rises as P1 falls; the integration ends as P2E opens the top plates
+meas tran end0 when v(p2e)=$&half fall=1 from=39e-6
+meas tran on1 when v(en1)=$&half rise=1 from=42e-6
+meas tran end1 when v(p2e)=$&half fall=1 from=43e-6
+meas tran on2 when v(en1)=$&half rise=1 from=46e-6
+meas tran end2 when v(p2e)=$&half fall=1 from=47e-6
+
+* settled value 2 ns before P2E falls; each step starts where the previous
+* integration ended, because the outputs float and drift while OTA1 is off
+let at0 = end0 - 2e-9
+let at1 = end1 - 2e-9
+let at2 = end2 - 2e-9
+meas tran start1 find d at=$&at0
+meas tran final1 find d at=$&at1
+meas tran final2 find d at=$&at2
+let start2 = final1
+meas tran cm_end find cm at=$&at2
+
+* last exit from the 0.1% band of each step
+let step1 = final1 - start1
+let step2 = final2 - start2
+let err1 = abs(d - final1)/abs(step1)
+let err2 = abs(d - final2)/abs(step2)
+meas tran out1 when err1=0.001 fall=last from=$&on1 to=$&at1
+meas tran out2 when err2=0.001 fall=last from=$&on2 to=$&at2
+let settle_down_us = (out1 - on1)*1e6
+let settle_up_us = (out2 - on2)*1e6
+let both = vector(2)
+let both[0] = settle_down_us
+let both[1] = settle_up_us
+let settle_us = vecmax(both)
+
+* steps against a (x - y) 0.9 V = 0.45 V
+let step_down_error_pct = 100*(-step1 - 0.45)/0.45
+let step_up_error_pct = 100*(step2 - 0.45)/0.45
+echo "settle_us = $&settle_us"
+echo "settle_up_us = $&settle_up_us"
+echo "settle_down_us = $&settle_down_us"
+echo "step_up_error_pct = $&step_up_error_pct"
+echo "step_down_error_pct = $&step_down_error_pct"
+echo "cm1_v = $&cm_end"
+.endc
+
+.end

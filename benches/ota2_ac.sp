@@ -1,0 +1,166 @@
+ota2 loaded AC bench, both phase configurations
+
+* supplies and reference levels
+Vdda1 vdda1 0 {vdd}
+Vdda2 vdda2 0 {vdd}
+Vddc vddc 0 {vdd}
+Vvcm vcm 0 0.9
+Vrefp refp 0 1.35
+Vrefn refn 0 0.45
+* bias block on a supply of its own, one output for each configuration
+Vddb vddb 0 {vdd}
+XBIAS vddb 0 ib1 ib2 bias
+Vhi hi 0 {vdd}
+Vclkc clkc 0 0
+
+* configuration 1 (P1): Cs2 dumps into the summing node, Cs3 off it
+x1 vdda1 0 g1p g1n o1p o1n vcm ib1 hi 0 0 hi ota2
+XCS21P s1p vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=2
+XCS21N s1n vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=2
+XCI1P s1p o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+XCI1N s1n o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+CW1P s1p 0 20f
+CW1N s1n 0 20f
+xc1 vddc 0 o1p o1n clkc y1 y1b comparator
+
+* configuration 2 (P2): Cs3 on the summing node, bottom plates on the references
+x2 vdda2 0 g2p g2n o2p o2n vcm ib2 0 hi hi 0 ota2
+XCS32P s2p refn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCS32N s2n refp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCI2P s2p o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+XCI2N s2n o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+CW2P s2p 0 20f
+CW2N s2n 0 20f
+xc2 vddc 0 o2p o2n clkc y2 y2b comparator
+
+* loop breaks at the OTA inputs, with the DC sweep sources in series
+* Loop gain comes from Middlebrook's double injection (voltage and current),
+* which stays exact with the capacitive load on both sides of the break.
+Vsweep sweep 0 0
+E1p m1p s1p sweep 0 0.5
+E1n m1n s1n sweep 0 -0.5
+Vi1p g1p m1p dc 0 ac 1
+Vi1n g1n m1n dc 0 ac 1 180
+Ii1p 0 g1p dc 0 ac 0
+Ii1n 0 g1n dc 0 ac 0
+E2p m2p s2p sweep 0 0.5
+E2n m2n s2n sweep 0 -0.5
+Vi2p g2p m2p dc 0 ac 1
+Vi2n g2n m2n dc 0 ac 1 180
+Ii2p 0 g2p dc 0 ac 0
+Ii2n 0 g2n dc 0 ac 0
+
+* DC paths: unity feedback for the differential point, and the CMFB gate at
+* the level the switched-capacitor loop settles to (vref plus the output
+* common-mode error). The noiseless 1 Gohm resistors are open above a few Hz,
+* and the gain is taken at the OTA pins, so they do not enter it.
+Rd1p o1p s1n 1e9 noisy=0
+Rd1n o1n s1p 1e9 noisy=0
+B1cm cm1 0 v = v(x1.vref) + 0.5*(v(o1p) + v(o1n)) - v(vcm)
+R1cm cm1 x1.cmfb 1e9 noisy=0
+Rd2p o2p s2n 1e9 noisy=0
+Rd2n o2n s2p 1e9 noisy=0
+B2cm cm2 0 v = v(x2.vref) + 0.5*(v(o2p) + v(o2n)) - v(vcm)
+R2cm cm2 x2.cmfb 1e9 noisy=0
+
+.control
+set num_threads=1
+save o1p o1n g1p g1n m1p m1n o2p o2n g2p g2n m2p m2n i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vdda2)
+
+* voltage injection
+ac dec 20 1 1e9
+let tv1 = -(v(m1p) - v(m1n)) / (v(g1p) - v(g1n))
+let tv2 = -(v(m2p) - v(m2n)) / (v(g2p) - v(g2n))
+let a1 = db((v(o1p) - v(o1n)) / (v(g1p) - v(g1n)))
+let a2 = db((v(o2p) - v(o2n)) / (v(g2p) - v(g2n)))
+set voltage_plot = $curplot
+
+* current injection
+alter @vi1p[acmag] = 0
+alter @vi1n[acmag] = 0
+alter @vi2p[acmag] = 0
+alter @vi2n[acmag] = 0
+alter @ii1p[acmag] = 1
+alter @ii1n[acmag] = 1
+alter @ii1n[acphase] = 180
+alter @ii2p[acmag] = 1
+alter @ii2n[acmag] = 1
+alter @ii2n[acphase] = 180
+ac dec 20 1 1e9
+let is1 = i(vi1p) - i(vi1n)
+let is2 = i(vi2p) - i(vi2n)
+let ti1 = is1 / (2 - is1)
+let ti2 = is2 / (2 - is2)
+let t1 = ({$voltage_plot}.tv1 * ti1 - 1) / ({$voltage_plot}.tv1 + ti1 + 2)
+let t2 = ({$voltage_plot}.tv2 * ti2 - 1) / ({$voltage_plot}.tv2 + ti2 + 2)
+let t1db = db(t1)
+let t2db = db(t2)
+let t1ph = 180 / pi * cph(t1)
+let t2ph = 180 / pi * cph(t2)
+meas ac ugf1 when t1db = 0
+meas ac ugf2 when t2db = 0
+meas ac ph1 find t1ph when t1db = 0
+meas ac ph2 find t2ph when t2db = 0
+let gain = {$voltage_plot}.a1[0]
+let gain2 = {$voltage_plot}.a2[0]
+if gain2 < gain
+  let gain = gain2
+end
+let pm = 180 + ph1
+let ugf = ugf1
+if 180 + ph2 < pm
+  let pm = 180 + ph2
+  let ugf = ugf2
+end
+let ugf_mhz = ugf / 1e6
+set gain_db = "$&gain"
+set pm_deg = "$&pm"
+set ugf_mhz = "$&ugf_mhz"
+
+* output range: per-side swing from VCM over which the incremental gain of the
+* unity-feedback DC sweep stays within 1% of its value at balance, smaller
+* side, worse configuration
+dc vsweep -1.6 1.6 0.005
+let range = 1
+foreach side 1 2
+  let vod = v(o{$side}p) - v(o{$side}n)
+  let slope = deriv(vod)
+  let mid = 320
+  let limit = 0.99 * slope[mid]
+  let k = mid
+  while k < 640
+    if slope[k + 1] < limit
+      break
+    end
+    let k = k + 1
+  end
+  let up = vod[k]
+  let k = mid
+  while k > 0
+    if slope[k - 1] < limit
+      break
+    end
+    let k = k - 1
+  end
+  let down = -vod[k]
+  if 0.5 * up < range
+    let range = 0.5 * up
+  end
+  if 0.5 * down < range
+    let range = 0.5 * down
+  end
+end
+set out_range_v = "$&range"
+
+* supply current
+tran 10n 2u
+meas tran iavg avg i(vdda2) from=1u to=2u
+let ivdda = -iavg * 1e6
+
+echo "gain_db = $gain_db"
+echo "pm_deg = $pm_deg"
+echo "ugf_mhz = $ugf_mhz"
+echo "out_range_v = $out_range_v"
+echo "ivdda_ua = $&ivdda"
+.endc
+.end

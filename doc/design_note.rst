@@ -1,0 +1,90 @@
+Design note: from the published design to SKY130 at 1.8 V
+==========================================================
+
+mus2sdm keeps the loop of Park et al., "Second-order Sigma-Delta Modulator for
+Mobile BMIC Applications": a second-order, single-bit, fully differential
+switched-capacitor loop at 256 kHz with OSR 256, whose first op-amp is switched
+off while its integrator samples (section II.2, Fig. 5). The published circuit
+runs from 3.3 V in a 0.13 um process. Moving it to SKY130 at 1.8 V changed the
+items below.
+
+Loop coefficients
+-----------------
+
+We keep a = 0.25 and c = 0.5 and give the second integrator its own DAC
+capacitor (b = 0.25), so the noise transfer is (1 - z^-1)^2 and the signal
+transfer z^-2, as in the published equations (4) to (9). Both integrators are
+delaying. The second integrator takes c v1(n) in P1, while the first op-amp is
+off and its output holds v1(n), and takes -b y(n) in P2.
+
+Supply and signal swing
+-----------------------
+
+Full scale is +/-0.9 V differential against a 0.9 V reference pair (REFP =
+1.35 V, REFN = 0.45 V), about half the published swing. At -3 dBFS the
+integrator outputs reach about 0.36 V per side, and at 1.62 V a folded cascode
+has roughly 0.32 V above its output for two PMOS devices, so the op-amp's upper
+stack is biased close to weak inversion with a cascode bias that tracks.
+
+Capacitors
+----------
+
+The published design uses 2 pF sampling and 8 pF integrating capacitors (section
+II.4). With half the swing, kT/C noise matters about four times as much relative
+to the signal, but the band and OSR allow a smaller array: Cs1 = 1 pF per side
+gives 8.8 uV rms in band at 85 C, about 94 dB below a -3 dBFS sine. Every ratio
+is built from one 250 fF cap_mim_m3_1 unit (Cs1 4, Ci1 16, Cs2 2, Cs3 1, Ci2 4
+units per side), with the top plates on the op-amp side.
+
+Switches
+--------
+
+At 1.62 V and -20 C in the slow corner a standard-Vt transmission gate at
+0.9 V is nearly off (about 50 kohm for 10 um devices), while LVT devices stay
+under 2 kohm. Every signal switch is therefore an LVT transmission gate. The
+published design switches at 3.3 V and has no such dead zone.
+
+Switched op-amp restore
+-----------------------
+
+In the published timing (Fig. 12) the first op-amp turns on at the start of the
+integrating phase. At 1.8 V with a constant-gm bias that loses a third of its
+current in the slow, cold corner, that leaves too little of the 1 us settling
+row. The op-amp enable (EN1) now rises as soon as sampling ends, and the clock
+generator holds the integrating phase back by a restore gap (an RC delay on
+res_high_po and MIM of about 150 ns at tt, 127 ns at ff_hot and 195 ns at
+ss_cold). Because the delay is an RC, the bias block needs no current output
+for a current-starved delay. The enable cuts only the tail and the cascode gates, so the
+mirror gate lines stay at their operating points and the restore is a short
+transient rather than a recharge of every bias line. The switched-capacitor
+common-mode feedback refreshes from a reference branch that is never switched,
+and its controlled gate is never driven by the enable, so the stored common
+mode is right when the op-amp wakes.
+
+Currents
+--------
+
+The published modulator draws 106 uA of bias and 31 uA of core current at
+3.3 V (section III, Table 1). We budget 12 uA for the constant-gm bias, 60 uA
+for the first op-amp while it is on (30 uA on average), 24 uA for the second
+op-amp and about 1 uA for the dynamic comparator.
+
+Comparator and DAC logic
+------------------------
+
+The StrongARM latch with an SR latch follows the published comparator (section
+II.3.b, Fig. 9). It is clocked by CLKC, which rises a few gate delays after the
+integrating phase ends and falls when the next sampling phase begins (P1E), so
+the StrongARM evaluates for 12 to 20 ns while the second integrator's output is
+still and sits in reset through P1, when that output moves. The NAND SR latch
+holds Y in between, so Y changes only just after CLK rises and is stable around
+CLK's falling edge, where the decimator registers it. The DAC gates take
+both polarities (DP, DPB, DN, DNB), because an NMOS alone cannot pass REFP at
+1.8 V.
+
+Calibration short
+-----------------
+
+The zero-scale calibration needs the modulator's own input shorted. A static
+transmission-gate pair per side ahead of the sampling switch selects VINP or
+VCM (and VINN or VCM) under CAL.

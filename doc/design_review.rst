@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by
+working concrete cases through it (headroom, range, stability and start-up at
+the worst corner, the logic's sequences, the CPU time of the longest run). Each
+fault below was shown with its failing case, and the plan was changed before the
+first circuit. A second reading later added SR1. Severity says what the fault
+would have done if left in. The last column gives where each stands on the
+first transistor-level cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 16 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - DR1
+     - DAC switches were NMOS only. An NMOS to REFP (1.35 V) has 0.45 V of gate
+       drive against a body-raised threshold near 0.8 V, so the P-side plate
+       stops near 1.0 V and the +0.25 FS mean reads about 0.37.
+     - blocks function
+     - Both DAC polarities (DP, DPB, DN, DNB) reach the integrators, and every
+       DAC switch is a transmission gate. The calibration mux is a static
+       CAL/CALB gate pair per side ahead of the sampling switch.
+     - top_dc (dc_quarter rows); integ1_settle prints each settled step
+       against a(x - y)
+     - met on the schematic at every corner: mean error 0.00012 or less, steps within 0.031% of a(x - y)
+   * - DR2
+     - OTA1's switched-capacitor CMFB refreshed in P1 from bias lines that EN1
+       had cut, so it stored VCM against a rail and the output common mode
+       drifted to about 1.5 V within tens of cycles.
+     - blocks function
+     - The refresh reference comes from a replica branch that EN1 never
+       switches, and EN1 never drives the CMFB-controlled gate.
+     - top_dc and integ1_settle print OTA1's output common mode at the end of
+       P2 (cm1_error_mv, cm1_v)
+     - met on the schematic: 32.8 mV or less from VCM (top_dc, ff_hot worst)
+   * - DR3
+     - EN1 rose only one non-overlap gap before P2. At P2 the floating outputs
+       are kicked by charge sharing (x = +FS with y = -1), and settling at
+       ss_cold took 0.74 to 1.1 us against the 1 us row.
+     - misses integ1_settle
+     - EN1 cuts only the tail and the cascode gates, and the clock generator
+       holds P2 back by a restore gap of 100 to 250 ns.
+     - integ1_settle from the off state with both full-scale steps and integ2
+       attached; restore_gap row on the clockgen bench
+     - met on the schematic: settling 0.64 us at ss_cold, restore gap 127 to 195 ns
+   * - DR4
+     - The constant-gm currents fall to 0.56 to 0.74 of typical at ss_cold, so
+       a 30 uA OTA1 would slew the 1.1 pC kick too slowly there.
+     - misses integ1_settle
+     - OTA1 runs at 60 uA while on (30 uA on average), and every timing item
+       is sized with ss_cold currents.
+     - integ1_settle at ss_cold; supply_current at tt
+     - met on the schematic: 0.64 us at ss_cold; 56 uA at tt
+   * - DR5
+     - The op-amps' output range was set at ss_cold alone, but constant-gm bias
+       gives 1.4 to 1.6 times the saturation voltage at ff, 85 C and 1.62 V,
+       where v1 would top out near 0.25 V per side against 0.36 V needed at
+       -3 dBFS. The model had no range, so it could report a peak the
+       transistors cannot swing.
+     - wrong model figure
+     - Each op-amp's output range is measured at every corner and at that
+       crossing, and the model clips its integrators there.
+     - ota1_ac and ota2_ac print out_range_v; the crossing run is recorded; the
+       model is not built yet
+     - ranges printed (0.55 V per side or more at the corners); the model is not built yet
+   * - DR6
+     - With y = +/-1 the sinc3 words span +/-2^24, which a 25-bit signed word
+       cannot hold, so an all-ones stream reads as negative full scale.
+     - blocks function at over-range
+     - Y enters the decimator as 0/1, the CIC is unsigned, mid-scale is
+       removed, the output saturates, and a stored offset above 1% of full
+       scale is refused with cal_error.
+     - decimator bench (all ones, all zeros, stuck during calibration)
+     - not built yet
+   * - DR7
+     - With every bench at every corner, mismatch samples, the flow and the
+       faults, CI came to 35 to 45 minutes, and top_dc at ss_cold to 13 to 20.
+     - misses CI's 30-minute aim
+     - A CPU ceiling per bench at its slowest corner (top_dc 6 minutes at
+       ss_cold), and circuit faults aimed at short benches.
+     - CI prints each stage's wall time; the README records top_dc's time
+     - open: top_dc takes about 6 minutes alone and 7.5 minutes with the corners side by side
+   * - DR8
+     - With 15 uV of in-band 1/f noise the calibrated residual has a sigma of
+       13 to 18 uV, so one of 30 draws exceeds 50 uV with a chance of up to
+       16%.
+     - degrades margin on offset_cal
+     - OTA1's in-band 1/f noise under 10 uV rms, and the residual measured in
+       the words right after calibration.
+     - ota1_ac prints noise_1f_uv; offset_cal is not built yet
+     - 7.4 uV at tt, 8.3 uV at ff_hot on the schematic; offset_cal not built yet
+   * - SR1
+     - No transistor run ever set CAL high. A calibration mux leg tied to REFN
+       instead of VCM would pass every bench with CAL low, and on silicon every
+       calibration would sample half of full scale and be refused.
+     - blocks calibration
+     - A transistor bench drives full scale at the pins with CAL high and
+       checks both bottom plates against VCM and the input that the first
+       integrator sees.
+     - cal_short (rows cal_short_sample and cal_short_input) at every corner
+     - met at every corner; a VCM leg tied to REFN reads 450 mV against the 1 mV row

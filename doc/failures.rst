@@ -1,0 +1,119 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor-level cut, with
+its cause and the fix that went in.
+
+Standard-Vt switches at mid-rail
+--------------------------------
+
+A 10 um standard-Vt transmission gate at 0.9 V measured about 50 kohm at
+ss_cold (1.62 V, -20 C), so sampling 1 pF would have taken most of a phase.
+Near mid-rail at low supply neither device has gate drive above its body-raised
+threshold. Every signal switch of both integrators is now an LVT transmission
+gate, which stays under 2 kohm there.
+
+Low op-amp gain from LVT current sources
+----------------------------------------
+
+The first cut of ota1 had 48 dB of gain. The pfet_01v8_lvt top current sources
+saturate softly (gds of 21 to 26 uS at Vds = 0.16 V even at L = 2 um) and set
+the output resistance. The sources are now pfet_01v8 with about 0.18 V across
+them, set by the resistor in the cascode bias, which gives 67 to 71 dB.
+
+CMFB reference replica off by 70 mV
+-----------------------------------
+
+The replica branch that makes the CMFB reference used single narrow devices
+against 10 to 30 um fingers in the output branch, so its gate voltage did not
+match and the output common mode sat at 0.83 V. The replica now uses the
+branch's finger widths and scales by stacking units in series (both op-amps).
+
+Bias lines kicked by the enable
+-------------------------------
+
+Large PMOS sources (W = 120 um, L = 2 um) pulled the source bias line 3% off at
+every EN1 edge, and the NMOS decoupling on the cascode line was barely inverted
+at ss_cold. The sources were reduced to W = 60 um, L = 1 um in six fingers, and
+the cascode line's decoupling became an LVT PMOS capacitor. The cascode line
+still recovers only to within 4.5% 100 ns after EN1 rises at ss_cold, which
+integ1_settle covers.
+
+SR latch loading the StrongARM outputs
+--------------------------------------
+
+With the latch gates driven straight from the StrongARM outputs, the latch's
+held state loaded the two outputs unequally, and every 1 mV decision repeated
+the result of the previous large input. Equal two-inverter buffers now sit
+between the StrongARM and the NAND SR latch.
+
+Numerical artefacts in block benches
+------------------------------------
+
+Several figures first came from the simulator rather than the circuit:
+
+* The bias start-up current rang by about 5% at ss_cold with trapezoidal
+  integration while the gate lines moved only microvolts. The bench uses Gear
+  integration.
+* A 1 mV comparator decision after a large input came out wrong with 1 ns or
+  0.2 ns maximum steps and right with 0.05 ns. The bench sets trtol=1, which
+  gives the fine-step result in a fraction of the time.
+* Edges in the clock bench at the default reltol were up to 1.7 times those at
+  reltol=1e-4, which the sign-off runs use.
+* The calibration short read 0.12 mV of input at reltol=1e-4, against 1.3 uV at
+  reltol=1e-5. The two runs it compares differ by less than what 1e-4 resolves,
+  so cal_short sets reltol=1e-5.
+* Inductors of 1e12 H used for the op-amps' DC operating point made the ff_hot
+  transient jump at t = 0. The AC benches use noiseless 1 Gohm resistors, which
+  do not touch gain or noise taken at the op-amp pins.
+
+Settling measured across the top-plate switch opening
+-----------------------------------------------------
+
+integ1_settle first took the settled value 5 ns before P2 fell, after P2E had
+already opened the top plates. The switch's charge injection then moved the
+output by more than 0.1% of the step at the very end of the phase, and the
+settling time read as the whole phase (1.94 us). The settled value is now taken
+2 ns before P2E falls, which ends the charge transfer.
+
+Measurements in ngspice control blocks
+--------------------------------------
+
+Results of .meas lines outside .control could not be read inside it in batch
+mode, so figures built on them came out empty. Every bench now measures inside
+.control, and thresholds come from a source voltage (half of the board supply)
+because parameters do not expand there.
+
+top_dc run time
+---------------
+
+A 40-cycle cut of the whole-circuit run took 66 s at reltol=1e-4 and 40 s at
+the default 1e-3, which put the full 272 cycles at 1e-4 well over the 6-minute
+ceiling. The bitstream mean needs nothing like that accuracy, so top_dc runs at
+the default reltol. The full run then takes about 6 minutes at tt and at
+ss_cold on one thread, which is still at the ceiling.
+
+Latched comparator flipped at CLK's falling edge
+-----------------------------------------------
+
+The first whole-circuit runs read a mean of 0.257 at tt and 0.287 at ff_hot
+for an input of 0.25, while the first integrator's charge per cycle agreed with
+a(x - y) to 0.1 mV. The bitstream showed Y changing right at CLK's falling edge
+in about one cycle in five at tt. At that point the StrongARM had been latched
+for 1.9 us with the second integrator's output moved by 250 mV to the other
+sign during P1, and its internal nodes were floating. The same 30 cycles gave
+no flip at reltol=1e-4, with trtol=1 or with Gear integration, so the flips
+came from the simulator's steps across the clock edges rather than from a
+mechanism we could find in the circuit. Gear integration alone still let one
+flip in about 200 cycles through on the full run.
+
+Two changes went in. CLKC now falls when P1E rises, so the StrongARM evaluates
+only in the gap after P2, while its input is still, and is reset (every node
+tied to VDDA) through P1, while the SR latch holds Y. This also keeps the
+latch's kickback off the second integrator while it integrates. top_dc runs
+with Gear integration, which costs no time. The measurement also fails a run
+in which Y crosses half supply within 250 ns of a sampling edge, so a flip of
+this kind can no longer pass as a figure.
+
+Looking for a circuit cause first, we gated the SR latch's set and reset with
+CLKC. That made no difference to the flips and was taken out again.

@@ -1,0 +1,1 @@
+"""Measurements on the modulator's simulation output."""
