@@ -84,15 +84,6 @@ mode, so figures built on them came out empty. Every bench now measures inside
 .control, and thresholds come from a source voltage (half of the board supply)
 because parameters do not expand there.
 
-top_dc run time
----------------
-
-A 40-cycle cut of the whole-circuit run took 66 s at reltol=1e-4 and 40 s at
-the default 1e-3, which put the full 272 cycles at 1e-4 well over the 6-minute
-ceiling. The bitstream mean needs nothing like that accuracy, so top_dc runs at
-the default reltol. The full run then takes about 6 minutes at tt and at
-ss_cold on one thread, which is still at the ceiling.
-
 Latched comparator flipped at CLK's falling edge
 -----------------------------------------------
 
@@ -107,13 +98,16 @@ came from the simulator's steps across the clock edges rather than from a
 mechanism we could find in the circuit. Gear integration alone still let one
 flip in about 200 cycles through on the full run.
 
-Two changes went in. CLKC now falls when P1E rises, so the StrongARM evaluates
-only in the gap after P2, while its input is still, and is reset (every node
-tied to VDDA) through P1, while the SR latch holds Y. This also keeps the
-latch's kickback off the second integrator while it integrates. top_dc runs
-with Gear integration, which costs no time. The measurement also fails a run
-in which Y crosses half supply within 250 ns of a sampling edge, so a flip of
-this kind can no longer pass as a figure.
+CLKC now falls when P1E rises, so the StrongARM evaluates only in the gap after
+P2, while its input is still, and is reset (every node tied to VDDA) through P1,
+while the SR latch holds Y. This also keeps the latch's kickback off the second
+integrator while it integrates. With that and Gear integration, one flip still
+came through in a whole sign-off run (ff_hot, cycle 117), and a rerun of the
+very same deck did not reproduce it. The measurement fails a run in which Y
+crosses half supply within 250 ns of a sampling edge, so such a flip can never
+pass as a figure, and top_dc now runs at the sign-off reltol of 1e-4 with Gear
+integration, where the three corners ran clean. That roughly doubles its CPU
+time (see top_dc_cpu in the pending list).
 
 Looking for a circuit cause first, we gated the SR latch's set and reset with
 CLKC. That made no difference to the flips and was taken out again.
