@@ -29,7 +29,7 @@ first transistor-level cut.
        CAL/CALB gate pair per side ahead of the sampling switch.
      - top_dc (dc_quarter rows); integ1_settle prints each settled step
        against a(x - y)
-     - met on the schematic at every corner: mean error 0.00012 or less, steps within 0.031% of a(x - y)
+     - met on the schematic at every corner: mean error 0.00012 or less, steps within 0.036% of a(x - y)
    * - DR2
      - OTA1's switched-capacitor CMFB refreshed in P1 from bias lines that EN1
        had cut, so it stored VCM against a rail and the output common mode
@@ -39,7 +39,7 @@ first transistor-level cut.
        switches, and EN1 never drives the CMFB-controlled gate.
      - top_dc and integ1_settle print OTA1's output common mode at the end of
        P2 (cm1_error_mv, cm1_v)
-     - met on the schematic: 32.8 mV or less from VCM (top_dc, ff_hot worst)
+     - met on the schematic: 31 mV or less from VCM (top_dc, ff_hot worst)
    * - DR3
      - EN1 rose only one non-overlap gap before P2. At P2 the floating outputs
        are kicked by charge sharing (x = +FS with y = -1), and settling at
@@ -49,7 +49,7 @@ first transistor-level cut.
        holds P2 back by a restore gap of 100 to 250 ns.
      - integ1_settle from the off state with both full-scale steps and integ2
        attached; restore_gap row on the clockgen bench
-     - met on the schematic: settling 0.64 us at ss_cold, restore gap 127 to 195 ns
+     - met on the schematic: settling 0.72 us at ss_cold, restore gap 127 to 195 ns
    * - DR4
      - The constant-gm currents fall to 0.56 to 0.74 of typical at ss_cold, so
        a 30 uA OTA1 would slew the 1.1 pC kick too slowly there.
@@ -57,7 +57,7 @@ first transistor-level cut.
      - OTA1 runs at 60 uA while on (30 uA on average), and every timing item
        is sized with ss_cold currents.
      - integ1_settle at ss_cold; supply_current at tt
-     - met on the schematic: 0.64 us at ss_cold; 56 uA at tt
+     - met on the schematic: 0.72 us at ss_cold; 56 uA at tt
    * - DR5
      - The op-amps' output range was set at ss_cold alone, but constant-gm bias
        gives 1.4 to 1.6 times the saturation voltage at ff, 85 C and 1.62 V,
@@ -86,7 +86,7 @@ first transistor-level cut.
      - A CPU ceiling per bench at its slowest corner (top_dc 6 minutes at
        ss_cold), and circuit faults aimed at short benches.
      - CI prints each stage's wall time; the README records top_dc's time
-     - open: top_dc takes about 6 minutes alone and 7.5 minutes with the corners side by side
+     - open: top_dc runs at reltol=1e-4 and takes about 15 minutes a corner with the corners side by side; CI as a whole stays under 30 minutes
    * - DR8
      - With 15 uV of in-band 1/f noise the calibrated residual has a sigma of
        13 to 18 uV, so one of 30 draws exceeds 50 uV with a chance of up to

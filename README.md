@@ -26,8 +26,8 @@ Y, P2, CAL -> DACLOGIC -> DP DPB DN DNB, CALI CALIB        BIAS -> IB1, IB2
 ## Results
 
 Every figure below is from the schematic (spice/, with estimated wire loads),
-simulated with ngspice through `signoff sim signoff/mus2sdm.toml BENCH --corner
-CORNER`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
+simulated with ngspice by `signoff run signoff/mus2sdm.toml` as CI runs it. One
+bench at one corner is `signoff sim signoff/mus2sdm.toml BENCH --corner CORNER`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
 high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The layout, the model and
 the decimator are not built yet, so no figure here is extracted or from the
 model.
@@ -35,10 +35,10 @@ model.
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00012 | 0.00000 | 0.00012 | top_dc |
-| VDDA current, averaged over the run | 110 uA max at tt | 56.2 uA | 39.4 uA | 81.5 uA | top_dc |
-| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 15.8 mV | 3.9 mV | 32.8 mV | top_dc |
-| First integrator settling to 0.1% from bias switch-on | 1 us max | 0.356 us | 0.638 us | 0.249 us | integ1_settle |
-| Settled full-scale step against a(x - y), worse of up and down | | -0.024% | -0.031% | -0.029% | integ1_settle |
+| VDDA current, averaged over the run | 110 uA max at tt | 56.1 uA | 39.4 uA | 81.5 uA | top_dc |
+| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 15.6 mV | 3.7 mV | 31.1 mV | top_dc |
+| First integrator settling to 0.1% from bias switch-on | 1 us max | 0.356 us | 0.718 us | 0.249 us | integ1_settle |
+| Settled full-scale step against a(x - y), worse of up and down | | -0.023% | -0.036% | -0.028% | integ1_settle |
 | OTA1 DC gain, loaded | 60 dB min | 70.1 dB | 68.4 dB | 71.0 dB | ota1_ac |
 | OTA1 phase margin, loaded | 60 deg min | 83.9 deg | 83.1 deg | 82.0 deg | ota1_ac |
 | OTA1 output range per side (1% gain drop) | | 0.67 V | 0.55 V | 0.63 V | ota1_ac |
@@ -52,16 +52,18 @@ model.
 | Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.5 ns | 25.5 ns | 15.5 ns | clockgen |
 | Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.3 ns | 19.6 ns | 12.2 ns | clockgen |
 | Comparator decision at 1 mV | 10 ns max (ours) | 0.66 ns | 1.20 ns | 0.58 ns | comparator |
-| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0014 mV | 0.015 mV | 0.0001 mV | cal_short |
-| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0002 mV | 0.0001 mV | 0.0009 mV | cal_short |
+| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0016 mV | 0.015 mV | 0.0001 mV | cal_short |
+| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.00004 mV | 0.00007 mV | 0.0009 mV | cal_short |
 
 A start time of 0 us means that the bias current was already within 5% when
 the supply ramp ended. Rows marked "ours" are the project's own, kept in
 `signoff/mus2sdm.toml`; the others are the specification's locked rows.
 
-top_dc takes 5 min 55 s at tt and 5 min 47 s at ss_cold alone on one thread,
-and about 7.5 minutes when the three corners run side by side. Both are at or
-over the 6-minute CPU ceiling for top_dc at ss_cold (DR7 in doc/design_review.rst).
+top_dc runs at reltol=1e-4 with Gear integration (see doc/failures.rst, the
+latched comparator). It took 875 s at tt, 892 s at ss_cold and 887 s at ff_hot
+with five runs side by side on this machine, and about 6 minutes alone at the
+looser reltol=1e-3 it first used. Both are over the 6-minute CPU ceiling for
+top_dc at ss_cold (DR7 in doc/design_review.rst).
 
 ## Blocks
 
