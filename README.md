@@ -35,7 +35,7 @@ model.
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00012 | 0.00000 | 0.00012 | top_dc |
-| VDDA current, averaged over the run | 110 uA max at tt | 56.1 uA | 39.4 uA | 81.5 uA | top_dc |
+| VDDA current, averaged over the run | 110 uA max at tt | 57.1 uA | 40.0 uA | 82.8 uA | top_dc |
 | OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 15.6 mV | 3.7 mV | 31.1 mV | top_dc |
 | First integrator settling to 0.1% from bias switch-on | 1 us max | 0.356 us | 0.718 us | 0.249 us | integ1_settle |
 | Settled full-scale step against a(x - y), worse of up and down | | -0.023% | -0.036% | -0.028% | integ1_settle |
@@ -60,10 +60,11 @@ the supply ramp ended. Rows marked "ours" are the project's own, kept in
 `signoff/mus2sdm.toml`; the others are the specification's locked rows.
 
 top_dc runs at reltol=1e-4 with Gear integration (see doc/failures.rst, the
-latched comparator). It took 875 s at tt, 892 s at ss_cold and 887 s at ff_hot
-with five runs side by side on this machine, and about 6 minutes alone at the
-looser reltol=1e-3 it first used. Both are over the 6-minute CPU ceiling for
-top_dc at ss_cold (DR7 in doc/design_review.rst).
+latched comparator). In the sign-off run of CI, with every bench and corner side
+by side on 8 cores, it took 909 s at tt, 925 s at ss_cold and 903 s at ff_hot,
+and the whole of CI took 15.5 minutes. That is over the 6-minute CPU ceiling for
+top_dc at ss_cold (DR7 in doc/design_review.rst). At the looser reltol=1e-3 it
+first used, it took about 6 minutes alone on one thread.
 
 ## Blocks
 
