@@ -46,7 +46,8 @@ RHP holdsrcp holdp 5k
 CHP holdp vcm 1p
 RHN holdsrcn holdn 5k
 CHN holdn vcm 1p
-XHOLD vdda 0 holdp holdn clkc yhold yholdb comparator
+VHOLDSUP holdsup 0 {vdd}
+XHOLD holdsup 0 holdp holdn clkc yhold yholdb comparator
 CLYH yhold 0 10f
 CLYHB yholdb 0 10f
 
@@ -95,15 +96,16 @@ meas tran iavg avg i(vvdda) from=1u to=47.875u
 meas tran kick pp v(inp) from=4.8u to=8.7u
 
 * worst decision time
-let worst = decide1
-let worst = (worst + decide2 + abs(worst - decide2))/2
-let worst = (worst + decide4 + abs(worst - decide4))/2
-let worst = (worst + decide5 + abs(worst - decide5))/2
-let worst = (worst + decide7 + abs(worst - decide7))/2
-let worst = (worst + decide8 + abs(worst - decide8))/2
-let worst = (worst + decide9 + abs(worst - decide9))/2
-let worst = (worst + decide10 + abs(worst - decide10))/2
-let decide_ns = worst*1e9
+let decisions = vector(8)
+let decisions[0] = decide1
+let decisions[1] = decide2
+let decisions[2] = decide4
+let decisions[3] = decide5
+let decisions[4] = decide7
+let decisions[5] = decide8
+let decisions[6] = decide9
+let decisions[7] = decide10
+let decide_ns = vecmax(decisions)*1e9
 
 * wrong decisions against the input signs
 let errors = (y0 gt half) + (y1 lt half) + (y2 gt half) + (y3 lt half)
@@ -112,8 +114,7 @@ let errors = errors + (y8 gt half) + (y9 lt half) + (y10 gt half) + (y11 gt half
 
 let hold_errors = (yhold1 gt half) + (yhold2 lt half)
 
-* two comparators share the supply
-let ivdda_ua = -iavg*1e6/2
+let ivdda_ua = -iavg*1e6
 let kick_mv = kick*1e3
 
 echo "decide_ns = $&decide_ns"

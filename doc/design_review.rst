@@ -86,7 +86,7 @@ first transistor-level cut.
      - A CPU ceiling per bench at its slowest corner (top_dc 6 minutes at
        ss_cold), and circuit faults aimed at short benches.
      - CI prints each stage's wall time; the README records top_dc's time
-     - open: top_dc runs at reltol=1e-4 and took 925 s at ss_cold in CI with every run side by side; CI as a whole took 15.5 minutes
+     - open: top_dc runs at reltol=1e-4 and took 916 s at ss_cold in CI with every run side by side; CI as a whole took 922 s
    * - DR8
      - With 15 uV of in-band 1/f noise the calibrated residual has a sigma of
        13 to 18 uV, so one of 30 draws exceeds 50 uV with a chance of up to

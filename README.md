@@ -61,8 +61,8 @@ the supply ramp ended. Rows marked "ours" are the project's own, kept in
 
 top_dc runs at reltol=1e-4 with Gear integration (see doc/failures.rst, the
 latched comparator). In the sign-off run of CI, with every bench and corner side
-by side on 8 cores, it took 909 s at tt, 925 s at ss_cold and 903 s at ff_hot,
-and the whole of CI took 15.5 minutes. That is over the 6-minute CPU ceiling for
+by side on 8 cores, it took 902 s at tt, 916 s at ss_cold and 910 s at ff_hot,
+and the whole of CI took 922 s. That is over the 6-minute CPU ceiling for
 top_dc at ss_cold (DR7 in doc/design_review.rst). At the looser reltol=1e-3 it
 first used, it took about 6 minutes alone on one thread.
 
