@@ -76,6 +76,17 @@ output by more than 0.1% of the step at the very end of the phase, and the
 settling time read as the whole phase (1.94 us). The settled value is now taken
 2 ns before P2E falls, which ends the charge transfer.
 
+Settled step measured from a drifted start
+------------------------------------------
+
+integ1_settle first took each step from the output at EN1's rise. The outputs
+float while OTA1 is off and drift by up to 180 mV in common mode and by
+several millivolts differentially (9 mV over one P1 in the case traced at
+ff_hot), which OTA1 takes back when it wakes, so the up
+step read 3.7% short although the integrator's charge was right. Each step now
+starts where the previous integration ended (2 ns before the previous P2E
+falls), and the steps agree with a(x - y) to 0.04% at every corner.
+
 Measurements in ngspice control blocks
 --------------------------------------
 
