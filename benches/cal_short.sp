@@ -13,7 +13,7 @@ RINN vinn_board vinn 1k
 VCAL cal 0 {vdd}
 
 * The two runs differ by tens of microvolts, below what reltol=1e-4 resolves.
-.option reltol=1e-5 abstol=1e-14 vntol=1e-7
+.option reltol=1e-5 abstol=1e-14 vntol=1e-7 klu
 
 .save v(v1p) v(v1n) v(p1) v(p2) v(p2e) v(vcm) v(xdut.botp) v(xdut.botn) v(vdda_board)
 

@@ -1,6 +1,14 @@
 * first integrator with its real drivers and load: bias, clock generator,
 * DAC logic (Y from the bench) and the second integrator's sampling
 
+* The drivers and the load are schematic wherever the configuration does not
+* list them as cells of its own.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/clockgen.spice
+.include $ROOT/spice/daclogic.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/ota2.spice
+
 XBIAS vdda 0 ib1 ib2 bias
 XCLK vddd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc clockgen
 XDAC vddd 0 y yb p2 cal dp dpb dn dnb cali calib daclogic

@@ -5,13 +5,16 @@
 
 * ten cycles at x = 0 settle the CMFB; then cycle 11 steps down with x = -FS,
 * y = +1, and cycle 12 back up with x = +FS, y = -1 (0.45 V differential each)
-VINP vinp_board 0 PWL(0 0.9 {10.25*period} 0.9 {10.25*period+2n} 0.45 {11.25*period} 0.45 {11.25*period+2n} 1.35)
+* The input moves 40 ns after CLK rises, as sampling starts, so that its
+* coupling into the summing nodes never lands inside a measured integration.
+VINP vinp_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 0.45 {11.5*period+40n} 0.45 {11.5*period+42n} 1.35)
 RINP vinp_board vinp 1k
-VINN vinn_board 0 PWL(0 0.9 {10.25*period} 0.9 {10.25*period+2n} 1.35 {11.25*period} 1.35 {11.25*period+2n} 0.45)
+VINN vinn_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 1.35 {11.5*period+40n} 1.35 {11.5*period+42n} 0.45)
 RINN vinn_board vinn 1k
 VCAL cal 0 0
 
-.tran 1n {12.5*period+200n} 0 2n
+.option klu
+.tran 1n {12.5*period+200n} 0 10n
 .save v(v1p) v(v1n) v(en1) v(p2e) v(vdda_board)
 
 .control
@@ -39,6 +42,24 @@ meas tran final2 find d at=$&at2
 let start2 = final1
 meas tran cm_end find cm at=$&at2
 
+* outputs as the bias comes back, after floating through P1
+meas tran on1p find v(v1p) at=$&on1
+meas tran on1n find v(v1n) at=$&on1
+meas tran on2p find v(v1p) at=$&on2
+meas tran on2n find v(v1n) at=$&on2
+let outputs_on = vector(4)
+let outputs_on[0] = on1p
+let outputs_on[1] = on1n
+let outputs_on[2] = on2p
+let outputs_on[3] = on2n
+let out_on_max_v = vecmax(outputs_on)
+let cm_on1 = (on1p + on1n)/2
+let cm_on2 = (on2p + on2n)/2
+let cm_on_v = cm_on1
+if abs(cm_on2 - 0.9) > abs(cm_on1 - 0.9)
+  let cm_on_v = cm_on2
+end
+
 * last exit from the 0.1% band of each step
 let step1 = final1 - start1
 let step2 = final2 - start2
@@ -59,9 +80,16 @@ let step_up_error_pct = 100*(step2 - 0.45)/0.45
 echo "settle_us = $&settle_us"
 echo "settle_up_us = $&settle_up_us"
 echo "settle_down_us = $&settle_down_us"
+let errors = vector(2)
+let errors[0] = abs(step_up_error_pct)
+let errors[1] = abs(step_down_error_pct)
+let step_error_pct = vecmax(errors)
 echo "step_up_error_pct = $&step_up_error_pct"
 echo "step_down_error_pct = $&step_down_error_pct"
+echo "step_error_pct = $&step_error_pct"
 echo "cm1_v = $&cm_end"
+echo "cm_on_v = $&cm_on_v"
+echo "out_on_max_v = $&out_on_max_v"
 .endc
 
 .end

@@ -18,7 +18,7 @@ Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
 
-xdut vdda 0 gp gn outp outn vcm ib en enb p1 p1b p2 p2b ota1
+xdut vdda 0 gp gn outp outn vcm ib en enb p1 p1b p2 p2b cms cmg ota1
 
 * Cs1, bottom plates on the references
 XCSP sp refn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
@@ -47,14 +47,24 @@ Vinjn gn mn dc 0 ac 1 180
 Iinjp 0 gp dc 0 ac 0
 Iinjn 0 gn dc 0 ac 0
 
+* common-mode loop break between the CMFB sense node and the sink gates
+Vcinj cmg cms dc 0 ac 0
+Icinj 0 cmg dc 0 ac 0
+
 * DC paths: unity feedback for the differential point, and the CMFB gate at
 * the level the switched-capacitor loop settles to (vref plus the output
 * common-mode error). The noiseless 1 Gohm resistors are open above a few Hz,
 * and gain and noise are taken at the OTA pins, so they do not enter either.
 Rdcp outp sn 1e9 noisy=0
 Rdcn outn sp 1e9 noisy=0
-Bcm cmset 0 v = v(xdut.vref) + 0.5*(v(outp) + v(outn)) - v(vcm)
-Rcm cmset xdut.cmfb 1e9 noisy=0
+Bcm cmset 0 v = v(xdut.vref) + v(cmdc) - v(vcm)
+Rcm cmset cmg 1e9 noisy=0
+
+* The output common mode reaches Bcm only at DC, through a low-pass of about
+* 1e-13 Hz, so that Bcm closes no second common-mode loop in the AC runs.
+Ecmsense cmout 0 value = {0.5*(v(outp) + v(outn))}
+Lcm cmout cmdc 1e12
+Rcmdc cmdc 0 1 noisy=0
 
 .control
 set num_threads=1
@@ -68,7 +78,7 @@ noise v(outp,outn) vinjp lin 1 1e6 1e6
 setplot noise3
 let white = inoise_spectrum
 set white = "$&white"
-save outp outn gp gn mp mn i(vinjp) i(vinjn) i(vdda)
+save outp outn gp gn mp mn cms cmg i(vinjp) i(vinjn) i(vcinj) i(vdda)
 
 * voltage injection
 ac dec 20 1 1e9
@@ -100,11 +110,39 @@ set gain_db = "$&gain"
 set ugf_mhz = "$&ugf_mhz"
 set gbw_mhz = "$&gbw_mhz"
 set pm_deg = "$&pm"
+
 * in-band thermal noise: white density over the closed-loop noise bandwidth
 * (pi/2 times the loop unity frequency), folded by sampling at 256 kHz so
 * that 1/OSR of it (OSR 256) lands in the 500 Hz band
 let thermal = sqrt($white * $white * pi / 2 * ugf / 256) * 1e6
 set noise_thermal_uv = "$&thermal"
+
+* common-mode loop, voltage then current injection at the CMFB break
+* The sense network has no DC path in an AC run, so the loop gain is quoted at
+* its mid-band plateau and falls below about 100 Hz through Rcm.
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vcinj[acmag] = 1
+ac dec 20 1 1e9
+let tv = -v(cms) / v(cmg)
+set cm_voltage_plot = $curplot
+alter @vcinj[acmag] = 0
+alter @icinj[acmag] = 1
+ac dec 20 1 1e9
+let is = i(vcinj)
+let ti = is / (1 - is)
+let tcm = ({$cm_voltage_plot}.tv * ti - 1) / ({$cm_voltage_plot}.tv + ti + 2)
+let tcmdb = db(tcm)
+let tcmph = 180 / pi * cph(tcm)
+meas ac cm_ugf when tcmdb = 0 fall=last
+meas ac cm_phu find tcmph when tcmdb = 0 fall=last
+let cm_pm = 180 + cm_phu
+let cm_ugf_mhz = cm_ugf / 1e6
+let cm_gain = vecmax(tcmdb)
+set cm_gain_db = "$&cm_gain"
+set cm_pm_deg = "$&cm_pm"
+set cm_ugf_mhz = "$&cm_ugf_mhz"
+
 
 * output range: per-side swing from VCM over which the incremental gain of the
 * unity-feedback DC sweep stays within 1% of its value at balance, smaller side
@@ -147,6 +185,9 @@ echo "gbw_mhz = $gbw_mhz"
 echo "out_range_v = $out_range_v"
 echo "noise_1f_uv = $noise_1f_uv"
 echo "noise_thermal_uv = $noise_thermal_uv"
+echo "cm_gain_db = $cm_gain_db"
+echo "cm_pm_deg = $cm_pm_deg"
+echo "cm_ugf_mhz = $cm_ugf_mhz"
 echo "ivdda_ua = $&ivdda"
 .endc
 .end

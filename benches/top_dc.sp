@@ -20,13 +20,14 @@ CY y 0 10f
 .ic v(x1.v1p)=0.9 v(x1.v1n)=0.9 v(x1.v2p)=0.9 v(x1.v2n)=0.9
 + v(x1.xi1.sump)=0.9 v(x1.xi1.sumn)=0.9 v(x1.xi2.sump)=0.9 v(x1.xi2.sumn)=0.9
 
-* Gear integration at the sign-off reltol of 1e-4. At reltol=1e-3 the latched
-* comparator flipped at a CLK edge in about one cycle in a few hundred, which
-* the measurement then refuses.
-.option method=gear
+* The step is capped at 20 ns. With longer steps a step could straddle the P2E
+* edge, which the restore RC starts with no source breakpoint, and the NAND latch
+* holding Y came out of it in its other state. reltol=1e-3 is enough with the cap.
+* KLU takes a quarter off the run time of this circuit.
+.option reltol=1e-3 klu
 
 * 16 settling and 256 averaged cycles, after half a period in the integrating phase
-.tran 10n {period/2 + 272*period} 0 10n
+.tran 10n {period/2 + 272*period} 0 20n
 .save v(clk) v(y) v(x1.v1p) v(x1.v1n) i(VSUPA)
 
 .control

@@ -5,9 +5,12 @@ The plan was read against the specification before any circuit was drawn, by
 working concrete cases through it (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the CPU time of the longest run). Each
 fault below was shown with its failing case, and the plan was changed before the
-first circuit. A second reading later added SR1. Severity says what the fault
-would have done if left in. The last column gives where each stands on the
-first transistor-level cut.
+first circuit. A second reading later added SR1, and a review of the first
+transistor-level cut added CR1 to CR4. Severity says what the fault would have
+done if left in. The last column gives where each stands now, with the first
+integrator and its op-amp extracted from their layout and every other block on
+its schematic, from the sign-off run at tt, ss_cold and ff_hot unless a run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,7 @@ first transistor-level cut.
        CAL/CALB gate pair per side ahead of the sampling switch.
      - top_dc (dc_quarter rows); integ1_settle prints each settled step
        against a(x - y)
-     - met on the schematic at every corner: mean error 0.00012 or less, steps within 0.036% of a(x - y)
+     - met at every corner: mean error 0.00036 or less (top_dc); steps within 0.08% of a(x - y), now held by the integ1_step row
    * - DR2
      - OTA1's switched-capacitor CMFB refreshed in P1 from bias lines that EN1
        had cut, so it stored VCM against a rail and the output common mode
@@ -39,7 +42,7 @@ first transistor-level cut.
        switches, and EN1 never drives the CMFB-controlled gate.
      - top_dc and integ1_settle print OTA1's output common mode at the end of
        P2 (cm1_error_mv, cm1_v)
-     - met on the schematic: 31 mV or less from VCM (top_dc, ff_hot worst)
+     - met: 30 mV or less from VCM (top_dc, ff_hot worst); under mismatch integ1_offset prints it for every sample
    * - DR3
      - EN1 rose only one non-overlap gap before P2. At P2 the floating outputs
        are kicked by charge sharing (x = +FS with y = -1), and settling at
@@ -49,7 +52,7 @@ first transistor-level cut.
        holds P2 back by a restore gap of 100 to 250 ns.
      - integ1_settle from the off state with both full-scale steps and integ2
        attached; restore_gap row on the clockgen bench
-     - met on the schematic: settling 0.72 us at ss_cold, restore gap 127 to 195 ns
+     - met: settling 0.67 us at ss_cold on the extraction, restore gap 127 to 195 ns (119 to 214 ns at the crossings)
    * - DR4
      - The constant-gm currents fall to 0.56 to 0.74 of typical at ss_cold, so
        a 30 uA OTA1 would slew the 1.1 pC kick too slowly there.
@@ -57,7 +60,7 @@ first transistor-level cut.
      - OTA1 runs at 60 uA while on (30 uA on average), and every timing item
        is sized with ss_cold currents.
      - integ1_settle at ss_cold; supply_current at tt
-     - met on the schematic: 0.72 us at ss_cold; 56 uA at tt
+     - met: 0.67 us at ss_cold on the extraction; 57 uA at tt
    * - DR5
      - The op-amps' output range was set at ss_cold alone, but constant-gm bias
        gives 1.4 to 1.6 times the saturation voltage at ff, 85 C and 1.62 V,
@@ -69,7 +72,7 @@ first transistor-level cut.
        crossing, and the model clips its integrators there.
      - ota1_ac and ota2_ac print out_range_v; the crossing run is recorded; the
        model is not built yet
-     - ranges printed (0.55 V per side or more at the corners); the model is not built yet
+     - ranges at the ff, 1.62 V, 85 C crossing: 0.48 V per side for OTA1 and 0.46 V for OTA2 (doc/crossings.rst); the model is not built yet
    * - DR6
      - With y = +/-1 the sinc3 words span +/-2^24, which a 25-bit signed word
        cannot hold, so an all-ones stream reads as negative full scale.
@@ -86,7 +89,7 @@ first transistor-level cut.
      - A CPU ceiling per bench at its slowest corner (top_dc 6 minutes at
        ss_cold), and circuit faults aimed at short benches.
      - CI prints each stage's wall time; the README records top_dc's time
-     - open: top_dc runs at reltol=1e-4 and took 916 s at ss_cold in CI with every run side by side; CI as a whole took 922 s
+     - met: top_dc at ss_cold on the extraction took 4 min 37 s alone on one thread; CI times are in the README
    * - DR8
      - With 15 uV of in-band 1/f noise the calibrated residual has a sigma of
        13 to 18 uV, so one of 30 draws exceeds 50 uV with a chance of up to
@@ -95,7 +98,7 @@ first transistor-level cut.
      - OTA1's in-band 1/f noise under 10 uV rms, and the residual measured in
        the words right after calibration.
      - ota1_ac prints noise_1f_uv; offset_cal is not built yet
-     - 7.4 uV at tt, 8.3 uV at ff_hot on the schematic; offset_cal not built yet
+     - 8.5 uV or less on the extraction, corners and crossings; offset_cal not built yet
    * - SR1
      - No transistor run ever set CAL high. A calibration mux leg tied to REFN
        instead of VCM would pass every bench with CAL low, and on silicon every
@@ -105,4 +108,40 @@ first transistor-level cut.
        checks both bottom plates against VCM and the input that the first
        integrator sees.
      - cal_short (rows cal_short_sample and cal_short_input) at every corner
-     - met at every corner; a VCM leg tied to REFN reads 450 mV against the 1 mV row
+     - met at every corner on the extraction; a VCM leg tied to REFN read 450 mV against the 1 mV row on the schematic
+   * - CR1
+     - The op-amps' AC benches held the CMFB gate through a bench source, so the
+       common-mode loop, closed through the sense capacitors during P2, had no
+       measured margin.
+     - stability not shown
+     - Each op-amp brings its CMFB sense node (CMSENSE) and its sink gates
+       (CMGATE) out as separate ports, joined one level up, and the AC bench
+       breaks the loop there with Middlebrook's double injection.
+     - ota1_ac and ota2_ac, rows ota1_cm_pm and ota2_cm_pm (60 degrees min)
+     - met: 79.7 degrees for OTA1 (extracted) and 81.5 for OTA2 at ss_cold, 79.4 and 81.2 at the crossings
+   * - CR2
+     - top_dc took 902 to 916 s a corner in CI, about 1,050 time points a cycle,
+       with the extraction still to come.
+     - misses CI's 30-minute aim
+     - A 20 ns maximum step with trapezoidal integration at reltol=1e-3 and KLU.
+       Longer steps let the latch holding Y flip inside one step across the
+       P2E edge (doc/failures.rst).
+     - top_dc at ss_cold alone on one thread; CI's stage times
+     - met: 87,622 time points and 4 min 37 s alone at ss_cold on the extraction
+   * - CR3
+     - While OTA1 is off its outputs drift up in common mode, so at turn-on
+       one output can sit near the top of its range, and extraction adds
+       capacitance to these nodes.
+     - degrades margin on integ1_settle
+     - None needed. integ1_settle prints the output common mode and the
+       highest output at turn-on.
+     - integ1_settle on the extraction, corners and crossings
+     - met: highest output 1.27 V at ff_hot and 1.26 V at the ff, 1.62 V, 85 C crossing; settling 0.26 and 0.28 us there
+   * - CR4
+     - With one Cs1 unit left off the P side every row still passed, because
+       the bitstream's DC mean cannot see a ratio error that input and DAC
+       share.
+     - a wrong integrator gain escapes CI
+     - Row integ1_step holds both settled steps within 0.5% of a(x - y).
+     - integ1_settle at every corner, on the extraction
+     - met: 0.08% or less; the same slip in a scratch copy of the schematic read 12.9% and failed the row. On the extraction LVS refuses the slip first (fault_layout).

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first transistor-level cut, with
-its cause and the fix that went in.
+Each entry is a failure met while building the modulator, with its cause and
+the fix that went in.
 
 Standard-Vt switches at mid-rail
 --------------------------------
@@ -122,3 +122,89 @@ time (see top_dc_cpu in the pending list).
 
 Looking for a circuit cause first, we gated the SR latch's set and reset with
 CLKC. That made no difference to the flips and was taken out again.
+
+Latch flipped inside a long time step
+-------------------------------------
+
+top_dc at ss_cold took 975 s at reltol=1e-4 with Gear integration and a 10 ns
+maximum step (360,393 time points, 78,352 of them rejected, 1,290,600
+iterations), with other runs beside it. To find a faster setting we ran the
+whole bench with longer maximum steps. Every run below that read a flip failed
+its measurement, because Y crossed half supply about one restore gap after CLK
+fell, which is where P2E rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration, reltol, maximum step
+     - Time points at ss_cold
+     - CPU at ss_cold
+     - Result
+   * - Gear, 1e-4, 200 ns
+     - 281,509
+     - 922 s
+     - flip at ss_cold, cycle 163
+   * - Gear, 1e-3, 200 ns
+     - 82,157
+     - 422 s
+     - flip at ss_cold, cycle 25
+   * - Gear, 1e-3, 50 ns
+     - 95,777
+     - 342 s
+     - flips at ss_cold (cycle 103) and tt (cycle 91)
+   * - trapezoidal, 1e-3, 200 ns
+     - 42,348
+     - 166 s
+     - flip at ss_cold, cycle 2
+   * - trapezoidal, 1e-3, 200 ns, trtol=1
+     - 162,273
+     - 541 s
+     - flip at ss_cold, cycle 164
+   * - trapezoidal, 1e-4, 200 ns
+     - 190,488
+     - 627 s
+     - flips at tt (cycle 61) and ff_hot (cycle 86)
+   * - trapezoidal, 1e-3, 200 ns, breakpoints every 10 ns for 300 ns after each CLK edge
+     - 118,743
+     - 277 s
+     - flip at ff_hot, cycle 151, at the sampling edge
+   * - trapezoidal, 1e-3, 20 ns
+     - 81,092
+     - 253 s
+     - clean at all three corners
+
+These runs were made on the schematic with several benches running side by
+side, so the CPU times are comparable only with each other. The first two rows
+still had the first integrator's estimated wire loads, which the later ones no
+longer had. The flip at cycle 2
+was traced in a three-cycle copy. One accepted step ran from 8.0102 us, with
+the restore inverter's output at 0.92 V, to 8.0438 us. In that single step P2E
+rose and the NAND latch came out in its other state, while its set and reset
+inputs both stayed high and VDDA stayed at 1.620 V. The latch has no path from
+P2E, so the step took Newton's iteration across the edge into the other stable
+state. P2E is started by the restore RC crossing a threshold, which no source
+breakpoint marks, so breakpoints on the bench's own edges cannot catch it.
+
+top_dc now runs with the default trapezoidal integration at reltol=1e-3 and a
+20 ns maximum step. The measurement still refuses a run in which Y moves near a
+sampling edge, so a flip can never pass as a figure.
+
+Input coupling read as slow settling on the extraction
+------------------------------------------------------
+
+On the extracted first integrator, integ1_settle first read 0.97 us at all
+three corners, against 0.35 us at tt on the schematic. The integration itself
+reached 0.07% of its final value 0.4 us after switch-on. The bench changed the
+input halfway through P2, and 0.37 fF of wiring between each input and its
+summing node kicked the output outside the 0.1% band for a moment. Then 0.3 mV
+of step came in after the band was entered. The input now moves 40 ns after CLK
+rises, as sampling starts, so that the coupled charge lands in the next step
+rather than inside a measured integration. The settling on the extraction is
+now 0.26 to 0.67 us.
+
+Magic wrote a resistor layer only once
+--------------------------------------
+
+Within one Magic session, every GDS written after the first lost the
+res_high_po marker layer, and LVS then saw ota1's resistors as generic poly.
+The layout script writes ota1's GDS from a second Magic run.

@@ -95,16 +95,6 @@ XCIN15 SUMN V1N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIN16 SUMN V1N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * op-amp: P-side charge enters INN, so V1P rises with VINP
-XOTA VDDA VSS SUMN SUMP V1P V1N VCM IB EN1 EN1B P1 P1B P2 P2B ota1
-
-* wire load estimates
-* The MIM model has no bottom-plate capacitance, so metal 3 to substrate
-* (about 0.04 fF/um2) is added here with the wiring.
-CWSP SUMP VSS 20f
-CWSN SUMN VSS 20f
-CWBP BOTP VSS 40f
-CWBN BOTN VSS 40f
-CWOP V1P VSS 80f
-CWON V1N VSS 80f
+XOTA VDDA VSS SUMN SUMP V1P V1N VCM IB EN1 EN1B P1 P1B P2 P2B CMFB CMFB ota1
 
 .ends integ1

@@ -1,5 +1,5 @@
 * ota1: switched folded-cascode op-amp of the first integrator
-.subckt ota1 VDDA VSS INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B
+.subckt ota1 VDDA VSS INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE
 
 * reference diode, 4 uA from the bias block
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -8,9 +8,11 @@ XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTS common EN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, area set by 1/f noise
-XM1 foldn INP common VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XM2 foldp INN common VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* input pair, area set by 1/f noise, two halves a side for the common centroid
+XM1A foldn INP common VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM1B foldn INP common VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM2A foldp INN common VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM2B foldp INN common VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * PMOS sources, about 18 uA each, in 10 um fingers like the replica
 XM3 foldn pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
@@ -25,8 +27,10 @@ XM7 OUTN ncas_gate sinkn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd
 XM8 OUTP ncas_gate sinkp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS sinks under CMFB control, long for 1/f noise
-XM9 sinkn cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM10 sinkp cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The gate is a port of its own, joined to CMSENSE one level up, so that the
+* AC bench can break the common-mode loop there.
+XM9 sinkn CMGATE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM10 sinkp CMGATE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * PMOS source bias, 2 uA
 XMBP pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,8 +75,8 @@ XMR9e replica_stack4 vref replica_stack5 VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad
 XMR9f replica_stack5 vref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CMFB sense caps
-XCCP OUTP cmfb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XCCN OUTN cmfb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XCCP OUTP CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XCCN OUTN CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * CMFB refresh caps, to VCM and vref in P1, across the sense caps in P2
 XCRP refresh_topp refresh_bottomp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
@@ -89,15 +93,11 @@ XS4P refresh_bottomn P1B vref VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 
 XS5N refresh_topp P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS5P refresh_topp P2B OUTP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6N refresh_bottomp P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS6P refresh_bottomp P2B cmfb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6N refresh_bottomp P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS6P refresh_bottomp P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS7N refresh_topn P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS7P refresh_topn P2B OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS8N refresh_bottomn P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS8P refresh_bottomn P2B cmfb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-CWP OUTP VSS 30f
-CWN OUTN VSS 30f
+XS8N refresh_bottomn P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS8P refresh_bottomn P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ota1

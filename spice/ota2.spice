@@ -1,5 +1,5 @@
 * ota2: folded-cascode op-amp of the second integrator, always on
-.subckt ota2 VDDA VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B
+.subckt ota2 VDDA VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B CMSENSE CMGATE
 
 * reference diode, 4 uA from the bias block
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,9 +23,9 @@ XM6 OUTP pcas foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd
 XM7 OUTN ncas sinkn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8 OUTP ncas sinkp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS sinks under CMFB control
-XM9 sinkn cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XM10 sinkp cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* NMOS sinks under CMFB control, gate joined to CMSENSE one level up as in ota1
+XM9 sinkn CMGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM10 sinkp CMGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * PMOS source bias, 2 uA
 XMBP pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,8 +57,8 @@ XMR9c replica_stack2 vref replica_stack3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 a
 XMR9d replica_stack3 vref VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * CMFB sense caps
-XCCP OUTP cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCCN OUTN cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCCP OUTP CMSENSE sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCCN OUTN CMSENSE sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * CMFB refresh caps, to VCM and vref in P1, across the sense caps in P2
 XCRP refresh_topp refresh_bottomp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -75,12 +75,12 @@ XS4P refresh_bottomn P1B vref VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 
 XS5N refresh_topp P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS5P refresh_topp P2B OUTP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6N refresh_bottomp P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS6P refresh_bottomp P2B cmfb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6N refresh_bottomp P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS6P refresh_bottomp P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS7N refresh_topn P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS7P refresh_topn P2B OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS8N refresh_bottomn P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS8P refresh_bottomn P2B cmfb VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8N refresh_bottomn P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS8P refresh_bottomn P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 CWP OUTP VSS 20f

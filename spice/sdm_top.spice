@@ -16,4 +16,10 @@ XI2 VDDA VSS V1P V1N VCM REFP REFN V2P V2N IB2 DP DPB DN DNB
 
 XCMP VDDA VSS V2P V2N CLKC Y YB comparator
 
+* wire load estimates between the blocks
+* The first integrator's own wiring comes from its extraction; this is the run
+* from its outputs to the second integrator.
+CWV1P V1P VSS 40f
+CWV1N V1N VSS 40f
+
 .ends sdm_top
