@@ -19,6 +19,7 @@ test:
 layout: build/layout/integ1.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/integ1.gds && test -s build/layout/ota1.gds
