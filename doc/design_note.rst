@@ -88,3 +88,31 @@ Calibration short
 The zero-scale calibration needs the modulator's own input shorted. A static
 transmission-gate pair per side ahead of the sampling switch selects VINP or
 VCM (and VINN or VCM) under CAL.
+
+Common-mode loops
+-----------------
+
+Each op-amp brings out the node of its CMFB sense capacitors (CMSENSE) and the
+gates of its output sinks (CMGATE) as two ports, and its integrator joins them.
+The published design shows the common-mode feedback only as a block; we want
+its loop margin measured like the differential one, and an AC bench can only
+break the loop at a node that it reaches on both sides.
+
+Layout of the first integrator
+------------------------------
+
+integ1 is drawn by layout/integ1.tcl and ota1 by layout/ota1.tcl, both from
+the kit's device generators in Magic. The 40 units of Cs1 and Ci1 form a 10 by 4
+common-centroid array with a ring of dummies, Cs1 in the two centre columns and
+the P and N units of Ci1 alternating like a chessboard, so that every group has
+its centroid at the array's centre. The summing nodes run on metal 4 in
+channels between the rows, each beside its own side's units, with VSS tracks
+between the top-plate and bottom-plate tracks. The P-side switches sit on the
+left and the N-side switches mirror them on the right. ota1's input pair is an
+A B B A row of four halves with a dummy at each end, and its two output
+branches mirror each other about the pair's axis.
+
+On the extraction each summing node carries about 347 fF, most of it the fringe
+between each MIM unit's plates, which adds to Cs1 and Ci1 in the same
+proportion. The settled steps still agree with a(x - y) within 0.08%.
+

@@ -32,7 +32,7 @@ named.
        CAL/CALB gate pair per side ahead of the sampling switch.
      - top_dc (dc_quarter rows); integ1_settle prints each settled step
        against a(x - y)
-     - met at every corner: mean error 0.00036 or less (top_dc); steps within 0.08% of a(x - y), now held by the integ1_step row
+     - met at every corner: mean error 0.00024 or less (top_dc); steps within 0.08% of a(x - y), now held by the integ1_step row
    * - DR2
      - OTA1's switched-capacitor CMFB refreshed in P1 from bias lines that EN1
        had cut, so it stored VCM against a rail and the output common mode

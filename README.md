@@ -12,7 +12,9 @@ words.
 
 Every analog block is a hand-written SPICE subcircuit under `spice/` on the
 PDK's devices (sky130_fd_pr), with the reasons for its sizes beside the
-devices. The benches under `benches/` are plain ngspice decks.
+devices. The first integrator and its op-amp are also drawn, by Magic Tcl
+scripts under `layout/` that place the kit's device generators. The benches
+under `benches/` are plain ngspice decks.
 
 ```
 VINP/VINN -> cal mux -> INTEG1 ----> V1 -> INTEG2 ----> V2 -> COMP --> Y
@@ -25,60 +27,96 @@ Y, P2, CAL -> DACLOGIC -> DP DPB DN DNB, CALI CALIB        BIAS -> IB1, IB2
 
 ## Results
 
-Every figure below is from the schematic (spice/, with estimated wire loads),
-simulated with ngspice by `signoff run signoff/mus2sdm.toml` as CI runs it. One
-bench at one corner is `signoff sim signoff/mus2sdm.toml BENCH --corner CORNER`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
-high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The layout, the model and
-the decimator are not built yet, so no figure here is extracted or from the
-model.
+The first integrator (integ1) and its op-amp (ota1) are drawn in Magic by
+`layout/integ1.tcl`, DRC clean in the kit's KLayout deck and in Magic's full
+rules and LVS matched (`signoff/integ1.toml`), and every bench simulates them
+from their capacitance extraction. Every other block is simulated from its
+schematic (spice/, with estimated wire loads). Every figure below is from the
+CI run of `signoff run signoff/mus2sdm.toml` on a clean clone, with ngspice.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
+ff_hot (ff, 1.98 V, 85 C, res and cap low). The model and the decimator are
+not built yet, so no figure here is from the model.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00012 | 0.00000 | 0.00012 | top_dc |
-| VDDA current, averaged over the run | 110 uA max at tt | 57.1 uA | 40.0 uA | 82.8 uA | top_dc |
-| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 15.6 mV | 3.7 mV | 31.1 mV | top_dc |
-| First integrator settling to 0.1% from bias switch-on | 1 us max | 0.356 us | 0.718 us | 0.249 us | integ1_settle |
-| Settled full-scale step against a(x - y), worse of up and down | | -0.023% | -0.036% | -0.028% | integ1_settle |
-| OTA1 DC gain, loaded | 60 dB min | 70.1 dB | 68.4 dB | 71.0 dB | ota1_ac |
-| OTA1 phase margin, loaded | 60 deg min | 83.9 deg | 83.1 deg | 82.0 deg | ota1_ac |
-| OTA1 output range per side (1% gain drop) | | 0.67 V | 0.55 V | 0.63 V | ota1_ac |
-| OTA1 input noise, 1/f from 4 to 500 Hz (.noise) | | 7.4 uV | 6.6 uV | 8.3 uV | ota1_ac |
-| OTA1 input noise, thermal in band (.noise estimate with folding) | | 6.8 uV | 5.7 uV | 8.4 uV | ota1_ac |
-| OTA2 DC gain, loaded | | 62.9 dB | 56.7 dB | 67.5 dB | ota2_ac |
-| OTA2 phase margin, loaded | 60 deg min | 83.5 deg | 83.4 deg | 81.9 deg | ota2_ac |
-| Bias current within 5% after the supply ramp | 10 us max | 0 us | 0 us | 0 us | bias_startup |
-| Bias output current (IB1) | | 4.00 uA | 3.04 uA | 5.45 uA | bias_startup |
-| Restore gap, P1 falling to P2E rising | 100 to 250 ns (ours) | 154 ns | 195 ns | 127 ns | clockgen |
-| Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.5 ns | 25.5 ns | 15.5 ns | clockgen |
-| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.3 ns | 19.6 ns | 12.2 ns | clockgen |
-| Comparator decision at 1 mV | 10 ns max (ours) | 0.66 ns | 1.20 ns | 0.58 ns | comparator |
-| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0016 mV | 0.015 mV | 0.0001 mV | cal_short |
-| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.00004 mV | 0.00007 mV | 0.0009 mV | cal_short |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | integ1 and ota1 |
+|---|---|---|---|---|---|---|
+| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00024 | 0.00012 | 0.00024 | top_dc | extracted |
+| VDDA current, averaged over the run | 110 uA max at tt | 57.1 uA | 40.0 uA | 82.9 uA | top_dc | extracted |
+| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 14.8 mV | 4.5 mV | 29.9 mV | top_dc | extracted |
+| First integrator settling to 0.1% from bias switch-on | 1 us max | 0.365 us | 0.670 us | 0.259 us | integ1_settle | extracted |
+| Settled full-scale steps against a(x - y), larger distance | 0.5% max (ours) | 0.038% | 0.010% | 0.079% | integ1_settle | extracted |
+| OTA1 output common mode at bias switch-on | | 0.958 V | 0.959 V | 1.059 V | integ1_settle | extracted |
+| Highest OTA1 output at bias switch-on | | 1.18 V | 1.18 V | 1.27 V | integ1_settle | extracted |
+| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 3.32 mV | 3.17 mV | 4.01 mV | integ1_offset | extracted |
+| OTA1 output common mode at the end of P2, 10 mismatch samples | | 0.876 to 0.893 V | 0.887 to 0.907 V | 0.861 to 0.878 V | integ1_offset | extracted |
+| OTA1 DC gain, loaded | 60 dB min | 70.4 dB | 68.8 dB | 71.3 dB | ota1_ac | extracted |
+| OTA1 phase margin, loaded | 60 deg min | 83.2 deg | 82.1 deg | 81.2 deg | ota1_ac | extracted |
+| OTA1 common-mode loop gain, mid-band | | 32.3 dB | 32.0 dB | 31.1 dB | ota1_ac | extracted |
+| OTA1 common-mode loop phase margin | 60 deg min (ours) | 87.6 deg | 79.7 deg | 88.7 deg | ota1_ac | extracted |
+| OTA1 output range per side (1% gain drop) | | 0.67 V | 0.55 V | 0.63 V | ota1_ac | extracted |
+| OTA1 input noise, 1/f from 4 to 500 Hz (.noise) | | 7.5 uV | 6.7 uV | 8.3 uV | ota1_ac | extracted |
+| OTA1 input noise, thermal in band (.noise estimate with folding) | | 6.8 uV | 5.7 uV | 8.4 uV | ota1_ac | extracted |
+| OTA2 DC gain, loaded | | 62.9 dB | 56.7 dB | 67.5 dB | ota2_ac | schematic |
+| OTA2 phase margin, loaded | 60 deg min | 83.5 deg | 83.4 deg | 81.9 deg | ota2_ac | schematic |
+| OTA2 common-mode loop gain, mid-band | | 36.6 dB | 35.7 dB | 35.7 dB | ota2_ac | schematic |
+| OTA2 common-mode loop phase margin | 60 deg min (ours) | 84.1 deg | 81.5 deg | 85.0 deg | ota2_ac | schematic |
+| Bias current within 5% after the supply ramp, worst of 1, 10 and 100 us ramps | 10 us max | 0.46 us | 0.71 us | 0 us | bias_startup | schematic |
+| Bias output current (IB1) | | 4.00 uA | 3.04 uA | 5.45 uA | bias_startup | schematic |
+| Restore gap, P1 falling to P2E rising | 100 to 250 ns (ours) | 154 ns | 195 ns | 127 ns | clockgen | schematic |
+| Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.5 ns | 25.5 ns | 15.5 ns | clockgen | schematic |
+| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.3 ns | 19.6 ns | 12.2 ns | clockgen | schematic |
+| Comparator decision at 1 mV | 10 ns max (ours) | 0.66 ns | 1.20 ns | 0.58 ns | comparator | schematic |
+| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0023 mV | 0.013 mV | 0.0032 mV | cal_short | extracted |
+| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0091 mV | 0.0023 mV | 0.0080 mV | cal_short | extracted |
 
 A start time of 0 us means that the bias current was already within 5% when
-the supply ramp ended. Rows marked "ours" are the project's own, kept in
-`signoff/mus2sdm.toml`; the others are the specification's locked rows.
+the supply ramp ended; only the 1 us ramp leaves a start time at any corner.
+Rows marked "ours" are the project's own, kept in `signoff/include/blocks.toml`
+and `signoff/mus2sdm.toml`; the others are the specification's locked rows. The
+common-mode loop gain is quoted at its mid-band plateau, because the sense
+capacitors give the loop no DC path in an AC run. The integrator offset is the
+raw offset that the calibration will take out; all 30 samples lie between
+-2.55 and +4.01 mV.
 
-top_dc runs at reltol=1e-4 with Gear integration (see doc/failures.rst, the
-latched comparator). In the sign-off run of CI, with every bench and corner side
-by side on 8 cores, it took 902 s at tt, 916 s at ss_cold and 910 s at ff_hot,
-and the whole of CI took 922 s. That is over the 6-minute CPU ceiling for
-top_dc at ss_cold (DR7 in doc/design_review.rst). At the looser reltol=1e-3 it
-first used, it took about 6 minutes alone on one thread.
+`signoff/integ1.toml` holds the specification's 1 us settling row on integ1
+alone, at the same three corners, with the bench's bias, clocks, DAC logic and
+second integrator on their schematics. It gave 0.365, 0.670 and 0.259 us at
+tt, ss_cold and ff_hot. integ1 measures 193 x 258 um and ota1 90 x 80 um.
+
+![First integrator layout](doc/plots/integ1_layout.png)
+
+The picture (made by `make plots` from the built GDS) shows the 40-unit
+common-centroid MIM array with its ring of dummies on top, the transmission
+gates of the P side on the left and of the N side on the right, and ota1 at
+the bottom, its input pair in an A B B A row with a dummy at each end.
+
+### CPU time
+
+top_dc runs at reltol=1e-3 with a 20 ns maximum step and KLU (see
+doc/failures.rst for why the step is capped). At ss_cold on the extracted
+first integrator, alone on one thread, it takes 87,622 time points (11,013
+rejected) and 4 min 37 s. In the CI run above, with every bench and corner side
+by side on 8 cores, it took 328 s at tt, 340 s at ss_cold and 332 s at ff_hot.
+The mus2sdm sign-off took 477 s, integ1's 51 s (with its layout fault), and CI
+as a whole 537 s.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | constant-gm beta multiplier on res_high_po, start-up, two 4 uA PMOS outputs |
-| ota1 | spice/ota1.spice | folded cascode with LVT input pair, SC CMFB, EN1 bias switches on the tail and cascode gates |
-| integ1 | spice/integ1.spice | ota1, Cs1 (4 x 250 fF) and Ci1 (16 x 250 fF) per side, LVT transmission gates, cal mux |
+| ota1 | spice/ota1.spice, layout/ota1.tcl | folded cascode with LVT input pair, SC CMFB, EN1 bias switches on the tail and cascode gates |
+| integ1 | spice/integ1.spice, layout/integ1.tcl | ota1, Cs1 (4 x 250 fF) and Ci1 (16 x 250 fF) per side, LVT transmission gates, cal mux |
 | ota2 | spice/ota2.spice | folded cascode with SC CMFB, always on |
 | integ2 | spice/integ2.spice | ota2, Cs2 (2 units), Cs3 (1 unit) and Ci2 (4 units) per side |
 | comparator | spice/comparator.spice | StrongARM latch, buffers, NAND SR latch |
 | clockgen | spice/clockgen.spice | non-overlapping phases with early phases, RC restore delay, EN1, CLKC |
 | daclogic | spice/daclogic.spice | DP = Y AND P2, DN = YB AND P2 with complements, CAL buffers |
-| sdm_top | spice/sdm_top.spice | wiring only |
+| sdm_top | spice/sdm_top.spice | wiring, with the estimated wire load from the first to the second integrator |
+
+Each op-amp brings out its CMFB sense node (CMSENSE) and its sink gates
+(CMGATE) as two ports, which its integrator joins. The AC benches break the
+common-mode loop there. The drawn blocks' schematics carry no estimated wire
+loads, because their extraction gives them.
 
 ## Ports of sdm_top
 
@@ -96,8 +134,10 @@ first used, it took about 6 minutes alone on one thread.
 
 ## Running it
 
-The sign-off tool `signoff` (on PATH) and ngspice are needed; the project's
-tests use Python 3 with numpy and pytest (`requirements.txt`). Only a final line
+The sign-off tool `signoff` (on PATH), ngspice, Magic, Netgen and KLayout are
+needed, with the sky130A kit under $PDK_ROOT; the project's tests use Python 3
+with numpy and pytest (`requirements.txt`), and the layout picture the klayout
+module of $PYTHON_EXE. Only a final line
 of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in `signoff/pending`.
 
@@ -110,11 +150,26 @@ The tests of the measurement code:
 
     make test
 
+The layout, written to build/layout/integ1.gds and ota1.gds (nothing built is
+committed), and its picture:
+
+    make layout
+    make plots
+
 One bench at one corner is `make bench BENCH=integ1_settle CORNER=ss_cold`, and
-the whole sign-off is `make signoff`, which CI runs through `.ci/run`.
+the whole sign-off is `make signoff` (signoff/integ1.toml, then
+signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
+bench at the crossings of the specification's ranges, outside CI, is
+`make crossings` (results in doc/crossings.rst).
+
+Two planted faults are [[fault]] entries: tests/faults/bias_no_startup.patch
+removes the bias start-up device and fails bias_startup, and
+tests/faults/layout_missing_ci1_unit.patch draws one P-side Ci1 unit as a
+dummy and fails LVS.
 
 ## Documents
 
 - doc/design_note.rst: what changed from the published design for SKY130 at 1.8 V
 - doc/design_review.rst: the plan's review findings and where each stands
 - doc/failures.rst: design failures met, with cause and fix
+- doc/crossings.rst: each block's shortest bench at the crossings of the specification's ranges
