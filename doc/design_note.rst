@@ -105,9 +105,10 @@ integ1 is drawn by layout/integ1.tcl and ota1 by layout/ota1.tcl, both from
 the kit's device generators in Magic. The 40 units of Cs1 and Ci1 form a 10 by 4
 common-centroid array with a ring of dummies, Cs1 in the two centre columns and
 the P and N units of Ci1 alternating like a chessboard, so that every group has
-its centroid at the array's centre. The summing nodes run on metal 4 in
-channels between the rows, each beside its own side's units, with VSS tracks
-between the top-plate and bottom-plate tracks. The P-side switches sit on the
+its centroid at the array's centre. Every net of the array runs on metal 3
+tracks in the channels between the rows, each beside its own side's units, with
+VSS tracks between the top-plate and bottom-plate tracks, and the tracks meet
+in metal 4 trunks beside the array, the summing nodes innermost. The P-side switches sit on the
 left and the N-side switches mirror them on the right. ota1's input pair is an
 A B B A row of four halves with a dummy at each end, and its two output
 branches mirror each other about the pair's axis.
