@@ -77,13 +77,13 @@ let settle_us = vecmax(both)
 * steps against a (x - y) 0.9 V = 0.45 V
 let step_down_error_pct = 100*(-step1 - 0.45)/0.45
 let step_up_error_pct = 100*(step2 - 0.45)/0.45
-echo "settle_us = $&settle_us"
-echo "settle_up_us = $&settle_up_us"
-echo "settle_down_us = $&settle_down_us"
 let errors = vector(2)
 let errors[0] = abs(step_up_error_pct)
 let errors[1] = abs(step_down_error_pct)
 let step_error_pct = vecmax(errors)
+echo "settle_us = $&settle_us"
+echo "settle_up_us = $&settle_up_us"
+echo "settle_down_us = $&settle_down_us"
 echo "step_up_error_pct = $&step_up_error_pct"
 echo "step_down_error_pct = $&step_down_error_pct"
 echo "step_error_pct = $&step_error_pct"

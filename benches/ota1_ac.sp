@@ -110,7 +110,6 @@ set gain_db = "$&gain"
 set ugf_mhz = "$&ugf_mhz"
 set gbw_mhz = "$&gbw_mhz"
 set pm_deg = "$&pm"
-
 * in-band thermal noise: white density over the closed-loop noise bandwidth
 * (pi/2 times the loop unity frequency), folded by sampling at 256 kHz so
 * that 1/OSR of it (OSR 256) lands in the 500 Hz band
@@ -142,7 +141,6 @@ let cm_gain = vecmax(tcmdb)
 set cm_gain_db = "$&cm_gain"
 set cm_pm_deg = "$&cm_pm"
 set cm_ugf_mhz = "$&cm_ugf_mhz"
-
 
 * output range: per-side swing from VCM over which the incremental gain of the
 * unity-feedback DC sweep stays within 1% of its value at balance, smaller side
