@@ -94,10 +94,11 @@ the bottom, its input pair in an A B B A row with a dummy at each end.
 top_dc runs at reltol=1e-3 with a 20 ns maximum step and KLU (see
 doc/failures.rst for why the step is capped). At ss_cold on the extracted
 first integrator, alone on one thread, it takes 87,622 time points (11,013
-rejected) and 4 min 37 s. In the CI run above, with every bench and corner side
-by side on 8 cores, it took 328 s at tt, 340 s at ss_cold and 332 s at ff_hot.
-The mus2sdm sign-off took 477 s, integ1's 51 s (with its layout fault), and CI
-as a whole 537 s.
+rejected) and 4 min 37 s. In the last CI run on a clean clone, with every bench and corner side by
+side on 8 cores, it took 248 s at tt, 264 s at ss_cold and 266 s at ff_hot.
+The mus2sdm sign-off took 370 s, integ1's 46 s (with its layout fault), and CI
+as a whole 423 s. The figures in the table above are the same in that run and
+in the one before it.
 
 ## Blocks
 
