@@ -97,8 +97,8 @@ first integrator, alone on one thread, it takes 87,622 time points (11,013
 rejected) and 4 min 37 s. In the last CI run on a clean clone, with every bench and corner side by
 side on 8 cores, it took 248 s at tt, 264 s at ss_cold and 266 s at ff_hot.
 The mus2sdm sign-off took 370 s, integ1's 46 s (with its layout fault), and CI
-as a whole 423 s. The figures in the table above are the same in that run and
-in the one before it.
+as a whole 423 s. Every row's worst, least and greatest figure in that run equals
+the one before it, from which the table above is taken.
 
 ## Blocks
 
