@@ -208,3 +208,14 @@ Magic wrote a resistor layer only once
 Within one Magic session, every GDS written after the first lost the
 res_high_po marker layer, and LVS then saw ota1's resistors as generic poly.
 The layout script writes ota1's GDS from a second Magic run.
+
+A second common-mode loop in the AC bench
+-----------------------------------------
+
+The first common-mode loop measurement in ota1_ac rose at 20 dB a decade up to
+30 kHz, and its first 0 dB crossing came at 268 Hz, so the margin read from it
+was meaningless. The behavioural source that holds the CMFB gate at its DC level
+also followed the output common mode in the AC run, and closed a second loop
+around the one under test. It now sees the output common mode through a low-pass
+of about 1e-13 Hz, and the phase margin is read at the last crossing. Both AC
+benches do this.
