@@ -80,6 +80,16 @@ R2cmdc cm2dc 0 1 noisy=0
 
 .control
 set num_threads=1
+* input-referred noise of the P1 configuration, 1/f band, then the white
+* density well above the 1/f corner
+noise v(o1p,o1n) vi1p dec 20 4 500
+setplot noise2
+let noise_1f = inoise_total * 1e6
+set noise_1f_uv = "$&noise_1f"
+noise v(o1p,o1n) vi1p lin 1 1e6 1e6
+setplot noise3
+let white = inoise_spectrum
+set white = "$&white"
 save o1p o1n g1p g1n m1p m1n o2p o2n g2p g2n m2p m2n cm1s cm1g cm2s cm2g
 + i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vc1) i(vc2) i(vdda2)
 
@@ -132,6 +142,10 @@ let ugf_mhz = ugf / 1e6
 set gain_db = "$&gain"
 set pm_deg = "$&pm"
 set ugf_mhz = "$&ugf_mhz"
+* in-band thermal noise: white density over the closed-loop noise bandwidth
+* of the P1 configuration, folded by sampling so that 1/OSR of it lands in band
+let thermal = sqrt($white * $white * pi / 2 * ugf1 / 256) * 1e6
+set noise_thermal_uv = "$&thermal"
 
 * common-mode loops, voltage then current injection at the CMFB breaks
 * The sense networks have no DC path in an AC run, so the loop gain is quoted
@@ -222,6 +236,8 @@ let ivdda = -iavg * 1e6
 echo "gain_db = $gain_db"
 echo "pm_deg = $pm_deg"
 echo "ugf_mhz = $ugf_mhz"
+echo "noise_1f_uv = $noise_1f_uv"
+echo "noise_thermal_uv = $noise_thermal_uv"
 echo "out_range_v = $out_range_v"
 echo "cm_gain_db = $cm_gain_db"
 echo "cm_pm_deg = $cm_pm_deg"

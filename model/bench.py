@@ -1,0 +1,117 @@
+"""Command benches of the model: block simulations at the corner, the model in
+Icarus, and the measurements. python3 -m model.bench sndr|offset|drift|match"""
+
+import math
+import os
+import subprocess
+import sys
+
+from measure import offset as offset_measure
+from measure import sndr as sndr_measure
+from measure.bitstream import MeasurementError
+from model import blocks
+from model.blocks import ROOT, SimulationError
+
+# amplitude sweep of a coherent sine at bin 25 of 65,536 (97.66 Hz)
+AMPLITUDES_DBFS = [-40, -20, -10, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5]
+RECORD = 65536
+WARMUP = 4096
+SIGNAL_BIN = 25
+
+SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ1_offsets", "comparator_offset"]
+OFFSET_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_offsets", "comparator_offset"]
+DRIFT_TEMPERATURES = [27, -20, 85]
+
+
+class BenchError(Exception):
+    pass
+
+
+def compile_model(folder, name, sources):
+    executable = os.path.join(folder, name)
+    command = ["iverilog", "-g2012", "-o", executable] + [os.path.join(ROOT, source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(executable):
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return executable
+
+
+def run_model(executable, plusargs, folder):
+    command = ["vvp", "-n", executable] + [f"+{argument}" for argument in plusargs]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
+        raise BenchError(f"vvp {os.path.basename(executable)} failed: {text.strip()[-400:]}")
+    return text.splitlines()
+
+
+def sndr_bench(corner):
+    figures = blocks.simulate(corner, SNDR_DECKS, corner.name)
+    params = blocks.parameters(figures, corner)
+    path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
+                                   "from the block runs of this folder")
+    executable = compile_model(corner.folder, "sndr_tb", ["model/sdm_model.sv", "model/sndr_tb.sv"])
+
+    pairs = []
+    records = []
+    peaks = []
+    for amplitude in AMPLITUDES_DBFS:
+        bits = os.path.join(corner.folder, f"bits_{amplitude:+.1f}dBFS.txt")
+        lines = run_model(executable, [f"params={path}", f"amplitude_dbfs={amplitude}",
+                                       f"record={RECORD}", f"warmup={WARMUP}",
+                                       f"signal_bin={SIGNAL_BIN}", f"out={bits}"], corner.folder)
+        peaks.append(integrator_peaks(lines))
+        record = sndr_measure.read_bitstream(bits)
+        records.append(record)
+        pairs.append((amplitude, sndr_measure.sndr_db(record.samples, record.fs_hz, record.signal_hz)))
+
+    index = sndr_measure.peak_index(pairs)
+    sndr_measure.write_spectrum(os.path.join(corner.folder, "spectrum_peak.csv"), records[index])
+    with open(os.path.join(corner.folder, "sndr_sweep.csv"), "w") as handle:
+        handle.write("# SNDR against input amplitude, model, written by model.bench\n")
+        handle.write("amplitude_dbfs,sndr_db,v1_peak_v,v2_peak_v\n")
+        for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
+            handle.write(f"{amplitude:g},{sndr:.3f},{v1:.5f},{v2:.5f}\n")
+    for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
+        print(f"amplitude {amplitude:+.1f} dBFS: SNDR {sndr:.2f} dB, v1 {v1:.3f} V, v2 {v2:.3f} V")
+
+    # per side about VCM, against each op-amp's output range
+    amplitude, sndr = pairs[index]
+    v1, v2 = peaks[index]
+    print(f"sndr_peak_db = {sndr:.2f}")
+    print(f"peak_amplitude_dbfs = {amplitude:.1f}")
+    print(f"v1_peak_v = {v1 / 2:.4f}")
+    print(f"v1_range_v = {params['integ1_output_range'] / 2:.4f}")
+    print(f"v2_peak_v = {v2 / 2:.4f}")
+    print(f"v2_range_v = {params['integ2_output_range'] / 2:.4f}")
+    print(f"ota1_noise_1f_uv = {figures['ota1_ac']['noise_1f_uv']:.3f}")
+    print(f"ota1_noise_thermal_uv = {figures['ota1_ac']['noise_thermal_uv']:.3f}")
+
+
+def integrator_peaks(lines):
+    peaks = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 4 and fields[0] in ("v1_peak", "v2_peak") and fields[2] == "of":
+            peaks[fields[0]] = float(fields[1])
+    if set(peaks) != {"v1_peak", "v2_peak"}:
+        raise BenchError("the model printed no integrator peaks")
+    return peaks["v1_peak"], peaks["v2_peak"]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"sndr": sndr_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m model.bench {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]](blocks.Corner())
+    except (SimulationError, BenchError, MeasurementError, OSError) as error:
+        print(f"model.bench {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

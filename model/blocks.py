@@ -1,0 +1,291 @@
+"""Block simulations for the model at one corner, and the parameters they give."""
+
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+BOLTZMANN = 1.380649e-23
+CLOCK_HZ = 256e3
+OSR = 256
+REFERENCE = 0.9
+BAND_HZ = (4.0, 500.0)
+
+DECKS = {
+    "mim_unit": "model/decks/mim_unit.sp",
+    "ota1_ac": "benches/ota1_ac.sp",
+    "ota2_ac": "benches/ota2_ac.sp",
+    "integ1_settle": "benches/integ1_settle.sp",
+    "integ1_offsets": "model/decks/integ1_offsets.sp",
+    "comparator_offset": "model/decks/comparator_offset.sp",
+}
+
+FIGURES = {
+    "mim_unit": ["unit_ff"],
+    "ota1_ac": ["gain_db", "out_range_v", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "ota2_ac": ["gain_db", "out_range_v", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "integ1_settle": ["step_up_error_pct", "step_down_error_pct"],
+    "integ1_offsets": ["raw_offset_mv", "cal_input_mv", "dac_step_ratio",
+                       "ota1_offset_mv", "ota2_offset_mv"],
+    "comparator_offset": ["offset_mv"],
+}
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted|no such vector"
+                     r"|singular matrix|doAnalyses", re.IGNORECASE)
+SPICE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/", re.IGNORECASE)
+BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+\.spice)\s*$", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """What signoff gives a command bench: header, cells and run folder."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.folder = environment["SIGNOFF_DIR"]
+            self.name = environment["SIGNOFF_CORNER"]
+            self.temperature = float(environment["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"signoff environment incomplete: {error}") from error
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SimulationError(f"no file {path}")
+        os.makedirs(self.folder, exist_ok=True)
+
+    def header_at(self, temperature):
+        """A copy of the corner's header at another temperature."""
+        with open(self.header) as handle:
+            lines = handle.read().splitlines()
+        changed = [f".temp {temperature:g}" if line.lower().startswith(".temp") else line
+                   for line in lines]
+        if changed == lines and temperature != self.temperature:
+            raise SimulationError(f"{self.header} sets no .temp")
+        path = os.path.join(self.folder, f"header_{temperature:g}C.spice")
+        with open(path, "w") as handle:
+            handle.write("\n".join(changed) + "\n")
+        return path
+
+
+def prepare(source, folder, header, netlist, suffix):
+    """A bench deck made runnable on its own: the corner's header and cells
+    included, $ROOT filled in, and the project's schematic includes dropped
+    because the cells file holds every block."""
+    with open(os.path.join(ROOT, source)) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if SPICE_INCLUDE.match(line):
+            continue
+        included = BENCH_INCLUDE.match(line)
+        if included:
+            line = ".include " + prepare_include(included.group(1), folder)
+        body.append(line.replace("$ROOT", ROOT))
+    name = os.path.splitext(os.path.basename(source))[0]
+    path = os.path.join(folder, f"{name}_{suffix}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+    return path
+
+
+def prepare_include(source, folder):
+    with open(os.path.join(ROOT, source)) as handle:
+        lines = [line.replace("$ROOT", ROOT) for line in handle.read().splitlines()
+                 if not SPICE_INCLUDE.match(line)]
+    path = os.path.join(folder, os.path.basename(source))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(corner, names, tag, temperature=None):
+    """Every deck in one ngspice start; returns {deck: {figure: value}}."""
+    header = corner.header if temperature is None else corner.header_at(temperature)
+    folder = corner.folder
+    master = os.path.join(folder, f"blocks_{tag}.sp")
+    lines = [f"* model block runs, {tag}", ".control"]
+    for name in names:
+        deck = prepare(DECKS[name], folder, header, corner.netlist, tag)
+        lines += [f"echo \"@@ deck {name}\"", f"source {deck}", "destroy all", "remcirc"]
+    lines += ["echo \"@@ end\"", ".endc", ".end"]
+    with open(master, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    log = os.path.join(folder, f"blocks_{tag}.log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", master], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read().splitlines()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    return read_figures(text, names, log)
+
+
+def read_figures(lines, names, log):
+    figures = {}
+    deck = None
+    for line in lines:
+        if line.startswith("@@ deck "):
+            deck = line.split()[-1]
+            figures[deck] = {}
+            continue
+        if line.startswith("@@ end"):
+            deck = None
+            continue
+        match = FIGURE_LINE.match(line)
+        if match and deck is not None:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"{log}: {deck}: {line.strip()}") from error
+            if not math.isfinite(value):
+                raise SimulationError(f"{log}: {deck}: {line.strip()}")
+            figures[deck][match.group(1)] = value
+        elif FAILURE.search(line):
+            raise SimulationError(f"{log}: {line.strip()}")
+    for name in names:
+        missing = [figure for figure in FIGURES[name] if figure not in figures.get(name, {})]
+        if missing:
+            raise SimulationError(f"{log}: {name} printed no {', '.join(missing)}")
+    return figures
+
+
+def subcircuit(netlist, cell):
+    """Lines of one subcircuit of the cells file, continuation lines joined."""
+    lines = []
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = fields[1] == cell
+                continue
+            if inside and fields[0].lower() == ".ends":
+                return lines
+            if inside:
+                if fields[0] == "+" and lines:
+                    lines[-1] = lines[-1] + fields[1:]
+                else:
+                    lines.append(fields)
+    raise SimulationError(f"{netlist} has no subcircuit {cell}")
+
+
+def capacitor_units(netlist, cell, plates):
+    """MIM units of cell between each pair of nets, averaged over the two sides."""
+    counts = []
+    for pair in plates:
+        wanted = {net.lower() for net in pair}
+        counts.append(sum(1 for fields in subcircuit(netlist, cell)
+                          if fields[0][0] in "Xx" and "cap_mim_m3_1" in " ".join(fields)
+                          and {net.lower() for net in fields[1:3]} == wanted))
+    if 0 in counts:
+        raise SimulationError(f"{cell} has no MIM unit between {plates[counts.index(0)]}")
+    # the model is differential, so two sides that differ give their mean
+    return sum(counts) / len(counts)
+
+
+def summing_node_parasitic(netlist):
+    """Extracted capacitance on integ1's summing node and Cs1 top plate, per side."""
+    totals = {"sump": 0.0, "sumn": 0.0, "topp": 0.0, "topn": 0.0}
+    capacitors = [fields for fields in subcircuit(netlist, "integ1")
+                  if fields[0][0] in "Cc" and len(fields) >= 4]
+    if not capacitors:
+        raise SimulationError(f"{netlist} holds no extracted capacitance for integ1")
+    for fields in capacitors:
+        for node in fields[1:3]:
+            if node.lower() in totals:
+                totals[node.lower()] += float(fields[3])
+    return 0.5 * sum(totals.values())
+
+
+def flicker_coefficient(noise_1f_uv, noise_thermal_uv, ugf_mhz):
+    """Kf of Kf/f from the noise integrated over the 1/f band, less its white part."""
+    white_density_squared = (noise_thermal_uv * 1e-6) ** 2 * OSR / (math.pi / 2 * ugf_mhz * 1e6)
+    flicker_power = (noise_1f_uv * 1e-6) ** 2 - white_density_squared * (BAND_HZ[1] - BAND_HZ[0])
+    if flicker_power <= 0:
+        raise SimulationError("the 1/f band holds less noise than its white part")
+    return flicker_power / math.log(BAND_HZ[1] / BAND_HZ[0])
+
+
+def parameters(figures, corner, temperature=None, step="settle"):
+    """Model parameters from the block figures, in volts and farads."""
+    temperature = corner.temperature if temperature is None else temperature
+    unit = figures["mim_unit"]["unit_ff"] * 1e-15
+    ota1 = figures["ota1_ac"]
+    offsets = figures["integ1_offsets"]
+
+    # capacitors of one side
+    cs1 = unit * capacitor_units(corner.netlist, "integ1", [("topp", "botp"), ("topn", "botn")])
+    ci1 = unit * capacitor_units(corner.netlist, "integ1", [("sump", "V1P"), ("sumn", "V1N")])
+    c_parasitic = summing_node_parasitic(corner.netlist)
+
+    # settled step of the first integrator against what ratio and gain predict
+    dc_gain1 = 10 ** (ota1["gain_db"] / 20)
+    feedback1 = ci1 / (ci1 + cs1 + c_parasitic)
+    predicted = (cs1 / ci1) / 0.25 / (1.0 + 1.0 / (dc_gain1 * feedback1))
+    if step == "settle":
+        settle = figures["integ1_settle"]
+        measured = 1.0 + 0.005 * (settle["step_up_error_pct"] + settle["step_down_error_pct"])
+    else:
+        measured = offsets["dac_step_ratio"]
+
+    ota1_offset = offsets["ota1_offset_mv"] * 1e-3
+    params = {
+        "clock_hz": CLOCK_HZ,
+        "reference": REFERENCE,
+        "temperature": temperature,
+        "integ1_switch_offset": offsets["raw_offset_mv"] * 1e-3 - ota1_offset,
+        "cal_input": (offsets["raw_offset_mv"] + offsets["cal_input_mv"]) * 1e-3 - ota1_offset,
+        "integ1_c_sample": cs1,
+        "integ1_c_dac": cs1,
+        "integ1_c_top": cs1,
+        "integ1_c_integrate": ci1,
+        "integ1_c_parasitic": c_parasitic,
+        "integ1_dc_gain": dc_gain1,
+        "integ1_settled_step": measured / predicted,
+        "integ1_offset": ota1_offset,
+        "integ1_white_sigma": ota1["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
+        "integ1_flicker_kf": flicker_coefficient(ota1["noise_1f_uv"], ota1["noise_thermal_uv"],
+                                                 ota1["ugf_mhz"]),
+        "integ1_output_range": 2 * ota1["out_range_v"],
+    }
+    if "ota2_ac" in figures:
+        ota2 = figures["ota2_ac"]
+        cs2 = unit * capacitor_units(corner.netlist, "integ2", [("TOP2P", "BOT2P"), ("TOP2N", "BOT2N")])
+        cs3 = unit * capacitor_units(corner.netlist, "integ2", [("TOP3P", "BOT3P"), ("TOP3N", "BOT3N")])
+        ci2 = unit * capacitor_units(corner.netlist, "integ2", [("SUMP", "V2P"), ("SUMN", "V2N")])
+        params.update({
+            "comparator_offset": figures["comparator_offset"]["offset_mv"] * 1e-3,
+            "integ2_c_sample": cs2,
+            "integ2_c_dac": cs3,
+            "integ2_c_top": cs2 + cs3,
+            "integ2_c_integrate": ci2,
+            # the schematic's estimated wire load on the summing node
+            "integ2_c_parasitic": 20e-15,
+            "integ2_dc_gain": 10 ** (ota2["gain_db"] / 20),
+            "integ2_settled_step": 1.0,
+            "integ2_offset": offsets["ota2_offset_mv"] * 1e-3,
+            "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
+            "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
+                                                     ota2["ugf_mhz"]),
+            "integ2_output_range": 2 * ota2["out_range_v"],
+        })
+    return params
+
+
+def write_parameters(params, path, corner, note):
+    with open(path, "w") as handle:
+        handle.write(f"# model parameters at {corner.name}, {note}; written by model.blocks\n")
+        for name, value in params.items():
+            handle.write(f"{name} {value:.9g}\n")
+    return path

@@ -1,0 +1,240 @@
+// Real-number model of the mus2sdm loop, one update per clock cycle.
+//
+// The two integrators follow v1(n+1) = v1(n) + a (x(n) - y(n)) and
+// v2(n+1) = v2(n) + c v1(n) - b y(n), with y(n+1) = sign(v2(n+1)), and carry
+// what the block simulations at one corner give: capacitor ratios, leak from
+// the op-amp's DC gain, the settled step, offsets, kT/C and op-amp noise, and
+// clipping at each op-amp's output range. Every value comes from the file
+// named by +params=FILE, one "name value" pair a line, in volts and farads.
+//
+// ngspice has no periodic noise analysis and its devices are silent in
+// transient, so the op-amp noise here is an estimate from .noise: a seeded
+// white sequence at the folded in-band density, and a 1/f sequence shaped to
+// the .noise spectrum by a bank of first-order sections.
+
+`timescale 1ns / 1ps
+
+function automatic real model_param(input string name);
+  integer fd;
+  string path;
+  string line;
+  string key;
+  real value;
+
+  if (!$value$plusargs("params=%s", path))
+    $fatal(1, "sdm_model: no +params=FILE");
+  fd = $fopen(path, "r");
+  if (fd == 0)
+    $fatal(1, "sdm_model: cannot open %s", path);
+  while ($fgets(line, fd)) begin
+    if (line.len() < 2 || line[0] == "#")
+      continue;
+    if ($sscanf(line, "%s %f", key, value) != 2)
+      $fatal(1, "sdm_model: unreadable line in %s: %s", path, line);
+    if (key == name) begin
+      $fclose(fd);
+      return value;
+    end
+  end
+  $fclose(fd);
+  $fatal(1, "sdm_model: %s has no %s", path, name);
+  return 0.0;
+endfunction
+
+// One switched-capacitor integrator, fully differential, sampled as its
+// integrating phase ends (clk rising). x is its input as the phase ends and
+// y the DAC select of the phase.
+module sdm_integrator #(
+  parameter string NAME = "integ1",
+  parameter integer SEED_SAMPLING = 1,
+  parameter integer SEED_WHITE = 2,
+  parameter integer SEED_FLICKER = 3
+) (
+  input  logic clk,
+  input  real  x,
+  input  logic y,
+  output real  v
+);
+  localparam integer SECTIONS = 12;
+  localparam real BOLTZMANN = 1.380649e-23;
+
+  // $dist_normal returns an integer: draw with a deviation of 1e6 and scale back
+  localparam integer SCALE = 1000000;
+
+  // capacitors of one side, from the schematic and the extraction: the one
+  // that samples x, the one that takes the DAC charge, all that switch onto the
+  // summing node (Cs1 is both for the first integrator), and the top-plate
+  // parasitic of the summing node
+  real c_sample;
+  real c_dac;
+  real c_top;
+  real c_integrate;
+  real c_parasitic;
+
+  // op-amp and block figures at the corner
+  real dc_gain;
+  real settled_step;
+  real offset;
+  real white_sigma;
+  real flicker_kf;
+  real output_range;
+  real reference;
+  real temperature;
+
+  // derived loop coefficients
+  real feedback;
+  real settled;
+  real input_gain;
+  real dac_gain;
+  real opamp_gain;
+  real pole;
+  real ktc_sigma;
+
+  // 1/f bank
+  real flicker_pole[SECTIONS];
+  real flicker_drive[SECTIONS];
+  real flicker_state[SECTIONS];
+
+  integer seed_sampling = SEED_SAMPLING;
+  integer seed_white = SEED_WHITE;
+  integer seed_flicker = SEED_FLICKER;
+  bit noiseless;
+
+  real opamp_error;
+  real sampling_error;
+  real flicker;
+  real next;
+  integer k;
+
+  initial begin
+    c_sample = model_param({NAME, "_c_sample"});
+    c_dac = model_param({NAME, "_c_dac"});
+    c_top = model_param({NAME, "_c_top"});
+    c_integrate = model_param({NAME, "_c_integrate"});
+    c_parasitic = model_param({NAME, "_c_parasitic"});
+    dc_gain = model_param({NAME, "_dc_gain"});
+    settled_step = model_param({NAME, "_settled_step"});
+    offset = model_param({NAME, "_offset"});
+    white_sigma = model_param({NAME, "_white_sigma"});
+    flicker_kf = model_param({NAME, "_flicker_kf"});
+    output_range = model_param({NAME, "_output_range"});
+    reference = model_param("reference");
+    temperature = model_param("temperature");
+    noiseless = $test$plusargs("noiseless");
+
+    // Finite gain: with the summing node at -v/A, the charge balance of one
+    // integration gives v(n+1) (1 + 1/(A beta)) = v(n) (1 + (1 + Cp/Ci)/A)
+    // + input charge / Ci, so the integrator leaks and its gain falls. The
+    // settled step measured on the transistors takes up what is left.
+    feedback = c_integrate / (c_integrate + c_top + c_parasitic);
+    settled = settled_step / (1.0 + 1.0 / (dc_gain * feedback));
+    input_gain = settled * c_sample / c_integrate;
+    dac_gain = settled * c_dac / c_integrate;
+    opamp_gain = settled * c_top / c_integrate;
+    pole = (1.0 + (1.0 + c_parasitic / c_integrate) / dc_gain) / (1.0 + 1.0 / (dc_gain * feedback));
+
+    // kT/C of both phases on both sides of every switched capacitor, as
+    // charge, referred to the input through c_sample
+    ktc_sigma = $sqrt(4.0 * BOLTZMANN * (temperature + 273.15) * c_top) / c_sample;
+
+    // Lorentzians two a decade from 0.1 Hz carry Kf ln(sqrt(10)) each, which
+    // sums to Kf/f within a fraction of a dB between them.
+    for (k = 0; k < SECTIONS; k++) begin
+      flicker_pole[k] = $exp(-2.0 * 3.14159265358979 * 0.1 * 10.0 ** (k / 2.0)
+                             / model_param("clock_hz"));
+      flicker_drive[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0 * (1.0 - flicker_pole[k] ** 2));
+      flicker_state[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0) * $dist_normal(seed_flicker, 0, SCALE) / 1.0e6;
+    end
+    v = 0.0;
+  end
+
+  always @(posedge clk) begin
+    // op-amp error at the summing node, and sampled noise at the input
+    flicker = 0.0;
+    for (k = 0; k < SECTIONS; k++) begin
+      flicker_state[k] = flicker_pole[k] * flicker_state[k]
+                         + flicker_drive[k] * $dist_normal(seed_flicker, 0, SCALE) / 1.0e6;
+      flicker += flicker_state[k];
+    end
+    opamp_error = offset;
+    sampling_error = 0.0;
+    if (!noiseless) begin
+      opamp_error += flicker + white_sigma * $dist_normal(seed_white, 0, SCALE) / 1.0e6;
+      sampling_error = ktc_sigma * $dist_normal(seed_sampling, 0, SCALE) / 1.0e6;
+    end
+
+    next = pole * v + input_gain * (x + sampling_error) + opamp_gain * opamp_error
+           - dac_gain * (y ? reference : -reference);
+
+    // clipping at the op-amp's output range
+    if (next > output_range)
+      next = output_range;
+    if (next < -output_range)
+      next = -output_range;
+    v = next;
+  end
+endmodule
+
+// The modulator: calibration mux, two integrators and the comparator.
+module sdm_model (
+  input  logic clk,
+  input  real  vin,
+  input  logic cal,
+  output logic y
+);
+  real input_switch_offset;
+  real cal_input;
+  real comparator_offset;
+  real sampled;
+  real v1;
+  real v2;
+
+  initial begin
+    input_switch_offset = model_param("integ1_switch_offset");
+    cal_input = model_param("cal_input");
+    comparator_offset = model_param("comparator_offset");
+    sampled = 0.0;
+    y = 1'b0;
+  end
+
+  // Cs1 samples as P1 ends (clk falling); with CAL high its bottom plates
+  // see the calibration short, which the transistors give at this corner.
+  always @(negedge clk)
+    sampled = cal ? cal_input : vin + input_switch_offset;
+
+  sdm_integrator #(
+    .NAME("integ1"),
+    .SEED_SAMPLING(11),
+    .SEED_WHITE(12),
+    .SEED_FLICKER(13)
+  ) integ1 (
+    .clk(clk),
+    .x(sampled),
+    .y(y),
+    .v(v1)
+  );
+
+  // Cs2 holds v1 from the end of the previous integration; the nonblocking
+  // order is kept by reading v1 before integ1 updates it.
+  real v1_held;
+  always @(negedge clk)
+    v1_held = v1;
+
+  sdm_integrator #(
+    .NAME("integ2"),
+    .SEED_SAMPLING(21),
+    .SEED_WHITE(22),
+    .SEED_FLICKER(23)
+  ) integ2 (
+    .clk(clk),
+    .x(v1_held),
+    .y(y),
+    .v(v2)
+  );
+
+  // CLKC rises a few gate delays after P2 falls
+  always @(posedge clk) begin
+    #20;
+    y = (v2 + comparator_offset) > 0.0;
+  end
+endmodule
