@@ -81,6 +81,11 @@ let errors = vector(2)
 let errors[0] = abs(step_up_error_pct)
 let errors[1] = abs(step_down_error_pct)
 let step_error_pct = vecmax(errors)
+* waveform for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata integ1_settle.txt d v(en1) v(p2e)
+
 echo "settle_us = $&settle_us"
 echo "settle_up_us = $&settle_up_us"
 echo "settle_down_us = $&settle_down_us"

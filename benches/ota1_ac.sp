@@ -107,6 +107,9 @@ let ugf_mhz = ugf / 1e6
 let gbw_mhz = gbw / 1e6
 let pm = 180 + phu
 set gain_db = "$&gain"
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop.txt tdb tph
 set ugf_mhz = "$&ugf_mhz"
 set gbw_mhz = "$&gbw_mhz"
 set pm_deg = "$&pm"

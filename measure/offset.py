@@ -81,6 +81,27 @@ def offsets(words, count=AVERAGED_WORDS):
     return Offsets(float(raw), float(calibrated), int(words.cal_error[-1]))
 
 
+def calibrated_mean_uv(words, count=AVERAGED_WORDS):
+    """Mean of the first count words of a log taken after the calibration."""
+    if np.any(words.cal_busy):
+        raise MeasurementError("a word after the calibration has cal_busy = 1")
+    if len(words.data) < count:
+        raise MeasurementError(f"{len(words.data)} words, {count} needed")
+    return float(words.data[:count].mean() * words.lsb_uv)
+
+
+def drift_uv_per_c(reference_temperature, reference_uv, later):
+    """Largest change of the calibrated offset per degree, over (temperature, offset_uv) pairs."""
+    if not later:
+        raise MeasurementError("no temperature to compare with the calibration's")
+    slopes = []
+    for temperature, offset_uv in later:
+        if temperature == reference_temperature:
+            raise MeasurementError(f"{temperature} C is the calibration's own temperature")
+        slopes.append(abs(offset_uv - reference_uv) / abs(temperature - reference_temperature))
+    return max(slopes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.offset",
                                      description="Offset before and after the calibration cycle in a words log.")

@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 
+from measure import match as match_measure
 from measure import offset as offset_measure
 from measure import sndr as sndr_measure
 from measure.bitstream import MeasurementError
@@ -21,6 +22,10 @@ SIGNAL_BIN = 25
 SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ1_offsets", "comparator_offset"]
 OFFSET_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_offsets", "comparator_offset"]
 DRIFT_TEMPERATURES = [27, -20, 85]
+MATCH_DECKS = ["mim_unit", "ota1_ac", "integ1_offsets", "top_match"]
+
+# the DC input of top_match, +0.4 FS
+MATCH_INPUT_V = 0.36
 
 
 class BenchError(Exception):
@@ -28,8 +33,10 @@ class BenchError(Exception):
 
 
 def compile_model(folder, name, sources):
+    """Icarus build with the testbench name as the one top level."""
     executable = os.path.join(folder, name)
-    command = ["iverilog", "-g2012", "-o", executable] + [os.path.join(ROOT, source) for source in sources]
+    command = ["iverilog", "-g2012", "-s", name, "-o", executable] + \
+        [os.path.join(ROOT, source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(executable):
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
@@ -88,6 +95,85 @@ def sndr_bench(corner):
     print(f"ota1_noise_thermal_uv = {figures['ota1_ac']['noise_thermal_uv']:.3f}")
 
 
+def offset_bench(corner):
+    figures = blocks.simulate(corner, OFFSET_DECKS, corner.name)
+    params = blocks.parameters(figures, corner, step="dac")
+    path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
+                                   "from the block runs of this folder")
+    executable = compile_model(corner.folder, "offset_tb",
+                               ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
+    words = os.path.join(corner.folder, "words.txt")
+    run_model(executable, [f"params={path}", f"words={words}"], corner.folder)
+    result = offset_measure.offsets(offset_measure.read_words(words))
+
+    print(f"offset_raw_uv = {abs(result.raw_signed_uv):.3f}")
+    print(f"offset_raw_signed_uv = {result.raw_signed_uv:.3f}")
+    print(f"offset_cal_uv = {abs(result.cal_signed_uv):.3f}")
+    print(f"offset_cal_signed_uv = {result.cal_signed_uv:.3f}")
+    print(f"cal_error = {result.cal_error}")
+    print(f"integ1_raw_offset_uv = {1e3 * figures['integ1_offsets']['raw_offset_mv']:.3f}")
+    print(f"cal_input_uv = {1e3 * figures['integ1_offsets']['cal_input_mv']:.3f}")
+
+
+def drift_bench(corner):
+    runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, DRIFT_TEMPERATURES)
+    reference, *others = DRIFT_TEMPERATURES
+    paths = {}
+    for temperature, figures in runs.items():
+        params = blocks.parameters(figures, corner, temperature=temperature, step="dac")
+        paths[temperature] = blocks.write_parameters(
+            params, os.path.join(corner.folder, f"model_params_{temperature:g}C.txt"), corner,
+            f"at {temperature:g} C, from the block runs of this folder")
+    executable = compile_model(corner.folder, "offset_tb",
+                               ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
+
+    # calibrated at the reference, then run cold and hot with the stored offset
+    names = {others[0]: "cold", others[1]: "hot"}
+    logs = {temperature: os.path.join(corner.folder, f"words_{temperature:g}C.txt")
+            for temperature in DRIFT_TEMPERATURES}
+    plusargs = [f"params={paths[reference]}", f"words={logs[reference]}"]
+    for temperature, name in names.items():
+        plusargs += [f"params_{name}={paths[temperature]}", f"words_{name}={logs[temperature]}"]
+    run_model(executable, plusargs, corner.folder)
+
+    calibrated = offset_measure.offsets(offset_measure.read_words(logs[reference]))
+    later = [(temperature, offset_measure.calibrated_mean_uv(offset_measure.read_words(logs[temperature])))
+             for temperature in names]
+    for temperature, offset_uv in [(reference, calibrated.cal_signed_uv)] + later:
+        print(f"calibrated offset at {temperature:g} C: {offset_uv:.3f} uV")
+    print(f"drift_uv_per_c = "
+          f"{offset_measure.drift_uv_per_c(reference, calibrated.cal_signed_uv, later):.4f}")
+    print(f"cal_error = {calibrated.cal_error}")
+
+
+def match_bench(corner):
+    figures = blocks.simulate(corner, MATCH_DECKS, corner.name)
+    params = blocks.parameters(figures, corner, step="dac")
+    path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
+                                   "from the block runs of this folder")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    v1, y = match_measure.read_run(os.path.join(corner.folder, "top_match.txt"), vdd)
+    start, selects, transistor = match_measure.compared(v1, y)
+
+    stream = os.path.join(corner.folder, "match_stream.txt")
+    with open(stream, "w") as handle:
+        handle.write("".join(f"{int(select)}\n" for select in selects))
+    executable = compile_model(corner.folder, "match_tb", ["model/sdm_model.sv", "model/match_tb.sv"])
+    modelled = os.path.join(corner.folder, "match_model.txt")
+    run_model(executable, [f"params={path}", f"stream={stream}", f"out={modelled}",
+                           f"vin={MATCH_INPUT_V}", f"start={start}", "noiseless"], corner.folder)
+    with open(modelled) as handle:
+        model_v1 = [float(line) for line in handle]
+
+    with open(os.path.join(corner.folder, "match.csv"), "w") as handle:
+        handle.write("# V1 at the end of each integration, written by model.bench\n")
+        handle.write("integration,y,transistor_v,model_v\n")
+        for number, (select, measured, modelled_v1) in enumerate(zip(selects, transistor, model_v1)):
+            handle.write(f"{number + 1},{int(select)},{measured:.7f},{modelled_v1:.7f}\n")
+    print(f"error_mv = {match_measure.error_mv(model_v1, transistor):.4f}")
+    print(f"final_error_mv = {1e3 * abs(model_v1[-1] - transistor[-1]):.4f}")
+
+
 def integrator_peaks(lines):
     peaks = {}
     for line in lines:
@@ -101,7 +187,7 @@ def integrator_peaks(lines):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"sndr": sndr_bench}
+    benches = {"sndr": sndr_bench, "offset": offset_bench, "drift": drift_bench, "match": match_bench}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m model.bench {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -20,6 +20,7 @@ DECKS = {
     "integ1_settle": "benches/integ1_settle.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
+    "top_match": "model/decks/top_match.sp",
 }
 
 FIGURES = {
@@ -30,12 +31,13 @@ FIGURES = {
     "integ1_offsets": ["raw_offset_mv", "cal_input_mv", "dac_step_ratio",
                        "ota1_offset_mv", "ota2_offset_mv"],
     "comparator_offset": ["offset_mv"],
+    "top_match": ["match_samples"],
 }
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted|no such vector"
                      r"|singular matrix|doAnalyses", re.IGNORECASE)
-SPICE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/", re.IGNORECASE)
+SPICE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/(\w+)\.spice\s*$", re.IGNORECASE)
 BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+\.spice)\s*$", re.IGNORECASE)
 
 
@@ -74,19 +76,31 @@ class Corner:
         return path
 
 
+def cells_in(netlist):
+    with open(netlist) as handle:
+        return {line.split()[1] for line in handle if line.lower().startswith(".subckt ")}
+
+
+def keep(line, cells):
+    """False for an include of a block that the cells file already holds."""
+    included = SPICE_INCLUDE.match(line)
+    return not (included and included.group(1) in cells)
+
+
 def prepare(source, folder, header, netlist, suffix):
     """A bench deck made runnable on its own: the corner's header and cells
-    included, $ROOT filled in, and the project's schematic includes dropped
-    because the cells file holds every block."""
+    included, $ROOT filled in, and the schematic includes of listed blocks
+    dropped, because the cells file holds them (extracted where drawn)."""
+    cells = cells_in(netlist)
     with open(os.path.join(ROOT, source)) as handle:
         lines = handle.read().splitlines()
     body = []
     for line in lines[1:]:
-        if SPICE_INCLUDE.match(line):
+        if not keep(line, cells):
             continue
         included = BENCH_INCLUDE.match(line)
         if included:
-            line = ".include " + prepare_include(included.group(1), folder)
+            line = ".include " + prepare_include(included.group(1), folder, cells)
         body.append(line.replace("$ROOT", ROOT))
     name = os.path.splitext(os.path.basename(source))[0]
     path = os.path.join(folder, f"{name}_{suffix}.sp")
@@ -95,25 +109,29 @@ def prepare(source, folder, header, netlist, suffix):
     return path
 
 
-def prepare_include(source, folder):
+def prepare_include(source, folder, cells):
     with open(os.path.join(ROOT, source)) as handle:
         lines = [line.replace("$ROOT", ROOT) for line in handle.read().splitlines()
-                 if not SPICE_INCLUDE.match(line)]
+                 if keep(line, cells)]
     path = os.path.join(folder, os.path.basename(source))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
 
 
-def simulate(corner, names, tag, temperature=None):
-    """Every deck in one ngspice start; returns {deck: {figure: value}}."""
-    header = corner.header if temperature is None else corner.header_at(temperature)
+def simulate(corner, names, tag, temperatures=None):
+    """Every deck, at each temperature, in one ngspice start. Returns
+    {deck: {figure: value}}, or {temperature: {deck: ...}} for a list."""
+    runs = [(None, corner.header)] if temperatures is None else \
+        [(temperature, corner.header_at(temperature)) for temperature in temperatures]
     folder = corner.folder
     master = os.path.join(folder, f"blocks_{tag}.sp")
     lines = [f"* model block runs, {tag}", ".control"]
-    for name in names:
-        deck = prepare(DECKS[name], folder, header, corner.netlist, tag)
-        lines += [f"echo \"@@ deck {name}\"", f"source {deck}", "destroy all", "remcirc"]
+    for temperature, header in runs:
+        suffix = tag if temperature is None else f"{tag}_{temperature:g}C"
+        for name in names:
+            deck = prepare(DECKS[name], folder, header, corner.netlist, suffix)
+            lines += [f"echo \"@@ deck {suffix} {name}\"", f"source {deck}", "destroy all", "remcirc"]
     lines += ["echo \"@@ end\"", ".endc", ".end"]
     with open(master, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -126,35 +144,45 @@ def simulate(corner, names, tag, temperature=None):
         text = handle.read().splitlines()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    return read_figures(text, names, log)
+    figures = read_figures(text, log)
+    results = {}
+    for temperature, _ in runs:
+        suffix = tag if temperature is None else f"{tag}_{temperature:g}C"
+        results[temperature] = check_figures(figures.get(suffix, {}), names, f"{log} ({suffix})")
+    return results[None] if temperatures is None else results
 
 
-def read_figures(lines, names, log):
+def read_figures(lines, log):
+    """{run: {deck: {figure: value}}} from the master deck's output."""
     figures = {}
-    deck = None
+    current = None
     for line in lines:
         if line.startswith("@@ deck "):
-            deck = line.split()[-1]
-            figures[deck] = {}
+            _, _, run, deck = line.split()
+            current = figures.setdefault(run, {}).setdefault(deck, {})
             continue
         if line.startswith("@@ end"):
-            deck = None
+            current = None
             continue
         match = FIGURE_LINE.match(line)
-        if match and deck is not None:
+        if match and current is not None:
             try:
                 value = float(match.group(2))
             except ValueError as error:
-                raise SimulationError(f"{log}: {deck}: {line.strip()}") from error
+                raise SimulationError(f"{log}: {line.strip()}") from error
             if not math.isfinite(value):
-                raise SimulationError(f"{log}: {deck}: {line.strip()}")
-            figures[deck][match.group(1)] = value
+                raise SimulationError(f"{log}: {line.strip()}")
+            current[match.group(1)] = value
         elif FAILURE.search(line):
             raise SimulationError(f"{log}: {line.strip()}")
+    return figures
+
+
+def check_figures(figures, names, where):
     for name in names:
         missing = [figure for figure in FIGURES[name] if figure not in figures.get(name, {})]
         if missing:
-            raise SimulationError(f"{log}: {name} printed no {', '.join(missing)}")
+            raise SimulationError(f"{where}: {name} printed no {', '.join(missing)}")
     return figures
 
 

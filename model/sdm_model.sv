@@ -5,7 +5,8 @@
 // what the block simulations at one corner give: capacitor ratios, leak from
 // the op-amp's DC gain, the settled step, offsets, kT/C and op-amp noise, and
 // clipping at each op-amp's output range. Every value comes from the file
-// named by +params=FILE, one "name value" pair a line, in volts and farads.
+// named by +params=FILE, one "name value" pair a line, in volts and farads. A
+// testbench can load another file with load(), for a change of temperature.
 //
 // ngspice has no periodic noise analysis and its devices are silent in
 // transient, so the op-amp noise here is an estimate from .noise: a seeded
@@ -14,15 +15,19 @@
 
 `timescale 1ns / 1ps
 
-function automatic real model_param(input string name);
-  integer fd;
+function automatic string parameter_file();
   string path;
+  if (!$value$plusargs("params=%s", path))
+    $fatal(1, "sdm_model: no +params=FILE");
+  return path;
+endfunction
+
+function automatic real model_param(input string path, input string name);
+  integer fd;
   string line;
   string key;
   real value;
 
-  if (!$value$plusargs("params=%s", path))
-    $fatal(1, "sdm_model: no +params=FILE");
   fd = $fopen(path, "r");
   if (fd == 0)
     $fatal(1, "sdm_model: cannot open %s", path);
@@ -106,21 +111,20 @@ module sdm_integrator #(
   real next;
   integer k;
 
-  initial begin
-    c_sample = model_param({NAME, "_c_sample"});
-    c_dac = model_param({NAME, "_c_dac"});
-    c_top = model_param({NAME, "_c_top"});
-    c_integrate = model_param({NAME, "_c_integrate"});
-    c_parasitic = model_param({NAME, "_c_parasitic"});
-    dc_gain = model_param({NAME, "_dc_gain"});
-    settled_step = model_param({NAME, "_settled_step"});
-    offset = model_param({NAME, "_offset"});
-    white_sigma = model_param({NAME, "_white_sigma"});
-    flicker_kf = model_param({NAME, "_flicker_kf"});
-    output_range = model_param({NAME, "_output_range"});
-    reference = model_param("reference");
-    temperature = model_param("temperature");
-    noiseless = $test$plusargs("noiseless");
+  task automatic load(input string path);
+    c_sample = model_param(path, {NAME, "_c_sample"});
+    c_dac = model_param(path, {NAME, "_c_dac"});
+    c_top = model_param(path, {NAME, "_c_top"});
+    c_integrate = model_param(path, {NAME, "_c_integrate"});
+    c_parasitic = model_param(path, {NAME, "_c_parasitic"});
+    dc_gain = model_param(path, {NAME, "_dc_gain"});
+    settled_step = model_param(path, {NAME, "_settled_step"});
+    offset = model_param(path, {NAME, "_offset"});
+    white_sigma = model_param(path, {NAME, "_white_sigma"});
+    flicker_kf = model_param(path, {NAME, "_flicker_kf"});
+    output_range = model_param(path, {NAME, "_output_range"});
+    reference = model_param(path, "reference");
+    temperature = model_param(path, "temperature");
 
     // Finite gain: with the summing node at -v/A, the charge balance of one
     // integration gives v(n+1) (1 + 1/(A beta)) = v(n) (1 + (1 + Cp/Ci)/A)
@@ -141,10 +145,16 @@ module sdm_integrator #(
     // sums to Kf/f within a fraction of a dB between them.
     for (k = 0; k < SECTIONS; k++) begin
       flicker_pole[k] = $exp(-2.0 * 3.14159265358979 * 0.1 * 10.0 ** (k / 2.0)
-                             / model_param("clock_hz"));
+                             / model_param(path, "clock_hz"));
       flicker_drive[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0 * (1.0 - flicker_pole[k] ** 2));
-      flicker_state[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0) * $dist_normal(seed_flicker, 0, SCALE) / 1.0e6;
     end
+  endtask
+
+  initial begin
+    noiseless = $test$plusargs("noiseless");
+    load(parameter_file());
+    for (k = 0; k < SECTIONS; k++)
+      flicker_state[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0) * $dist_normal(seed_flicker, 0, SCALE) / 1.0e6;
     v = 0.0;
   end
 
@@ -189,10 +199,20 @@ module sdm_model (
   real v1;
   real v2;
 
+  task automatic load_own(input string path);
+    input_switch_offset = model_param(path, "integ1_switch_offset");
+    cal_input = model_param(path, "cal_input");
+    comparator_offset = model_param(path, "comparator_offset");
+  endtask
+
+  task automatic load(input string path);
+    load_own(path);
+    integ1.load(path);
+    integ2.load(path);
+  endtask
+
   initial begin
-    input_switch_offset = model_param("integ1_switch_offset");
-    cal_input = model_param("cal_input");
-    comparator_offset = model_param("comparator_offset");
+    load_own(parameter_file());
     sampled = 0.0;
     y = 1'b0;
   end
