@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mus2sdm.toml
 CORNER ?= tt
 
-.PHONY: top test layout bench signoff crossings plots lock clean
+.PHONY: top test layout bench model decim flow signoff crossings plots datasheet lock clean
 
 # whole modulator at the typical corner: bitstream mean and VDDA current
 top: layout
@@ -28,6 +28,21 @@ build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the model's benches at one corner, e.g. make model CORNER=ss_cold
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model_offset --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) model_match --corner $(CORNER)
+
+# decimator testbench and reset test in Icarus
+decim:
+	signoff sim $(CONFIG) decim_bench --corner tt
+	signoff sim $(CONFIG) decim_reset --corner tt
+
+# decimator through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
+
 signoff: layout
 	signoff run signoff/integ1.toml
 	signoff run $(CONFIG)
@@ -37,8 +52,9 @@ crossings: layout
 	mkdir -p build
 	signoff run crossings/crossings.toml -v 2>&1 | tee build/crossings.log
 
-# layout picture for the datasheet
+# datasheet plots from the last sign-off run, and the layout picture
 plots: layout
+	$(PYTHON) doc/plots/datasheet.py build/signoff/mus2sdm/spec doc/plots
 	$(PYTHON_KLAYOUT) doc/plots/layout_png.py build/layout/integ1.gds doc/plots/integ1_layout.png
 
 lock:

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from measure.bitstream import MeasurementError
+from measure import offset
 from measure.offset import offsets, read_words
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -156,3 +157,17 @@ def test_command_fails_on_a_garbled_log():
     assert result.returncode != 0
     assert "offset_cal_uv" not in result.stdout
     assert "line 4:" in result.stderr
+
+
+def test_drift_is_the_largest_slope_in_either_order():
+    later = [(-20, 47.0), (85, -11.0)]
+    # 47 uV over 47 C against 11 uV over 58 C
+    assert offset.drift_uv_per_c(27, 0.0, later) == pytest.approx(1.0)
+    assert offset.drift_uv_per_c(27, 0.0, later[::-1]) == pytest.approx(1.0)
+
+
+def test_drift_without_other_temperatures_fails():
+    with pytest.raises(MeasurementError):
+        offset.drift_uv_per_c(27, 0.0, [])
+    with pytest.raises(MeasurementError):
+        offset.drift_uv_per_c(27, 0.0, [(27, 3.0)])
