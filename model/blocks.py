@@ -120,59 +120,45 @@ def prepare_include(source, folder, cells):
 
 
 def simulate(corner, names, tag, temperatures=None):
-    """Every deck, at each temperature, in one ngspice start. Returns
-    {deck: {figure: value}}, or {temperature: {deck: ...}} for a list."""
+    """Every deck at each temperature, one ngspice start a deck. Returns
+    {deck: {figure: value}}, or {temperature: {deck: ...}} for a list.
+
+    One start for all decks would save little: options that a deck sets
+    (KLU, trtol) stay set for the decks sourced after it, and a .noise after
+    KLU stalled in gmin stepping."""
     runs = [(None, corner.header)] if temperatures is None else \
         [(temperature, corner.header_at(temperature)) for temperature in temperatures]
-    folder = corner.folder
-    master = os.path.join(folder, f"blocks_{tag}.sp")
-    lines = [f"* model block runs, {tag}", ".control"]
+    results = {}
     for temperature, header in runs:
         suffix = tag if temperature is None else f"{tag}_{temperature:g}C"
+        figures = {}
         for name in names:
-            deck = prepare(DECKS[name], folder, header, corner.netlist, suffix)
-            lines += [f"echo \"@@ deck {suffix} {name}\"", f"source {deck}", "destroy all", "remcirc"]
-    lines += ["echo \"@@ end\"", ".endc", ".end"]
-    with open(master, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-    log = os.path.join(folder, f"blocks_{tag}.log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", master], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read().splitlines()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    figures = read_figures(text, log)
-    results = {}
-    for temperature, _ in runs:
-        suffix = tag if temperature is None else f"{tag}_{temperature:g}C"
-        results[temperature] = check_figures(figures.get(suffix, {}), names, f"{log} ({suffix})")
+            deck = prepare(DECKS[name], corner.folder, header, corner.netlist, suffix)
+            log = os.path.splitext(deck)[0] + ".log"
+            with open(log, "w") as output:
+                result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, stdout=output,
+                                        stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+            with open(log) as handle:
+                figures[name] = read_figures(handle.read().splitlines(), log)
+        results[temperature] = check_figures(figures, names, suffix)
     return results[None] if temperatures is None else results
 
 
 def read_figures(lines, log):
-    """{run: {deck: {figure: value}}} from the master deck's output."""
+    """{figure: value} from a deck's output; any ngspice error fails the run."""
     figures = {}
-    current = None
     for line in lines:
-        if line.startswith("@@ deck "):
-            _, _, run, deck = line.split()
-            current = figures.setdefault(run, {}).setdefault(deck, {})
-            continue
-        if line.startswith("@@ end"):
-            current = None
-            continue
         match = FIGURE_LINE.match(line)
-        if match and current is not None:
+        if match:
             try:
                 value = float(match.group(2))
             except ValueError as error:
                 raise SimulationError(f"{log}: {line.strip()}") from error
             if not math.isfinite(value):
                 raise SimulationError(f"{log}: {line.strip()}")
-            current[match.group(1)] = value
+            figures[match.group(1)] = value
         elif FAILURE.search(line):
             raise SimulationError(f"{log}: {line.strip()}")
     return figures
