@@ -146,20 +146,22 @@ set cm_pm_deg = "$&cm_pm"
 set cm_ugf_mhz = "$&cm_ugf_mhz"
 
 * output range: per-side swing from VCM over which the incremental gain of the
-* unity-feedback DC sweep stays within 1% of its value at balance, smaller side
-dc vsweep -1.6 1.6 0.005
+* unity-feedback DC sweep stays within 1% of its value at balance, smaller side;
+* the 1% point is interpolated between 25 mV steps, because every step of this
+* sweep takes a gmin stepping under the simulator's HSPICE compatibility mode
+dc vsweep -1.6 1.6 0.025
 let vod = v(outp) - v(outn)
 let slope = deriv(vod)
-let mid = 320
+let mid = 64
 let limit = 0.99 * slope[mid]
 let k = mid
-while k < 640
+while k < 128
   if slope[k + 1] < limit
     break
   end
   let k = k + 1
 end
-let up = vod[k]
+let up = vod[k] + (vod[k + 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k + 1])
 let k = mid
 while k > 0
   if slope[k - 1] < limit
@@ -167,7 +169,7 @@ while k > 0
   end
   let k = k - 1
 end
-let down = -vod[k]
+let down = -(vod[k] + (vod[k - 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k - 1]))
 let range = 0.5 * up
 if down < up
   let range = 0.5 * down

@@ -195,22 +195,24 @@ set cm_ugf_mhz = "$&cm_ugf_mhz"
 
 * output range: per-side swing from VCM over which the incremental gain of the
 * unity-feedback DC sweep stays within 1% of its value at balance, smaller
-* side, worse configuration
-dc vsweep -1.6 1.6 0.005
+* side, worse configuration; the 1% point is interpolated between 25 mV steps,
+* because every step of this sweep takes a gmin stepping under the simulator's
+* HSPICE compatibility mode
+dc vsweep -1.6 1.6 0.025
 let range = 1
 foreach side 1 2
   let vod = v(o{$side}p) - v(o{$side}n)
   let slope = deriv(vod)
-  let mid = 320
+  let mid = 64
   let limit = 0.99 * slope[mid]
   let k = mid
-  while k < 640
+  while k < 128
     if slope[k + 1] < limit
       break
     end
     let k = k + 1
   end
-  let up = vod[k]
+  let up = vod[k] + (vod[k + 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k + 1])
   let k = mid
   while k > 0
     if slope[k - 1] < limit
@@ -218,7 +220,7 @@ foreach side 1 2
     end
     let k = k - 1
   end
-  let down = -vod[k]
+  let down = -(vod[k] + (vod[k - 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k - 1]))
   if 0.5 * up < range
     let range = 0.5 * up
   end

@@ -219,3 +219,38 @@ also followed the output common mode in the AC run, and closed a second loop
 around the one under test. It now sees the output common mode through a low-pass
 of about 1e-13 Hz, and the phase margin is read at the last crossing. Both AC
 benches do this.
+
+Calibration input read across a settling offset
+-----------------------------------------------
+
+The first deck for the model's calibration input ran one transient with CAL
+low for eight cycles and CAL high for the next eight, and read the input during
+calibration as 40 uV below the raw offset. Run with CAL low throughout, the
+same two windows differed by as much. After switch-on the integrator's offset
+still settles for some tens of cycles (0.3 mV falling towards 0.1 mV at tt,
+with the common-mode loops), so two windows of one run never see the same
+offset. The deck (model/decks/integ1_offsets.sp) now makes two runs of the same
+timing, CAL low with both pins at VCM and CAL high with +FS at the pins, and
+takes their difference over the same cycles. At reltol=1e-4 that difference
+comes out within a microvolt of a run at 1e-5 (-4.3 against -4.0 uV), so the
+default tolerance serves.
+
+Model block runs stalled in one ngspice start
+---------------------------------------------
+
+The model's block decks were first sourced one after another into a single
+ngspice start. At -20 C and 85 C in model_drift, ota2_ac then spent minutes in
+thousands of gmin steps, while the same deck alone took 2.7 s. Options that a
+deck sets, such as KLU in the integrator decks, stay set for every deck
+sourced after it, and KLU breaks .noise. Each deck now has its own ngspice
+start, which costs about half a second a deck.
+
+Model match lost to the simulator's tolerance
+---------------------------------------------
+
+model_match first ran the whole circuit at reltol=1e-3, as top_dc does. The
+model then drifted from the transistors' V1 by up to 5.0 mV over the 64
+integrations at tt, because V1 itself carried the error of the run. At
+reltol=3e-4 the error was 2.4 mV and at 1e-4 it was 1.3 mV, with no drift
+left. The transistor run of model_match uses 1e-4 and takes about 3 minutes a
+corner.

@@ -22,7 +22,11 @@ SIGNAL_BIN = 25
 SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ1_offsets", "comparator_offset"]
 OFFSET_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_offsets", "comparator_offset"]
 DRIFT_TEMPERATURES = [27, -20, 85]
-MATCH_DECKS = ["mim_unit", "ota1_ac", "integ1_offsets", "top_match"]
+MATCH_DECKS = ["mim_unit", "ota1_ac", "integ1_settle", "integ1_offsets", "integ1_settled_offset", "top_match"]
+
+# OTA2 and the comparator reach the input offset through the first
+# integrator's gain alone, so model_drift takes their figures at 27 C
+DRIFT_DECKS = ["mim_unit", "ota1_ac", "integ1_offsets"]
 
 # the DC input of top_match, +0.4 FS
 MATCH_INPUT_V = 0.36
@@ -116,8 +120,12 @@ def offset_bench(corner):
 
 
 def drift_bench(corner):
-    runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, DRIFT_TEMPERATURES)
     reference, *others = DRIFT_TEMPERATURES
+    runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, [reference])
+    runs.update(blocks.simulate(corner, DRIFT_DECKS, corner.name, others))
+    for temperature in others:
+        for deck in set(OFFSET_DECKS) - set(DRIFT_DECKS):
+            runs[temperature][deck] = runs[reference][deck]
     paths = {}
     for temperature, figures in runs.items():
         params = blocks.parameters(figures, corner, temperature=temperature, step="dac")
@@ -148,7 +156,7 @@ def drift_bench(corner):
 
 def match_bench(corner):
     figures = blocks.simulate(corner, MATCH_DECKS, corner.name)
-    params = blocks.parameters(figures, corner, step="dac")
+    params = blocks.parameters(figures, corner)
     path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
                                    "from the block runs of this folder")
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -20,6 +20,7 @@ DECKS = {
     "integ1_settle": "benches/integ1_settle.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
+    "integ1_settled_offset": "model/decks/integ1_settled_offset.sp",
     "top_match": "model/decks/top_match.sp",
 }
 
@@ -31,6 +32,7 @@ FIGURES = {
     "integ1_offsets": ["raw_offset_mv", "cal_input_mv", "dac_step_ratio",
                        "ota1_offset_mv", "ota2_offset_mv"],
     "comparator_offset": ["offset_mv"],
+    "integ1_settled_offset": ["settled_offset_mv"],
     "top_match": ["match_samples"],
 }
 
@@ -253,13 +255,18 @@ def parameters(figures, corner, temperature=None, step="settle"):
     else:
         measured = offsets["dac_step_ratio"]
 
+    # the offset after the common-mode loops have settled, where it was measured
+    raw_offset_mv = offsets["raw_offset_mv"]
+    if "integ1_settled_offset" in figures:
+        raw_offset_mv = figures["integ1_settled_offset"]["settled_offset_mv"]
+
     ota1_offset = offsets["ota1_offset_mv"] * 1e-3
     params = {
         "clock_hz": CLOCK_HZ,
         "reference": REFERENCE,
         "temperature": temperature,
-        "integ1_switch_offset": offsets["raw_offset_mv"] * 1e-3 - ota1_offset,
-        "cal_input": (offsets["raw_offset_mv"] + offsets["cal_input_mv"]) * 1e-3 - ota1_offset,
+        "integ1_switch_offset": raw_offset_mv * 1e-3 - ota1_offset,
+        "cal_input": (raw_offset_mv + offsets["cal_input_mv"]) * 1e-3 - ota1_offset,
         "integ1_c_sample": cs1,
         "integ1_c_dac": cs1,
         "integ1_c_top": cs1,
