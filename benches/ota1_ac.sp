@@ -147,15 +147,15 @@ set cm_ugf_mhz = "$&cm_ugf_mhz"
 
 * output range: per-side swing from VCM over which the incremental gain of the
 * unity-feedback DC sweep stays within 1% of its value at balance, smaller side;
-* the 1% point is interpolated between 25 mV steps, because every step of this
+* the 1% point is interpolated between 50 mV steps, because every step of this
 * sweep takes a gmin stepping under the simulator's HSPICE compatibility mode
-dc vsweep -1.6 1.6 0.025
+dc vsweep -1.6 1.6 0.05
 let vod = v(outp) - v(outn)
 let slope = deriv(vod)
-let mid = 64
+let mid = 32
 let limit = 0.99 * slope[mid]
 let k = mid
-while k < 128
+while k < 64
   if slope[k + 1] < limit
     break
   end

@@ -117,3 +117,48 @@ On the extraction each summing node carries about 347 fF, most of it the fringe
 between each MIM unit's plates, which adds to Cs1 and Ci1 in the same
 proportion. The settled steps still agree with a(x - y) within 0.08%.
 
+
+Behavioural model
+-----------------
+
+model/sdm_model.sv updates both integrators once a clock cycle, as P2 ends,
+and the comparator 20 ns later, in the order of the phase table. Each
+integrator computes
+
+    v(n+1) = p v(n) + g (Cs/Ci) (x + e_s) + g (Ct/Ci) e_a - g (Cd/Ci) y Vref
+
+clipped at twice its op-amp's per-side output range. Cs samples the input, Cd
+takes the DAC charge and Ct is all that switches onto the summing node (Cs1
+is all three in the first integrator; Cs2, Cs3 and both in the second). The
+finite gain A and the feedback factor beta = Ci/(Ci + Ct + Cp) give
+g = k/(1 + 1/(A beta)) and p = (1 + (1 + Cp/Ci)/A)/(1 + 1/(A beta)), where k,
+the settled step, takes up what the transistors' measured step adds. e_s is
+kT/C noise, sqrt(4kT Ct)/Cs, and e_a is the op-amp's offset, white noise and
+1/f noise. The model benches take these from block runs at their own corner
+and mismatch sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - unit capacitor
+     - model/decks/mim_unit.sp (AC current of one unit)
+   * - unit counts of Cs1, Ci1, Cs2, Cs3, Ci2
+     - the cells file: the extraction of integ1, the schematic of integ2
+   * - Cp of the first integrator
+     - extracted capacitance on the summing node and Cs1's top plate
+   * - A, white and 1/f noise, output range of each op-amp
+     - ota1_ac and ota2_ac (.noise, AC and DC sweep)
+   * - settled step k
+     - integ1_settle (full-scale steps) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
+   * - raw offset, input with CAL high, OTA1 and OTA2 offsets
+     - model/decks/integ1_offsets.sp (two runs of the same timing), and model/decks/integ1_settled_offset.sp for model_match
+   * - comparator offset
+     - model/decks/comparator_offset.sp (slow ramp)
+
+The raw offset settles for some tens of cycles after switch-on (at ff_hot from
+0.64 mV in cycles 5 to 7 to 0.27 mV from cycle 25), so model_match, which
+compares 64 integrations after 16, takes it from integrations 21 to 29. The
+calibration benches need only the difference between the CAL-high input and
+the raw offset, which two runs of the same timing give within a microvolt.

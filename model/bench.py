@@ -115,7 +115,8 @@ def offset_bench(corner):
     print(f"offset_cal_uv = {abs(result.cal_signed_uv):.3f}")
     print(f"offset_cal_signed_uv = {result.cal_signed_uv:.3f}")
     print(f"cal_error = {result.cal_error}")
-    print(f"integ1_raw_offset_uv = {1e3 * figures['integ1_offsets']['raw_offset_mv']:.3f}")
+    print(f"integ1_raw_offset_mv = {abs(figures['integ1_offsets']['raw_offset_mv']):.4f}")
+    print(f"integ1_raw_offset_signed_mv = {figures['integ1_offsets']['raw_offset_mv']:.4f}")
     print(f"cal_input_uv = {1e3 * figures['integ1_offsets']['cal_input_mv']:.3f}")
 
 

@@ -3,12 +3,12 @@
 VVDDA vdda 0 {vdd}
 VVCM vcm 0 0.9
 
-* 10 MHz decisions while the input ramps from -50 mV to +50 mV over 400 of
-* them, so that one decision step is 0.25 mV
+* 10 MHz decisions while the input ramps from -50 mV to +50 mV over 200 of
+* them, so that one decision step is 0.5 mV
 VCLK clk 0 PULSE(0 {vdd} 100n 2n 2n 46n 100n)
 RCLK clk clkc 50
-VRAMPP srcp 0 PWL(0 0.875 40u 0.925)
-VRAMPN srcn 0 PWL(0 0.925 40u 0.875)
+VRAMPP srcp 0 PWL(0 0.875 20u 0.925)
+VRAMPN srcn 0 PWL(0 0.925 20u 0.875)
 
 * the second op-amp's output impedance, as in the comparator bench
 RSP srcp inp 5k
@@ -21,7 +21,7 @@ CLY y 0 10f
 CLYB yb 0 10f
 
 .options trtol=1
-.tran 1n 40u 0 2n
+.tran 1n 20u 0 2n
 
 .control
 set num_threads=1
@@ -34,7 +34,7 @@ let vid = v(inp) - v(inn)
 * and the input half a step before it
 meas tran t_high when v(y)=$&half rise=1 from=1u
 meas tran vid_high find vid at=$&t_high
-let offset_mv = -1e3*(vid_high - 0.125e-3)
+let offset_mv = -1e3*(vid_high - 0.25e-3)
 echo "offset_mv = $&offset_mv"
 .endc
 

@@ -7,14 +7,15 @@ samples at 256 kHz with OSR 256 (a 500 Hz band) against a 0.9 V differential
 reference, so full scale is +/-0.9 V differential. The first integrator uses a
 switched op-amp, biased only from the end of sampling to the end of
 integration, which roughly halves its current. A sinc3 decimator with
-zero-scale calibration in SystemVerilog will turn the bitstream into 1 kS/s
-words.
+zero-scale calibration in SystemVerilog (rtl/decim.sv) turns the bitstream into
+1 kS/s words, and a real-number SystemVerilog model of the loop
+(model/sdm_model.sv) carries the blocks' figures into the long records.
 
 Every analog block is a hand-written SPICE subcircuit under `spice/` on the
 PDK's devices (sky130_fd_pr), with the reasons for its sizes beside the
 devices. The first integrator and its op-amp are also drawn, by Magic Tcl
 scripts under `layout/` that place the kit's device generators. The benches
-under `benches/` are plain ngspice decks.
+under `benches/` are plain ngspice decks. The datasheet is doc/datasheet.rst.
 
 ```
 VINP/VINN -> cal mux -> INTEG1 ----> V1 -> INTEG2 ----> V2 -> COMP --> Y
@@ -135,10 +136,12 @@ loads, because their extraction gives them.
 
 ## Running it
 
-The sign-off tool `signoff` (on PATH), ngspice, Magic, Netgen and KLayout are
-needed, with the sky130A kit under $PDK_ROOT; the project's tests use Python 3
-with numpy and pytest (`requirements.txt`), and the layout picture the klayout
-module of $PYTHON_EXE. Only a final line
+The sign-off tool `signoff` (on PATH), ngspice, Magic, Netgen, KLayout, Icarus
+Verilog, Yosys (with read_slang built in) and OpenROAD with the stock
+OpenROAD-flow-scripts in $FLOW_HOME are needed, with the sky130A kit under
+$PDK_ROOT. The project's Python uses numpy, pytest and, for the plots,
+matplotlib (`requirements.txt`), and the layout picture the klayout module of
+$PYTHON_EXE. Only a final line
 of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in `signoff/pending`.
 
@@ -157,19 +160,32 @@ committed), and its picture:
     make layout
     make plots
 
+The model's SNDR, calibration and match benches at one corner (nominal), the
+decimator's testbench and reset test, and the decimator through the OpenROAD
+flow (into build/flow, GDS included, nothing committed):
+
+    make model CORNER=tt
+    make decim
+    make flow
+
 One bench at one corner is `make bench BENCH=integ1_settle CORNER=ss_cold`, and
 the whole sign-off is `make signoff` (signoff/integ1.toml, then
 signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
 bench at the crossings of the specification's ranges, outside CI, is
 `make crossings` (results in doc/crossings.rst).
 
-Two planted faults are [[fault]] entries: tests/faults/bias_no_startup.patch
-removes the bias start-up device and fails bias_startup, and
-tests/faults/layout_missing_ci1_unit.patch draws one P-side Ci1 unit as a
-dummy and fails LVS.
+Four planted faults are [[fault]] entries:
+
+| Fault | Patch | Slip | Caught by |
+|---|---|---|---|
+| fault_circuit | tests/faults/bias_no_startup.patch | bias start-up device removed | bias_startup |
+| fault_layout | tests/faults/layout_missing_ci1_unit.patch | one P-side Ci1 unit drawn as a dummy | LVS of integ1 |
+| fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal on the model |
+| fault_logic | tests/faults/decim_offset_added.patch | decimator adds the stored offset | decim_bench |
 
 ## Documents
 
+- doc/datasheet.rst: the figures with their limits, corners and sources, plots, pins and the decimator's ports
 - doc/design_note.rst: what changed from the published design for SKY130 at 1.8 V
 - doc/design_review.rst: the plan's review findings and where each stands
 - doc/failures.rst: design failures met, with cause and fix
