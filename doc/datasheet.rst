@@ -19,7 +19,7 @@ Performance
 -----------
 
 Every figure below comes from one CI run of ``signoff run
-signoff/mus2sdm.toml`` on a clean clone (RUN_PLACEHOLDER). The corners are tt
+signoff/mus2sdm.toml`` on a clean clone (the CI run of commit 00760d1). The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 85 C, low). "Extracted" means that the first integrator and
 its op-amp are simulated from the capacitance extraction of their layout, with
@@ -27,7 +27,136 @@ every other block on its schematic. "Model" means the real-number model
 (model/sdm_model.sv) in Icarus, with its parameters from block simulations
 made by the same bench at the same corner and mismatch sample.
 
-TABLE_PLACEHOLDER
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Source
+     - Bench
+   * - Peak SNDR in 500 Hz (97.7 Hz sine, 65,536 samples)
+     - 78 dB min (84 stretch)
+     - 90.35 dB (91.41 tt, 92.30 ss_cold)
+     - ff_hot
+     - model
+     - model
+   * - Input amplitude of the peak
+     -
+     - -2.5 dBFS (-3.0 tt, -3.5 ss_cold)
+     - ff_hot
+     - model
+     - model
+   * - Largest v1 and v2 at the peak, per side, against the op-amp range
+     -
+     - v1 0.361 of 0.631 V, v2 0.392 of 0.605 V
+     - ff_hot
+     - model
+     - model
+   * - Input-referred offset after calibration, 10 mismatch samples a corner
+     - 50 uV max
+     - 27.5 uV (26.1 tt, 14.6 ss_cold)
+     - ff_hot sample 9
+     - model
+     - model_offset
+   * - Input-referred offset before calibration, 30 samples
+     - reported
+     - 3.97 mV (0.26 mV least)
+     - ff_hot sample 5
+     - model
+     - model_offset
+   * - Calibrated offset drift, -20 to 85 C, 10 samples
+     - 1 uV/C max (stretch)
+     - 1.54 uV/C, missed (0.35 uV/C least)
+     - tt sample 3
+     - model
+     - model_drift
+   * - Model against the first integrator's V1, 64 integrations at +0.4 FS
+     - 5 mV max
+     - 3.79 mV (1.70 tt, 0.66 ss_cold)
+     - ff_hot
+     - model and extracted
+     - model_match
+   * - Bitstream mean error at +0.25 FS, 256 cycles after 16
+     - 0.02 max
+     - 0.00024
+     - tt
+     - extracted
+     - top_dc
+   * - VDDA current, averaged over the run
+     - 110 uA max at tt
+     - 57.1 uA (40.0 ss_cold, 82.9 ff_hot)
+     - tt
+     - extracted
+     - top_dc
+   * - First integrator settling to 0.1% from bias switch-on
+     - 1 us max
+     - 0.670 us
+     - ss_cold
+     - extracted
+     - integ1_settle
+   * - OTA1 DC gain, loaded
+     - 60 dB min
+     - 68.8 dB
+     - ss_cold
+     - extracted
+     - ota1_ac
+   * - OTA1 phase margin, loaded
+     - 60 deg min
+     - 81.2 deg
+     - ff_hot
+     - extracted
+     - ota1_ac
+   * - OTA2 phase margin, loaded
+     - 60 deg min
+     - 81.9 deg
+     - ff_hot
+     - schematic
+     - ota2_ac
+   * - Bias within 5% after the supply ramp (1, 10 and 100 us ramps)
+     - 10 us max
+     - 0.71 us
+     - ss_cold
+     - schematic
+     - bias_startup
+   * - OTA1 input noise, 1/f 4 to 500 Hz and thermal in band (.noise estimate)
+     -
+     - 8.3 uV and 8.4 uV
+     - ff_hot
+     - extracted
+     - ota1_ac
+   * - Decimator testbench: failures, words compared
+     - 0 max, 64 min
+     - 0, 82
+     - tt
+     - RTL and model
+     - decim_bench
+   * - Decimator outputs unknown after reset
+     - 0 max
+     - 0
+     - tt
+     - RTL
+     - decim_reset
+   * - Decimator flow: routing and antenna violations
+     - 0 max
+     - 0
+     - slow and fast
+     - sky130hd
+     - decim_flow
+   * - Decimator flow: worst setup and hold slack, 5% derate
+     - 0 ns min
+     - 1170.7 ns and 0.208 ns
+     - slow and fast
+     - sky130hd
+     - decim_flow
+
+The decimator is 2,450 sky130_fd_sc_hd cells (435 of them taps) with 19,686
+um2 of cell area on a 188.5 x 188.5 um die, timed at ss 100 C 1.60 V and ff
+-40 C 1.95 V, the kit's Liberty corners nearest the specification's range.
+Every row above is held by signoff; the drift row is a stretch row, printed and
+not met. The transistor rows at every corner, and the rows of the project's
+own, are in the README.
 
 The model's op-amp noise is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The white
@@ -50,8 +179,9 @@ samples, Hann window). The dashed line is the 500 Hz band edge.
 .. image:: plots/sndr_sweep.png
 
 SNDR in the 500 Hz band against input amplitude at each corner (model bench).
-Above the peak the second integrator reaches its op-amp's output range, where
-the model clips.
+Above about -3 dBFS the single-bit loop nears overload and the SNDR falls; the
+integrator outputs stay inside their op-amps' ranges up to -1.5 dBFS at every
+corner.
 
 .. image:: plots/integ1_settling.png
 

@@ -71,8 +71,9 @@ named.
      - Each op-amp's output range is measured at every corner and at that
        crossing, and the model clips its integrators there.
      - ota1_ac and ota2_ac print out_range_v; the crossing run is recorded; the
-       model is not built yet
-     - ranges at the ff, 1.62 V, 85 C crossing: 0.48 V per side for OTA1 and 0.46 V for OTA2 (doc/crossings.rst); the model is not built yet
+       model bench clips at each corner's range and prints v1_peak_v, v2_peak_v
+       and peak_amplitude_dbfs
+     - met: ranges at the ff, 1.62 V, 85 C crossing 0.48 V per side for OTA1 and 0.46 V for OTA2 (doc/crossings.rst); the model peaks at -2.5 to -3.5 dBFS with v1 at 0.361 V and v2 at 0.392 V per side at most, against ranges of 0.631 and 0.605 V at ff_hot (model bench)
    * - DR6
      - With y = +/-1 the sinc3 words span +/-2^24, which a 25-bit signed word
        cannot hold, so an all-ones stream reads as negative full scale.
@@ -81,7 +82,7 @@ named.
        removed, the output saturates, and a stored offset above 1% of full
        scale is refused with cal_error.
      - decimator bench (all ones, all zeros, stuck during calibration)
-     - not built yet
+     - met: decim_bench checks 82 words with no failure, including all ones and all zeros (clipped to +/-2^23), an over-range input through the model, and a stream stuck at 1 during calibration (refused, cal_error)
    * - DR7
      - With every bench at every corner, mismatch samples, the flow and the
        faults, CI came to 35 to 45 minutes, and top_dc at ss_cold to 13 to 20.
@@ -97,8 +98,8 @@ named.
      - degrades margin on offset_cal
      - OTA1's in-band 1/f noise under 10 uV rms, and the residual measured in
        the words right after calibration.
-     - ota1_ac prints noise_1f_uv; offset_cal is not built yet
-     - 8.5 uV or less on the extraction, corners and crossings; offset_cal not built yet
+     - ota1_ac prints noise_1f_uv; offset_cal on the model over 30 samples
+     - met: 8.3 uV or less on the extraction at the corners, 8.5 uV at the crossings; offset_cal 27.5 uV worst over 30 samples (ff_hot sample 9, model_offset)
    * - SR1
      - No transistor run ever set CAL high. A calibration mux leg tied to REFN
        instead of VCM would pass every bench with CAL low, and on silicon every

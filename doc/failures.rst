@@ -254,3 +254,25 @@ integrations at tt, because V1 itself carried the error of the run. At
 reltol=3e-4 the error was 2.4 mV and at 1e-4 it was 1.3 mV, with no drift
 left. The transistor run of model_match uses 1e-4 and takes about 3 minutes a
 corner.
+
+Op-amp range sweep slow under the HSPICE compatibility mode
+------------------------------------------------------------
+
+signoff runs ngspice with ngbehavior=hsa. In that mode every point of the
+unity-feedback DC sweep in ota1_ac and ota2_ac needed a gmin stepping, and
+ota2_ac took 2 min 13 s against 4 s without it, which the model's 40 mismatch
+runs could not afford. The options tried (itl1, itl2, gmin, rshunt, noopiter,
+source stepping) changed nothing. The sweep now takes 50 mV steps and the 1%
+point of the incremental gain is interpolated between them. OTA1's range at
+ss_cold reads 0.551 V against 0.550 V from 5 mV steps, and ota2_ac takes about
+12 s.
+
+Offset drift over the stretch limit
+-----------------------------------
+
+model_drift calibrates at 27 C and reads the calibrated offset at -20 and
+85 C. Under mismatch at tt the largest change is 1.54 uV/C against the
+stretch limit of 1 uV/C (0.41 uV/C nominal, from signoff sim of model_drift at tt). The residual follows the
+first integrator's raw offset, which moves by several tens of microvolts across
+the range in some samples. Calibrating again at the temperature of use removes
+it. The row is a stretch row and gates nothing; no change was made for it.

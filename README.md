@@ -33,10 +33,13 @@ The first integrator (integ1) and its op-amp (ota1) are drawn in Magic by
 rules and LVS matched (`signoff/integ1.toml`), and every bench simulates them
 from their capacitance extraction. Every other block is simulated from its
 schematic (spice/, with estimated wire loads). Every figure below is from the
-CI run of `signoff run signoff/mus2sdm.toml` on a clean clone, with ngspice.
+CI run of `signoff run signoff/mus2sdm.toml` on a clean clone (commit 00760d1),
+with ngspice and, for the model, Icarus.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
-ff_hot (ff, 1.98 V, 85 C, res and cap low). The model and the decimator are
-not built yet, so no figure here is from the model.
+ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
+real-number model, with its parameters from block runs (integ1 and ota1
+extracted) made by the same bench at the same corner and sample. The datasheet
+(doc/datasheet.rst) gathers the figures with their worst corners and plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | integ1 and ota1 |
 |---|---|---|---|---|---|---|
@@ -47,8 +50,7 @@ not built yet, so no figure here is from the model.
 | Settled full-scale steps against a(x - y), larger distance | 0.5% max (ours) | 0.038% | 0.010% | 0.079% | integ1_settle | extracted |
 | OTA1 output common mode at bias switch-on | | 0.958 V | 0.959 V | 1.059 V | integ1_settle | extracted |
 | Highest OTA1 output at bias switch-on | | 1.18 V | 1.18 V | 1.27 V | integ1_settle | extracted |
-| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 3.32 mV | 3.17 mV | 4.01 mV | integ1_offset | extracted |
-| OTA1 output common mode at the end of P2, 10 mismatch samples | | 0.876 to 0.893 V | 0.887 to 0.907 V | 0.861 to 0.878 V | integ1_offset | extracted |
+| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 3.34 mV | 3.20 mV | 3.97 mV | model_offset | extracted |
 | OTA1 DC gain, loaded | 60 dB min | 70.4 dB | 68.8 dB | 71.3 dB | ota1_ac | extracted |
 | OTA1 phase margin, loaded | 60 deg min | 83.2 deg | 82.1 deg | 81.2 deg | ota1_ac | extracted |
 | OTA1 common-mode loop gain, mid-band | | 32.3 dB | 32.0 dB | 31.1 dB | ota1_ac | extracted |
@@ -68,6 +70,14 @@ not built yet, so no figure here is from the model.
 | Comparator decision at 1 mV | 10 ns max (ours) | 0.66 ns | 1.20 ns | 0.58 ns | comparator | schematic |
 | Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0023 mV | 0.013 mV | 0.0032 mV | cal_short | extracted |
 | Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0091 mV | 0.0023 mV | 0.0080 mV | cal_short | extracted |
+| Peak SNDR in 500 Hz | 78 dB min (84 stretch) | 91.41 dB | 92.30 dB | 90.35 dB | model | model |
+| Input amplitude of the peak | | -3.0 dBFS | -3.5 dBFS | -2.5 dBFS | model | model |
+| Largest v1 per side at the peak, against OTA1's range | | 0.360 of 0.671 V | 0.351 of 0.551 V | 0.361 of 0.631 V | model | model |
+| Largest v2 per side at the peak, against OTA2's range | | 0.358 of 0.650 V | 0.330 of 0.533 V | 0.392 of 0.605 V | model | model |
+| Offset after calibration, 10 mismatch samples | 50 uV max | 26.1 uV | 14.6 uV | 27.5 uV | model_offset | model |
+| Offset before calibration, 10 mismatch samples | reported | 0.26 to 3.34 mV | 0.35 to 3.20 mV | 0.26 to 3.97 mV | model_offset | model |
+| Calibrated offset drift, -20 to 85 C, 10 samples at tt | 1 uV/C max (stretch) | 1.54 uV/C, missed | | | model_drift | model |
+| Model against V1 at the end of each of 64 integrations | 5 mV max | 1.70 mV | 0.66 mV | 3.79 mV | model_match | extracted and model |
 
 A start time of 0 us means that the bias current was already within 5% when
 the supply ramp ended; only the 1 us ramp leaves a start time at any corner.
@@ -75,8 +85,14 @@ Rows marked "ours" are the project's own, kept in `signoff/include/blocks.toml`
 and `signoff/mus2sdm.toml`; the others are the specification's locked rows. The
 common-mode loop gain is quoted at its mid-band plateau, because the sense
 capacitors give the loop no DC path in an AC run. The integrator offset is the
-raw offset that the calibration will take out; all 30 samples lie between
--2.55 and +4.01 mV.
+raw offset that the calibration takes out, read over integrations 3 to 7 of
+the model bench's transistor run.
+
+The decimator's testbench on the model compared 82 words with no failure, its
+reset test found no unknown output, and the stock OpenROAD flow routed it on
+sky130hd with no violation, 1170.7 ns of setup and 0.208 ns of hold slack at
+the slow and fast corners with a 5% derate (decim_bench, decim_reset and
+decim_flow, no corner). The offset drift is a stretch row and is not met (doc/failures.rst).
 
 `signoff/integ1.toml` holds the specification's 1 us settling row on integ1
 alone, at the same three corners, with the bench's bias, clocks, DAC logic and
@@ -95,11 +111,26 @@ the bottom, its input pair in an A B B A row with a dummy at each end.
 top_dc runs at reltol=1e-3 with a 20 ns maximum step and KLU (see
 doc/failures.rst for why the step is capped). At ss_cold on the extracted
 first integrator, alone on one thread, it takes 87,622 time points (11,013
-rejected) and 4 min 37 s. In the last CI run on a clean clone, with every bench and corner side by
-side on 8 cores, it took 248 s at tt, 264 s at ss_cold and 266 s at ff_hot.
-The mus2sdm sign-off took 370 s, integ1's 46 s (with its layout fault), and CI
-as a whole 423 s. Every row's worst, least and greatest figure in that run equals
-the one before it, from which the table above is taken.
+rejected) and 4 min 37 s. Each model bench runs its block decks one ngspice
+start a deck, then the model in Icarus. The longest run of each bench in the
+CI run of commit 00760d1, with every bench side by side on 8 cores:
+
+| Bench | Longest run | Runs | Ceiling in the plan |
+|---|---|---|---|
+| top_dc | 275 s (ss_cold) | 3 | 6 min |
+| model | 154 s | 3 | 3 min |
+| model_match | 362 s | 3 | 2.5 min, exceeded |
+| model_offset | 64 s | 30 | 40 s, exceeded |
+| model_drift | 146 s | 10 | 40 s, exceeded |
+| cal_short | 107 s | 3 | |
+| decim_flow | 202 s | 1 | 8 min |
+
+model_match spends about 4 minutes of its run on the transistors at
+reltol=1e-4, which the comparison needs (doc/failures.rst). The sign-off of
+signoff/mus2sdm.toml took 1802 s, of which the planted faults took
+898 s (fault_circuit_model reruns model_offset for all 30 samples, two at a
+time), and CI as a whole 1854 s, 54 s over its 30-minute aim. This is listed in
+signoff/pending. Both configurations ended at SIGNOFF PASS.
 
 ## Blocks
 
