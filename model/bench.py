@@ -1,7 +1,6 @@
 """Command benches of the model: block simulations at the corner, the model in
 Icarus, and the measurements. python3 -m model.bench sndr|offset|drift|match"""
 
-import math
 import os
 import subprocess
 import sys
