@@ -358,17 +358,16 @@ proc ota1::core_nmos {x0 yN} {
 # current sources and cascodes, with the bias and replica devices between the halves
 proc ota1::core_pmos {x0 yP} {
     set p sky130_fd_pr__pfet_01v8
-    set plvt sky130_fd_pr__pfet_01v8_lvt
-    mos XM5 $plvt [expr {$x0 - 4.845}] $yP 15 1 2 -right
+    mos XM5 $p [expr {$x0 - 4.845}] $yP 15 1 2 -right
     mos XM3 $p [expr {$x0 - 9.165}] $yP 10 1 6 -right topc 0 viagt 100
-    mos XM6 $plvt [expr {$x0 + 4.845}] $yP 15 1 2
+    mos XM6 $p [expr {$x0 + 4.845}] $yP 15 1 2
     mos XM4 $p [expr {$x0 + 9.165}] $yP 10 1 6 topc 0 viagt 100
     set yu [expr {$yP + 6.905}]
     mos XMR3 $p [expr {$x0 - 4.245}] $yP 10 1 1 topc 0
     mos XMPB $p [expr {$x0 - 1.215}] $yP 5 1 1 topc 0
     mos XMPN $p [expr {$x0 + 1.815}] $yP 5 1 1 topc 0
-    mos XMR5 $plvt [expr {$x0 - 1.215}] $yu 5 1 1 topc 0
-    mos XMPC $plvt [expr {$x0 + 1.815}] $yu 5 1 1 topc 0
+    mos XMR5 $p [expr {$x0 - 1.215}] $yu 5 1 1 topc 0
+    mos XMPC $p [expr {$x0 + 1.815}] $yu 5 1 1 topc 0
     rect nwell [expr {$x0 - 18.31}] [expr {$yP - 0.265}] [expr {$x0 + 18.31}] [expr {$yP + 16.925}]
 
     # fold nodes
@@ -716,9 +715,9 @@ proc ota1::columns {x0} {
     v1 [sx XMNC 0] 27.0
 
     # pcas_source resistor, four segments with both ends at the top
-    place XRPC sky130_fd_pr__res_high_po_0p35 67.71 48.0 l 23.75 nx 4
-    resistor_chain XRPC 4 23.75 top
-    set yt [resistor_head XRPC 23.75 1]
+    place XRPC sky130_fd_pr__res_high_po_0p35 67.71 53.0 l 18.75 nx 4
+    resistor_chain XRPC 4 18.75 top
+    set yt [resistor_head XRPC 18.75 1]
     v1 [resistor_x XRPC 4 0] $yt
     hwire metal2 $yt 66.4 [resistor_x XRPC 4 0]
     v2 66.4 $yt

@@ -18,9 +18,10 @@ XM2B foldp INN common VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as
 XM3 foldn pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XM4 foldp pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* PMOS cascodes
-XM5 OUTN pcas_gate foldn VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-XM6 OUTP pcas_gate foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* PMOS cascodes, standard Vt: the LVT ones lost gain at the top of the swing
+* and leaked the outputs upwards while the bias is off
+XM5 OUTN pcas_gate foldn VDDA sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XM6 OUTP pcas_gate foldp VDDA sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * NMOS cascodes, standard Vt to keep the off-state leakage low
 XM7 OUTN ncas_gate sinkn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,9 +38,11 @@ XMBP pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMPB pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS cascode bias, 2 uA
-* The resistor sets the source Vds (about 0.18 V) and follows the bias current.
-XRPC VDDA pcas_source VSS sky130_fd_pr__res_high_po w=0.35 l=95
-XMPC pcas pcas pcas_source VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The resistor sets the source Vds (0.13 V at ss_cold, 0.19 V at ff_hot) and
+* follows the bias current; it is short so that the cascode keeps its Vds at
+* 1.62 V with the output 0.4 V above VCM.
+XRPC VDDA pcas_source VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XMPC pcas pcas pcas_source VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMBC pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode bias, 2 uA, sink Vds 0.25 V
@@ -65,7 +68,7 @@ XSNC3 ncas_gate ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMR3 replica_fold pbias VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMRTa replica_fold IB replica_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTb replica_tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR5 vref pcas replica_fold VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR5 vref pcas replica_fold VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMR7 vref ncas replica_sink VSS sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.484 as=0.484 pd=3.92 ps=3.92
 XMR9a replica_sink vref replica_stack1 VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMR9b replica_stack1 vref replica_stack2 VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
