@@ -16,18 +16,41 @@ Rclk clk_source clk 50
 
 Xdut vddd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc clockgen
 
-* switch-gate load estimate
-Cp1 p1 0 150f
-Cp1b p1b 0 150f
-Cp1e p1e 0 150f
-Cp1eb p1eb 0 150f
-Cp2 p2 0 150f
-Cp2b p2b 0 150f
-Cp2e p2e 0 150f
-Cp2eb p2eb 0 150f
-Cen1 en1 0 50f
-Cen1b en1b 0 50f
-Cclkc clkc 0 20f
+* Loads: the gates that each line drives in sdm_top, counted from the block
+* schematics (integ1, integ2, the op-amps' CMFB switches, daclogic and the
+* comparator), as transistors of the same type and total width and length
+* with their channels at mid-rail, and 20 fF of estimated wire a line
+Vmid mid 0 0.9
+XLP1NL mid p1 mid 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP1N mid p1 mid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP1 p1 0 20f
+XLP1BPL mid p1b mid vddd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP1BP mid p1b mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP1B p1b 0 20f
+XLP1ENL mid p1e mid 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP1E p1e 0 20f
+XLP1EBPL mid p1eb mid vddd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP1EB p1eb 0 20f
+XLP2NL mid p2 mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2N mid p2 mid 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2P mid p2 mid vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP2 p2 0 20f
+XLP2BPL mid p2b mid vddd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2BP mid p2b mid vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP2B p2b 0 20f
+XLP2ENL mid p2e mid 0 sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP2E p2e 0 20f
+XLP2EBPL mid p2eb mid vddd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWP2EB p2eb 0 20f
+XLEN1N mid en1 mid 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLEN1P mid en1 mid vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWEN1 en1 0 20f
+XLEN1BN mid en1b mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLEN1BP mid en1b mid vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWEN1B en1b 0 20f
+XLCLKCN mid clkc mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLCLKCP mid clkc mid vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWCLKC clkc 0 20f
 
 .tran 0.1n 13.7u 0 0.5n
 

@@ -5,16 +5,24 @@
 
 * ten cycles at x = 0 settle the CMFB; then cycle 11 steps down with x = -FS,
 * y = +1, and cycle 12 back up with x = +FS, y = -1 (0.45 V differential each)
+* Cycles 13 to 18 walk v1 up with x = +FS/2 and y alternating, to 0.34 V a
+* side, where v1 stands at the SNDR peak; cycles 19 and 20 repeat the two steps
+* from there, so that the output's drift while OTA1 is off and its largest
+* swing meet at turn-on.
 * The input moves 40 ns after CLK rises, as sampling starts, so that its
 * coupling into the summing nodes never lands inside a measured integration.
-VINP vinp_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 0.45 {11.5*period+40n} 0.45 {11.5*period+42n} 1.35)
+VINP vinp_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 0.45 {11.5*period+40n} 0.45
++ {11.5*period+42n} 1.35 {12.5*period+40n} 1.35 {12.5*period+42n} 1.125 {18.5*period+40n} 1.125
++ {18.5*period+42n} 0.45 {19.5*period+40n} 0.45 {19.5*period+42n} 1.35)
 RINP vinp_board vinp 1k
-VINN vinn_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 1.35 {11.5*period+40n} 1.35 {11.5*period+42n} 0.45)
+VINN vinn_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 1.35 {11.5*period+40n} 1.35
++ {11.5*period+42n} 0.45 {12.5*period+40n} 0.45 {12.5*period+42n} 0.675 {18.5*period+40n} 0.675
++ {18.5*period+42n} 1.35 {19.5*period+40n} 1.35 {19.5*period+42n} 0.45)
 RINN vinn_board vinn 1k
 VCAL cal 0 0
 
 .option klu
-.tran 1n {12.5*period+200n} 0 10n
+.tran 1n {20.5*period+200n} 0 10n
 .save v(v1p) v(v1n) v(en1) v(p2e) v(vdda_board)
 
 .control
@@ -30,16 +38,28 @@ meas tran on1 when v(en1)=$&half rise=1 from=42e-6
 meas tran end1 when v(p2e)=$&half fall=1 from=43e-6
 meas tran on2 when v(en1)=$&half rise=1 from=46e-6
 meas tran end2 when v(p2e)=$&half fall=1 from=47e-6
+meas tran end3 when v(p2e)=$&half fall=1 from=71e-6
+meas tran on4 when v(en1)=$&half rise=1 from=73.5e-6
+meas tran end4 when v(p2e)=$&half fall=1 from=75e-6
+meas tran on5 when v(en1)=$&half rise=1 from=77.5e-6
+meas tran end5 when v(p2e)=$&half fall=1 from=79e-6
 
 * settled value 2 ns before P2E falls; each step starts where the previous
 * integration ended, because the outputs float and drift while OTA1 is off
 let at0 = end0 - 2e-9
 let at1 = end1 - 2e-9
 let at2 = end2 - 2e-9
+let at3 = end3 - 2e-9
+let at4 = end4 - 2e-9
+let at5 = end5 - 2e-9
 meas tran start1 find d at=$&at0
 meas tran final1 find d at=$&at1
 meas tran final2 find d at=$&at2
+meas tran start4 find d at=$&at3
+meas tran final4 find d at=$&at4
+meas tran final5 find d at=$&at5
 let start2 = final1
+let start5 = final4
 meas tran cm_end find cm at=$&at2
 
 * outputs as the bias comes back, after floating through P1
@@ -47,12 +67,25 @@ meas tran on1p find v(v1p) at=$&on1
 meas tran on1n find v(v1n) at=$&on1
 meas tran on2p find v(v1p) at=$&on2
 meas tran on2n find v(v1n) at=$&on2
+meas tran on4p find v(v1p) at=$&on4
+meas tran on4n find v(v1n) at=$&on4
+meas tran on5p find v(v1p) at=$&on5
+meas tran on5n find v(v1n) at=$&on5
 let outputs_on = vector(4)
 let outputs_on[0] = on1p
 let outputs_on[1] = on1n
 let outputs_on[2] = on2p
 let outputs_on[3] = on2n
-let out_on_max_v = vecmax(outputs_on)
+let out_on_max_zero_v = vecmax(outputs_on)
+let outputs_on[0] = on4p
+let outputs_on[1] = on4n
+let outputs_on[2] = on5p
+let outputs_on[3] = on5n
+let out_on_max_walked_v = vecmax(outputs_on)
+let out_on_max_v = out_on_max_zero_v
+if out_on_max_walked_v > out_on_max_v
+  let out_on_max_v = out_on_max_walked_v
+end
 let cm_on1 = (on1p + on1n)/2
 let cm_on2 = (on2p + on2n)/2
 let cm_on_v = cm_on1
@@ -63,24 +96,39 @@ end
 * last exit from the 0.1% band of each step
 let step1 = final1 - start1
 let step2 = final2 - start2
+let step4 = final4 - start4
+let step5 = final5 - start5
 let err1 = abs(d - final1)/abs(step1)
 let err2 = abs(d - final2)/abs(step2)
+let err4 = abs(d - final4)/abs(step4)
+let err5 = abs(d - final5)/abs(step5)
 meas tran out1 when err1=0.001 fall=last from=$&on1 to=$&at1
 meas tran out2 when err2=0.001 fall=last from=$&on2 to=$&at2
+meas tran out4 when err4=0.001 fall=last from=$&on4 to=$&at4
+meas tran out5 when err5=0.001 fall=last from=$&on5 to=$&at5
 let settle_down_us = (out1 - on1)*1e6
 let settle_up_us = (out2 - on2)*1e6
-let both = vector(2)
-let both[0] = settle_down_us
-let both[1] = settle_up_us
-let settle_us = vecmax(both)
+let settle_walked_down_us = (out4 - on4)*1e6
+let settle_walked_up_us = (out5 - on5)*1e6
+let times = vector(4)
+let times[0] = settle_down_us
+let times[1] = settle_up_us
+let times[2] = settle_walked_down_us
+let times[3] = settle_walked_up_us
+let settle_us = vecmax(times)
 
 * steps against a (x - y) 0.9 V = 0.45 V
 let step_down_error_pct = 100*(-step1 - 0.45)/0.45
 let step_up_error_pct = 100*(step2 - 0.45)/0.45
-let errors = vector(2)
+let step_walked_down_error_pct = 100*(-step4 - 0.45)/0.45
+let step_walked_up_error_pct = 100*(step5 - 0.45)/0.45
+let errors = vector(4)
 let errors[0] = abs(step_up_error_pct)
 let errors[1] = abs(step_down_error_pct)
+let errors[2] = abs(step_walked_down_error_pct)
+let errors[3] = abs(step_walked_up_error_pct)
 let step_error_pct = vecmax(errors)
+let v1_walked_v = start4/2
 * waveform for the datasheet's settling plot
 set wr_singlescale
 set wr_vecnames
@@ -89,12 +137,19 @@ wrdata integ1_settle.txt d v(en1) v(p2e)
 echo "settle_us = $&settle_us"
 echo "settle_up_us = $&settle_up_us"
 echo "settle_down_us = $&settle_down_us"
+echo "settle_walked_up_us = $&settle_walked_up_us"
+echo "settle_walked_down_us = $&settle_walked_down_us"
 echo "step_up_error_pct = $&step_up_error_pct"
 echo "step_down_error_pct = $&step_down_error_pct"
+echo "step_walked_up_error_pct = $&step_walked_up_error_pct"
+echo "step_walked_down_error_pct = $&step_walked_down_error_pct"
 echo "step_error_pct = $&step_error_pct"
+echo "v1_walked_v = $&v1_walked_v"
 echo "cm1_v = $&cm_end"
 echo "cm_on_v = $&cm_on_v"
 echo "out_on_max_v = $&out_on_max_v"
+echo "out_on_max_zero_v = $&out_on_max_zero_v"
+echo "out_on_max_walked_v = $&out_on_max_walked_v"
 .endc
 
 .end

@@ -145,36 +145,13 @@ set cm_gain_db = "$&cm_gain"
 set cm_pm_deg = "$&cm_pm"
 set cm_ugf_mhz = "$&cm_ugf_mhz"
 
-* output range: per-side swing from VCM over which the incremental gain of the
-* unity-feedback DC sweep stays within 1% of its value at balance, smaller side;
-* the 1% point is interpolated between 50 mV steps, because every step of this
-* sweep takes a gmin stepping under the simulator's HSPICE compatibility mode
-dc vsweep -1.6 1.6 0.05
+* open-loop gain against output swing, from a unity-feedback DC sweep that
+* measure.gain_curve reads; 25 mV steps, because every step of this sweep
+* takes a gmin stepping under the simulator's HSPICE compatibility mode
+dc vsweep -1.4 1.4 0.025
 let vod = v(outp) - v(outn)
-let slope = deriv(vod)
-let mid = 32
-let limit = 0.99 * slope[mid]
-let k = mid
-while k < 64
-  if slope[k + 1] < limit
-    break
-  end
-  let k = k + 1
-end
-let up = vod[k] + (vod[k + 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k + 1])
-let k = mid
-while k > 0
-  if slope[k - 1] < limit
-    break
-  end
-  let k = k - 1
-end
-let down = -(vod[k] + (vod[k - 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k - 1]))
-let range = 0.5 * up
-if down < up
-  let range = 0.5 * down
-end
-set out_range_v = "$&range"
+let vin = v(gp) - v(gn)
+wrdata ota1_gain.txt vod vin
 
 * supply current with the OTA on
 tran 10n 2u
@@ -185,7 +162,6 @@ echo "gain_db = $gain_db"
 echo "pm_deg = $pm_deg"
 echo "ugf_mhz = $ugf_mhz"
 echo "gbw_mhz = $gbw_mhz"
-echo "out_range_v = $out_range_v"
 echo "noise_1f_uv = $noise_1f_uv"
 echo "noise_thermal_uv = $noise_thermal_uv"
 echo "cm_gain_db = $cm_gain_db"

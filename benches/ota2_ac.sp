@@ -193,42 +193,18 @@ set cm_gain_db = "$&cm_gain"
 set cm_pm_deg = "$&cm_pm"
 set cm_ugf_mhz = "$&cm_ugf_mhz"
 
-* output range: per-side swing from VCM over which the incremental gain of the
-* unity-feedback DC sweep stays within 1% of its value at balance, smaller
-* side, worse configuration; the 1% point is interpolated between 50 mV steps,
-* because every step of this sweep takes a gmin stepping under the simulator's
-* HSPICE compatibility mode
-dc vsweep -1.6 1.6 0.05
-let range = 1
-foreach side 1 2
-  let vod = v(o{$side}p) - v(o{$side}n)
-  let slope = deriv(vod)
-  let mid = 32
-  let limit = 0.99 * slope[mid]
-  let k = mid
-  while k < 64
-    if slope[k + 1] < limit
-      break
-    end
-    let k = k + 1
-  end
-  let up = vod[k] + (vod[k + 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k + 1])
-  let k = mid
-  while k > 0
-    if slope[k - 1] < limit
-      break
-    end
-    let k = k - 1
-  end
-  let down = -(vod[k] + (vod[k - 1] - vod[k]) * (slope[k] - limit) / (slope[k] - slope[k - 1]))
-  if 0.5 * up < range
-    let range = 0.5 * up
-  end
-  if 0.5 * down < range
-    let range = 0.5 * down
-  end
-end
-set out_range_v = "$&range"
+* open-loop gain against output swing in both configurations, from a
+* unity-feedback DC sweep that measure.gain_curve reads; 25 mV steps, because
+* every step of this sweep takes a gmin stepping under the simulator's HSPICE
+* compatibility mode
+dc vsweep -1.4 1.4 0.025
+let vod1 = v(o1p) - v(o1n)
+let vin1 = v(g1p) - v(g1n)
+let vod2 = v(o2p) - v(o2n)
+let vin2 = v(g2p) - v(g2n)
+set wr_singlescale
+set wr_vecnames
+wrdata ota2_gain.txt vod1 vin1 vod2 vin2
 
 * supply current
 tran 10n 2u
@@ -240,7 +216,6 @@ echo "pm_deg = $pm_deg"
 echo "ugf_mhz = $ugf_mhz"
 echo "noise_1f_uv = $noise_1f_uv"
 echo "noise_thermal_uv = $noise_thermal_uv"
-echo "out_range_v = $out_range_v"
 echo "cm_gain_db = $cm_gain_db"
 echo "cm_pm_deg = $cm_pm_deg"
 echo "cm_ugf_mhz = $cm_ugf_mhz"

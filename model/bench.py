@@ -91,11 +91,26 @@ def sndr_bench(corner):
     print(f"sndr_peak_db = {sndr:.2f}")
     print(f"peak_amplitude_dbfs = {amplitude:.1f}")
     print(f"v1_peak_v = {v1 / 2:.4f}")
-    print(f"v1_range_v = {params['integ1_output_range'] / 2:.4f}")
+    print(f"v1_range_v = {params['integ1_gain_swing_' + str(params['integ1_gain_points'] - 1)]:.4f}")
     print(f"v2_peak_v = {v2 / 2:.4f}")
-    print(f"v2_range_v = {params['integ2_output_range'] / 2:.4f}")
+    print(f"v2_range_v = {params['integ2_gain_swing_' + str(params['integ2_gain_points'] - 1)]:.4f}")
     print(f"ota1_noise_1f_uv = {figures['ota1_ac']['noise_1f_uv']:.3f}")
     print(f"ota1_noise_thermal_uv = {figures['ota1_ac']['noise_thermal_uv']:.3f}")
+
+    # one calibration at nominal mismatch, on the same parameters
+    result = calibrate(corner, path, "words_nominal.txt")
+    print(f"offset_cal_nominal_uv = {abs(result.cal_signed_uv):.3f}")
+    print(f"offset_raw_nominal_uv = {abs(result.raw_signed_uv):.3f}")
+    print(f"cal_error_nominal = {result.cal_error}")
+
+
+def calibrate(corner, params_path, words_file):
+    """The calibration cycle on the model, then the offsets before and after."""
+    executable = compile_model(corner.folder, "offset_tb",
+                               ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
+    words = os.path.join(corner.folder, words_file)
+    run_model(executable, [f"params={params_path}", f"words={words}"], corner.folder)
+    return offset_measure.offsets(offset_measure.read_words(words))
 
 
 def offset_bench(corner):
@@ -103,11 +118,7 @@ def offset_bench(corner):
     params = blocks.parameters(figures, corner, step="dac")
     path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
                                    "from the block runs of this folder")
-    executable = compile_model(corner.folder, "offset_tb",
-                               ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
-    words = os.path.join(corner.folder, "words.txt")
-    run_model(executable, [f"params={path}", f"words={words}"], corner.folder)
-    result = offset_measure.offsets(offset_measure.read_words(words))
+    result = calibrate(corner, path, "words.txt")
 
     print(f"offset_raw_uv = {abs(result.raw_signed_uv):.3f}")
     print(f"offset_raw_signed_uv = {result.raw_signed_uv:.3f}")

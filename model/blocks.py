@@ -5,6 +5,9 @@ import os
 import re
 import subprocess
 
+from measure import gain_curve
+from measure.bitstream import MeasurementError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BOLTZMANN = 1.380649e-23
@@ -18,6 +21,7 @@ DECKS = {
     "ota1_ac": "benches/ota1_ac.sp",
     "ota2_ac": "benches/ota2_ac.sp",
     "integ1_settle": "benches/integ1_settle.sp",
+    "integ2_settle": "benches/integ2_settle.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
     "integ1_settled_offset": "model/decks/integ1_settled_offset.sp",
@@ -26,14 +30,21 @@ DECKS = {
 
 FIGURES = {
     "mim_unit": ["unit_ff"],
-    "ota1_ac": ["gain_db", "out_range_v", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
-    "ota2_ac": ["gain_db", "out_range_v", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "ota1_ac": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "ota2_ac": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
     "integ1_settle": ["step_up_error_pct", "step_down_error_pct"],
+    "integ2_settle": ["c_step", "b_step"],
     "integ1_offsets": ["raw_offset_mv", "cal_input_mv", "dac_step_ratio",
                        "ota1_offset_mv", "ota2_offset_mv"],
     "comparator_offset": ["offset_mv"],
     "integ1_settled_offset": ["settled_offset_mv"],
     "top_match": ["match_samples"],
+}
+
+# gain against output swing, from each op-amp bench's unity-feedback sweep
+GAIN_CURVES = {
+    "ota1_ac": ("ota1_gain.txt", ["vod:vin"]),
+    "ota2_ac": ("ota2_gain.txt", ["vod1:vin1", "vod2:vin2"]),
 }
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
@@ -144,6 +155,8 @@ def simulate(corner, names, tag, temperatures=None):
                 raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
             with open(log) as handle:
                 figures[name] = read_figures(handle.read().splitlines(), log)
+            if name in GAIN_CURVES:
+                figures[name]["gain_table"] = gain_table(corner.folder, *GAIN_CURVES[name])
         results[temperature] = check_figures(figures, names, suffix)
     return results[None] if temperatures is None else results
 
@@ -164,6 +177,24 @@ def read_figures(lines, log):
         elif FAILURE.search(line):
             raise SimulationError(f"{log}: {line.strip()}")
     return figures
+
+
+def gain_table(folder, file, pairs):
+    """Worst gain against swing a side, read as soon as the deck has run,
+    because the next temperature's run writes the same file."""
+    try:
+        return gain_curve.table(gain_curve.curves(os.path.join(folder, file), pairs))
+    except MeasurementError as error:
+        raise SimulationError(str(error)) from error
+
+
+def table_parameters(name, rows):
+    """The gain table as model parameters: swing a side in volts and gain in dB."""
+    params = {f"{name}_gain_points": len(rows)}
+    for index, (swing, gain_db) in enumerate(rows):
+        params[f"{name}_gain_swing_{index}"] = swing
+        params[f"{name}_gain_db_{index}"] = gain_db
+    return params
 
 
 def check_figures(figures, names, where):
@@ -278,13 +309,24 @@ def parameters(figures, corner, temperature=None, step="settle"):
         "integ1_white_sigma": ota1["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
         "integ1_flicker_kf": flicker_coefficient(ota1["noise_1f_uv"], ota1["noise_thermal_uv"],
                                                  ota1["ugf_mhz"]),
-        "integ1_output_range": 2 * ota1["out_range_v"],
     }
+    params.update(table_parameters("integ1", ota1["gain_table"]))
     if "ota2_ac" in figures:
         ota2 = figures["ota2_ac"]
         cs2 = unit * capacitor_units(corner.netlist, "integ2", [("TOP2P", "BOT2P"), ("TOP2N", "BOT2N")])
         cs3 = unit * capacitor_units(corner.netlist, "integ2", [("TOP3P", "BOT3P"), ("TOP3N", "BOT3N")])
         ci2 = unit * capacitor_units(corner.netlist, "integ2", [("SUMP", "V2P"), ("SUMN", "V2N")])
+        c_parasitic2 = 20e-15
+        dc_gain2 = 10 ** (ota2["gain_db"] / 20)
+
+        # settled steps against c and b over what ratio and gain predict; the
+        # offset benches run no integ2_settle, and take the prediction itself
+        settled2 = 1.0
+        if "integ2_settle" in figures:
+            feedback2 = ci2 / (ci2 + cs2 + cs3 + c_parasitic2)
+            gain_error = 1.0 + 1.0 / (dc_gain2 * feedback2)
+            steps = figures["integ2_settle"]
+            settled2 = 0.5 * (steps["c_step"] / (cs2 / ci2) + steps["b_step"] / (cs3 / ci2)) * gain_error
         params.update({
             "comparator_offset": figures["comparator_offset"]["offset_mv"] * 1e-3,
             "integ2_c_sample": cs2,
@@ -292,15 +334,15 @@ def parameters(figures, corner, temperature=None, step="settle"):
             "integ2_c_top": cs2 + cs3,
             "integ2_c_integrate": ci2,
             # the schematic's estimated wire load on the summing node
-            "integ2_c_parasitic": 20e-15,
-            "integ2_dc_gain": 10 ** (ota2["gain_db"] / 20),
-            "integ2_settled_step": 1.0,
+            "integ2_c_parasitic": c_parasitic2,
+            "integ2_dc_gain": dc_gain2,
+            "integ2_settled_step": settled2,
             "integ2_offset": offsets["ota2_offset_mv"] * 1e-3,
             "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
             "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
                                                      ota2["ugf_mhz"]),
-            "integ2_output_range": 2 * ota2["out_range_v"],
         })
+        params.update(table_parameters("integ2", ota2["gain_table"]))
     return params
 
 

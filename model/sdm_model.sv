@@ -3,8 +3,8 @@
 // The two integrators follow v1(n+1) = v1(n) + a (x(n) - y(n)) and
 // v2(n+1) = v2(n) + c v1(n) - b y(n), with y(n+1) = sign(v2(n+1)), and carry
 // what the block simulations at one corner give: capacitor ratios, leak from
-// the op-amp's DC gain, the settled step, offsets, kT/C and op-amp noise, and
-// clipping at each op-amp's output range. Every value comes from the file
+// the op-amp's gain at the integrator's output swing, the settled step,
+// offsets, kT/C and op-amp noise, and clipping where the gain table ends. Every value comes from the file
 // named by +params=FILE, one "name value" pair a line, in volts and farads. A
 // testbench can load another file with load(), for a change of temperature.
 //
@@ -77,23 +77,29 @@ module sdm_integrator #(
   real c_parasitic;
 
   // op-amp and block figures at the corner
-  real dc_gain;
   real settled_step;
   real offset;
   real white_sigma;
   real flicker_kf;
-  real output_range;
   real reference;
   real temperature;
+
+  // open-loop gain against output swing a side, from the op-amp's DC sweep,
+  // and the differential output where the table ends
+  localparam integer GAIN_POINTS = 64;
+  integer gain_points;
+  real gain_swing[GAIN_POINTS];
+  real gain_db[GAIN_POINTS];
+  real output_range;
 
   // derived loop coefficients
   real feedback;
   real settled;
-  real input_gain;
-  real dac_gain;
-  real opamp_gain;
   real pole;
   real ktc_sigma;
+  real gain_now;
+  real gain_next;
+  real charge;
 
   // 1/f bank
   real flicker_pole[SECTIONS];
@@ -110,6 +116,20 @@ module sdm_integrator #(
   real flicker;
   real next;
   integer k;
+  integer pass;
+
+  function automatic real gain_at(input real level);
+    real swing;
+    real fraction;
+    integer point;
+    swing = (level < 0.0 ? -level : level) / 2.0;
+    for (point = 1; point < gain_points; point++)
+      if (swing < gain_swing[point]) begin
+        fraction = (swing - gain_swing[point - 1]) / (gain_swing[point] - gain_swing[point - 1]);
+        return 10.0 ** ((gain_db[point - 1] + fraction * (gain_db[point] - gain_db[point - 1])) / 20.0);
+      end
+    return 10.0 ** (gain_db[gain_points - 1] / 20.0);
+  endfunction
 
   task automatic load(input string path);
     c_sample = model_param(path, {NAME, "_c_sample"});
@@ -117,25 +137,22 @@ module sdm_integrator #(
     c_top = model_param(path, {NAME, "_c_top"});
     c_integrate = model_param(path, {NAME, "_c_integrate"});
     c_parasitic = model_param(path, {NAME, "_c_parasitic"});
-    dc_gain = model_param(path, {NAME, "_dc_gain"});
     settled_step = model_param(path, {NAME, "_settled_step"});
     offset = model_param(path, {NAME, "_offset"});
     white_sigma = model_param(path, {NAME, "_white_sigma"});
     flicker_kf = model_param(path, {NAME, "_flicker_kf"});
-    output_range = model_param(path, {NAME, "_output_range"});
+    gain_points = $rtoi(model_param(path, {NAME, "_gain_points"}));
+    if (gain_points < 2 || gain_points > GAIN_POINTS)
+      $fatal(1, "sdm_model: %s gain table of %0d points", NAME, gain_points);
+    for (k = 0; k < gain_points; k++) begin
+      gain_swing[k] = model_param(path, $sformatf("%s_gain_swing_%0d", NAME, k));
+      gain_db[k] = model_param(path, $sformatf("%s_gain_db_%0d", NAME, k));
+    end
+    output_range = 2.0 * gain_swing[gain_points - 1];
     reference = model_param(path, "reference");
     temperature = model_param(path, "temperature");
 
-    // Finite gain: with the summing node at -v/A, the charge balance of one
-    // integration gives v(n+1) (1 + 1/(A beta)) = v(n) (1 + (1 + Cp/Ci)/A)
-    // + input charge / Ci, so the integrator leaks and its gain falls. The
-    // settled step measured on the transistors takes up what is left.
     feedback = c_integrate / (c_integrate + c_top + c_parasitic);
-    settled = settled_step / (1.0 + 1.0 / (dc_gain * feedback));
-    input_gain = settled * c_sample / c_integrate;
-    dac_gain = settled * c_dac / c_integrate;
-    opamp_gain = settled * c_top / c_integrate;
-    pole = (1.0 + (1.0 + c_parasitic / c_integrate) / dc_gain) / (1.0 + 1.0 / (dc_gain * feedback));
 
     // kT/C of both phases on both sides of every switched capacitor, as
     // charge, referred to the input through c_sample
@@ -173,10 +190,23 @@ module sdm_integrator #(
       sampling_error = ktc_sigma * $dist_normal(seed_sampling, 0, SCALE) / 1.0e6;
     end
 
-    next = pole * v + input_gain * (x + sampling_error) + opamp_gain * opamp_error
-           - dac_gain * (y ? reference : -reference);
+    // Finite gain: with the summing node at -v/A(v), the charge balance of
+    // one integration gives v(n+1) (1 + 1/(A(v(n+1)) beta)) = v(n) (1 + (1 +
+    // Cp/Ci)/A(v(n))) + input charge / Ci, so the integrator leaks and its
+    // gain falls, more so at large swing. A(v(n+1)) is found by iterating.
+    // The settled step measured on the transistors takes up what is left.
+    charge = (c_sample * (x + sampling_error) + c_top * opamp_error
+              - c_dac * (y ? reference : -reference)) / c_integrate;
+    gain_now = gain_at(v);
+    next = v + charge;
+    for (pass = 0; pass < 3; pass++) begin
+      gain_next = gain_at(next);
+      settled = settled_step / (1.0 + 1.0 / (gain_next * feedback));
+      pole = (1.0 + (1.0 + c_parasitic / c_integrate) / gain_now) / (1.0 + 1.0 / (gain_next * feedback));
+      next = pole * v + settled * charge;
+    end
 
-    // clipping at the op-amp's output range
+    // clipping where the gain table ends
     if (next > output_range)
       next = output_range;
     if (next < -output_range)
