@@ -18,7 +18,7 @@ test:
 # first integrator and its op-amp, drawn by Magic into build/layout
 layout: build/layout/integ1.gds
 
-build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl
+build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl layout/draw.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }

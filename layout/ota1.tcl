@@ -1,196 +1,14 @@
 # ota1 layout: switched folded-cascode op-amp of the first integrator
 
-namespace eval ota1 {
-    variable geo
-    variable scale 200
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-# Drawing primitives, in um
-
-proc ota1::rect {layer x1 y1 x2 y2} {
-    set c {}
-    foreach v [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] {
-        lappend c [format %.3fum [expr {round($v * 200) / 200.0}]]
-    }
-    box {*}$c
-    paint $layer
-}
-
-proc ota1::hwire {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-
-proc ota1::vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
-
-# vias, centred on (x, y); metal 1 is long in y to sit on device stripes
-proc ota1::v1 {x y {along y}} {
-    set a [expr {$along eq "y" ? 0.13 : 0.18}]
-    set b [expr {$along eq "y" ? 0.18 : 0.13}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-    rect metal2 [expr {$x-0.18}] [expr {$y-0.15}] [expr {$x+0.18}] [expr {$y+0.15}]
-}
-
-proc ota1::v2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect metal2 [expr {$x-0.19}] [expr {$y-0.15}] [expr {$x+0.19}] [expr {$y+0.15}]
-    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
-
-proc ota1::v3 {x y} {
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect metal3 [expr {$x-0.21}] [expr {$y-0.2}] [expr {$x+0.21}] [expr {$y+0.2}]
-    rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
-
-proc ota1::v12 {x y} {
-    v1 $x $y
-    v2 $x $y
-}
-
-proc ota1::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Devices
-
-# Place a kit MOSFET with the centre line of its guard ring at lower left
-# (x, y), or with its centre at (x, y) when it has no ring.  The geometry
-# kept here follows the kit generator, so stripes and gate rows can be found.
-proc ota1::mos {name type x y w l nf args} {
-    variable geo
-    variable scale
-    set right 0
-    if {[lindex $args 0] eq "-right"} {
-        set right 1
-        set args [lrange $args 1 end]
-    }
-    set opts [dict merge {topc 1 botc 1 guard 1} $args]
-    if {[dict get $opts guard]} {
-        box ${x}um ${y}um ${x}um ${y}um
-    } else {
-        box 0um 0um 0um 0um
-    }
-    magic::gencell sky130::$type $name w $w l $l nf $nf {*}$opts
-
-    # The generator names its cells by a short hash of the parameters, and
-    # reuses a cell of the same name, so check that this is the device asked for.
-    set cell [instance list celldef $name]
-    set params [cellname list property $cell parameters]
-    foreach key {w l nf} {
-        if {[dict get $params $key] != [set $key]} {
-            error "$name: generator cell $cell has $key [dict get $params $key]"
-        }
-    }
-    select cell $name
-    set b [box values]
-    if {[dict get $opts guard]} {
-        set fixed [cellname list property $cell FIXED_BBOX]
-        set ox [expr {$x - [lindex $fixed 0] / double($scale)}]
-        set oy [expr {$y - [lindex $fixed 1] / double($scale)}]
-        set ring [list $x $y [expr {$ox + [lindex $fixed 2] / double($scale)}] [expr {$oy + [lindex $fixed 3] / double($scale)}]]
-        if {$right} {
-            set width [expr {[lindex $ring 2] - $x}]
-            move w ${width}um
-            set ox [expr {$ox - $width}]
-            set ring [list [expr {$x - $width}] $y $x [lindex $ring 3]]
-        }
-    } else {
-        set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / (2.0 * $scale)}]
-        set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / (2.0 * $scale)}]
-        if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um}
-        if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um}
-        set ox $x
-        set oy $y
-        set ring {}
-    }
-    if {[string match *pfet* $type]} {set g 0.32} else {set g 0.275}
-    set topc [dict get $opts topc]
-    set botc [dict get $opts botc]
-    set top [expr {$topc ? $w/2.0 + $g + 0.165 : $w/2.0 + 0.13}]
-    set bot [expr {$botc ? -$w/2.0 - $g - 0.165 : -$w/2.0 - 0.13}]
-    set leff [expr {$nf > 1 && $l < 0.185 ? 0.185 : $l}]
-    dict set geo($name) x [expr {$ox}]
-    dict set geo($name) y [expr {$oy - ($top + $bot) / 2.0}]
-    dict set geo($name) p [expr {$leff + 0.29}]
-    dict set geo($name) nf $nf
-    dict set geo($name) w $w
-    dict set geo($name) l $l
-    dict set geo($name) g $g
-    dict set geo($name) ring $ring
-    return $ring
-}
-
-proc ota1::get {name key} {
-    variable geo
-    return [dict get $geo($name) $key]
-}
-
-# x of source/drain stripe i, counted from the left
-proc ota1::sx {name i} {
-    set nf [get $name nf]
-    return [expr {[get $name x] + ($i - $nf / 2.0) * [get $name p]}]
-}
-
-# x of the gate of finger j
-proc ota1::gx {name j} {
-    set nf [get $name nf]
-    return [expr {[get $name x] + ($j + 0.5 - $nf / 2.0) * [get $name p]}]
-}
-
-# y of the top (1) or bottom (-1) gate contact row
-proc ota1::gy {name side} {
-    return [expr {[get $name y] + $side * ([get $name w] / 2.0 + [get $name g])}]
-}
-
-# join the gate contacts of fingers j1..j2 on one row with metal 1
-proc ota1::gbar {name side j1 j2} {
-    set l [get $name l]
-    set h [expr {max($l - 0.16, 0.28) / 2.0 + 0.06}]
-    set y [gy $name $side]
-    rect metal1 [expr {[gx $name $j1] - $h}] [expr {$y - 0.13}] [expr {[gx $name $j2] + $h}] [expr {$y + 0.13}]
-}
-
-# via 1 on a list of stripes at height y, joined by a metal 2 strap
-proc ota1::strap {name stripes y} {
-    set xs {}
-    foreach i $stripes {
-        set x [sx $name $i]
-        v1 $x $y
-        lappend xs $x
-    }
-    hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-
-# substrate tap ring on the centre line of a box, as the kit generator draws it
-proc ota1::pring {x1 y1 x2 y2} {
-    set h 0.085
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psubdiff [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}]
-        rect locali [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}]
-    }
-    rect psubdiffcont [expr {$x1+0.41}] [expr {$y1-$h}] [expr {$x2-0.41}] [expr {$y1+$h}]
-    rect psubdiffcont [expr {$x1+0.41}] [expr {$y2-$h}] [expr {$x2-0.41}] [expr {$y2+$h}]
-    rect psubdiffcont [expr {$x1-$h}] [expr {$y1+0.41}] [expr {$x1+$h}] [expr {$y2-0.41}]
-    rect psubdiffcont [expr {$x2-$h}] [expr {$y1+0.41}] [expr {$x2+$h}] [expr {$y2-0.41}]
-}
+namespace eval ota1 {}
 
 proc ota1::draw {} {
-    variable geo
-    variable scale
-    array unset geo
     if {[cellname list exists ota1] eq ""} {cellname create ota1}
     load ota1
     select top cell
     erase *
-    box 0um 0um 1um 1um
-    set scale [lindex [box values] 2]
 
     set x0 45.0
     switch_band $x0
@@ -201,6 +19,7 @@ proc ota1::draw {} {
     risers
     columns $x0
     edges $x0
+    label_ports {VDDA VSS INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE}
     return ota1
 }
 
@@ -218,36 +37,36 @@ proc ota1::core_tail {x0 y} {
     set yib [gy XMT -1]
     foreach {dev j} {XMBC 0 XMBP 0 XMB 0 XMT 5 XMRT 1} {
         gbar $dev -1 0 $j
-        v1 [gx $dev 0] $yib x
+        via via1 [gx $dev 0] $yib x
     }
-    hwire metal2 $yib [gx XMBC 0] 62.6
-    v1 [sx XMB 1] 20.2
+    hline metal2 [gx XMBC 0] 62.6 $yib 0.3 extended
+    via via1 [sx XMB 1] 20.2 y
     rect metal2 [expr {[sx XMB 1] - 0.15}] $yib [expr {[sx XMB 1] + 0.15}] 20.3
 
     # ground strap
     foreach {dev i} {XMBC 0 XMBP 0 XMB 0 XMT 0 XMT 2 XMT 4 XMT 6 XMRT 2} {
-        v1 [sx $dev $i] 20.8
+        via via1 [sx $dev $i] 20.8 y
     }
-    hwire metal2 20.8 25.0 65.0
+    hline metal2 25.0 65.0 20.8 0.3 extended
 
     # tail node, and the switch out to the pair's common source
     strap XMT {1 3 5} 22.8
-    v1 [sx XMTS 0] 22.8
-    hwire metal2 22.8 [sx XMT 1] [sx XMTS 0]
-    v1 [sx XMTS 1] 23.4
-    hwire metal2 23.4 52.0 [sx XMTS 1]
+    via via1 [sx XMTS 0] 22.8 y
+    hline metal2 [sx XMT 1] [sx XMTS 0] 22.8 0.3 extended
+    via via1 [sx XMTS 1] 23.4 y
+    hline metal2 52.0 [sx XMTS 1] 23.4 0.3 extended
     gbar XMTS 1 0 0
     gbar XMTS -1 0 0
-    v1 [gx XMTS 0] [gy XMTS 1] x
-    hwire metal2 [gy XMTS 1] 48.0 [gx XMTS 0]
+    via via1 [gx XMTS 0] [gy XMTS 1] x
+    hline metal2 48.0 [gx XMTS 0] [gy XMTS 1] 0.3 extended
 
     # drains: pcas, pbias and the replica fold
-    v1 [sx XMBC 1] 21.4
-    hwire metal2 21.4 [sx XMBC 1] 35.2
-    v1 [sx XMBP 1] 20.2
-    hwire metal2 20.2 [sx XMBP 1] 34.4
-    v1 [sx XMRT 0] 21.4
-    hwire metal2 21.4 [sx XMRT 0] 58.4
+    via via1 [sx XMBC 1] 21.4 y
+    hline metal2 [sx XMBC 1] 35.2 21.4 0.3 extended
+    via via1 [sx XMBP 1] 20.2 y
+    hline metal2 [sx XMBP 1] 34.4 20.2 0.3 extended
+    via via1 [sx XMRT 0] 21.4 y
+    hline metal2 [sx XMRT 0] 58.4 21.4 0.3 extended
 }
 
 # replica sink stack with its cascode, and the NMOS cascode bias diode
@@ -258,27 +77,27 @@ proc ota1::core_replica {x0 y} {
     mos XMR9 $n 36.84 $y 12 4 6
 
     # replica_sink, and the bottom of the stack to ground
-    v1 [sx XMR7 1] 27.0
-    v1 [sx XMR9 0] 27.0
-    hwire metal2 27.0 [sx XMR7 1] [sx XMR9 0]
-    v1 [sx XMR9 6] 27.0
-    hwire metal2 27.0 [sx XMR9 6] 65.0
+    via via1 [sx XMR7 1] 27.0 y
+    via via1 [sx XMR9 0] 27.0 y
+    hline metal2 [sx XMR7 1] [sx XMR9 0] 27.0 0.3 extended
+    via via1 [sx XMR9 6] 27.0 y
+    hline metal2 [sx XMR9 6] 65.0 27.0 0.3 extended
 
     # ncas on the diode and the cascode gate
     gbar XMNC 1 0 0
     gbar XMR7 1 0 0
     set yg [gy XMNC 1]
     rect metal1 [gx XMNC 0] [expr {$yg - 0.13}] [gx XMR7 0] [expr {$yg + 0.13}]
-    v1 [gx XMNC 0] $yg x
-    vwire metal2 [gx XMNC 0] $yg 30.06
-    hwire metal2 30.06 22.0 68.0
-    rect metal1 [expr {[sx XMNC 1] - 0.115}] [expr {[get XMNC y] + 0.5}] [expr {[sx XMNC 1] + 0.115}] $yg
+    via via1 [gx XMNC 0] $yg x
+    vline metal2 [gx XMNC 0] $yg 30.06 0.3 extended
+    hline metal2 22.0 68.0 30.06 0.3 extended
+    rect metal1 [expr {[sx XMNC 1] - 0.115}] [expr {[geometry XMNC y] + 0.5}] [expr {[sx XMNC 1] + 0.115}] $yg
 
     # vref on the stack gates and the replica cascode drain
     gbar XMR9 -1 0 5
     gbar XMR9 1 0 5
-    v1 [sx XMR7 0] 27.6
-    hwire metal2 27.6 [sx XMR7 0] 44.0
+    via via1 [sx XMR7 0] 27.6 y
+    hline metal2 [sx XMR7 0] 44.0 27.6 0.3 extended
 }
 
 # input pair, cascodes and sinks
@@ -308,20 +127,21 @@ proc ota1::core_nmos {x0 yN} {
     # common source, and the two fold nodes reaching out to their risers
     strap pair {0 2 4 6 8} [expr {$yc - 4.0}]
     strap pair {1 7} [expr {$yc + 4.0}]
-    hwire metal2 [expr {$yc + 4.0}] [expr {$x0 - 5.7}] [sx pair 1]
+    hline metal2 [expr {$x0 - 5.7}] [sx pair 1] [expr {$yc + 4.0}] 0.3 extended
     strap pair {3 5} [expr {$yc + 3.0}]
-    hwire metal2 [expr {$yc + 3.0}] [sx pair 5] [expr {$x0 + 5.7}]
+    hline metal2 [sx pair 5] [expr {$x0 + 5.7}] [expr {$yc + 3.0}] 0.3 extended
 
     # INN on the top gate row of the middle fingers, INP on the bottom rows of the outer ones
     gbar pair 1 2 5
-    v12 [expr {$x0 + 0.9}] [gy pair 1]
+    via via1 [expr {$x0 + 0.9}] [gy pair 1] y
+    via via2 [expr {$x0 + 0.9}] [gy pair 1] x
     gbar pair -1 0 1
     gbar pair -1 6 7
     set yinp [gy pair -1]
-    v1 [gx pair 0] $yinp x
-    v1 [gx pair 7] $yinp x
-    hwire metal2 $yinp 24.2 [gx pair 7]
-    v2 24.2 $yinp
+    via via1 [gx pair 0] $yinp x
+    via via1 [gx pair 7] $yinp x
+    hline metal2 24.2 [gx pair 7] $yinp 0.3 extended
+    via via2 24.2 $yinp x
 
     # cascodes and sinks, mirrored about the pair
     mos XM7 sky130_fd_pr__nfet_01v8 [expr {$x0 - 10.76}] $yN 10 0.5 1 -right
@@ -332,27 +152,29 @@ proc ota1::core_nmos {x0 yN} {
     set ys [expr {$yN + 1.5}]
     strap XM9 1 $ys
     strap XM7 0 $ys
-    hwire metal2 $ys [sx XM9 1] [sx XM7 0]
+    hline metal2 [sx XM9 1] [sx XM7 0] $ys 0.3 extended
     strap XM10 0 $ys
     strap XM8 1 $ys
-    hwire metal2 $ys [sx XM10 0] [sx XM8 1]
-    v1 [sx XM9 0] $ys
-    hwire metal2 $ys 25.0 [sx XM9 0]
-    v1 [sx XM10 1] $ys
-    hwire metal2 $ys [sx XM10 1] 65.0
+    hline metal2 [sx XM10 0] [sx XM8 1] $ys 0.3 extended
+    via via1 [sx XM9 0] $ys y
+    hline metal2 25.0 [sx XM9 0] $ys 0.3 extended
+    via via1 [sx XM10 1] $ys y
+    hline metal2 [sx XM10 1] 65.0 $ys 0.3 extended
 
     # cascode gates on one channel track, sink gates on the one above
     foreach dev {XM7 XM8 XM9 XM10} y {55.6 55.6 56.2 56.2} {
         gbar $dev 1 0 0
-        v1 [gx $dev 0] [gy $dev 1] x
-        vwire metal2 [gx $dev 0] [gy $dev 1] $y
+        via via1 [gx $dev 0] [gy $dev 1] x
+        vline metal2 [gx $dev 0] [gy $dev 1] $y 0.3 extended
     }
-    hwire metal2 55.6 [gx XM7 0] [gx XM8 0]
-    hwire metal2 56.2 [gx XM9 0] [gx XM10 0]
+    hline metal2 [gx XM7 0] [gx XM8 0] 55.6 0.3 extended
+    hline metal2 [gx XM9 0] [gx XM10 0] 56.2 0.3 extended
 
     # outputs
-    v12 [sx XM7 1] 50.5
-    v12 [sx XM8 0] 50.5
+    via via1 [sx XM7 1] 50.5 y
+    via via2 [sx XM7 1] 50.5 x
+    via via1 [sx XM8 0] 50.5 y
+    via via2 [sx XM8 0] 50.5 x
 }
 
 # current sources and cascodes, with the bias and replica devices between the halves
@@ -374,98 +196,99 @@ proc ota1::core_pmos {x0 yP} {
     set yf [expr {$yP + 2.0}]
     strap XM3 {1 3 5} $yf
     strap XM5 {0 2} $yf
-    hwire metal2 $yf [sx XM3 1] [sx XM5 2]
+    hline metal2 [sx XM3 1] [sx XM5 2] $yf 0.3 extended
     strap XM4 {1 3 5} $yf
     strap XM6 {0 2} $yf
-    hwire metal2 $yf [sx XM6 0] [sx XM4 5]
+    hline metal2 [sx XM6 0] [sx XM4 5] $yf 0.3 extended
 
     # outputs across to the risers above the NMOS cascodes
-    v1 [sx XM5 1] 62.0
-    hwire metal2 62.0 33.67 [sx XM5 1]
-    v1 [sx XM6 1] 62.0
-    hwire metal2 62.0 [sx XM6 1] 56.33
+    via via1 [sx XM5 1] 62.0 y
+    hline metal2 33.67 [sx XM5 1] 62.0 0.3 extended
+    via via1 [sx XM6 1] 62.0 y
+    hline metal2 [sx XM6 1] 56.33 62.0 0.3 extended
 
     # pbias on the bottom gate rows
     set yb 59.1
     foreach {dev j} {XM3 5 XM4 5 XMR3 0 XMPB 0 XMPN 0} {
         gbar $dev -1 0 $j
-        v1 [gx $dev 0] [gy $dev -1] x
+        via via1 [gx $dev 0] [gy $dev -1] x
     }
-    hwire metal2 $yb [gx XM3 0] [gx XM4 5]
-    v1 [sx XMPB 1] 60.0
+    hline metal2 [gx XM3 0] [gx XM4 5] $yb 0.3 extended
+    via via1 [sx XMPB 1] 60.0 y
     rect metal2 [expr {[sx XMPB 1] - 0.15}] $yb [expr {[sx XMPB 1] + 0.15}] 60.15
 
     # supply: the PMOS sources run up to the rail in metal 1
     foreach {dev i} {XM3 0 XM3 2 XM3 4 XM3 6 XM4 0 XM4 2 XM4 4 XM4 6 XMR3 0} {
-        vwire metal1 [sx $dev $i] [expr {[get $dev y] + 4.5}] 78.5 0.23
+        vline metal1 [sx $dev $i] [expr {[geometry $dev y] + 4.5}] 78.5 0.23 extended
     }
     foreach dev {XMR3 XMPB XMPN} {
-        v1 [sx $dev 0] 61.5
+        via via1 [sx $dev 0] 61.5 y
     }
-    hwire metal2 61.5 [sx XMR3 0] [sx XMPN 0]
+    hline metal2 [sx XMR3 0] [sx XMPN 0] 61.5 0.3 extended
 
     # ncas, pcas, vref, replica fold and pcas_source in the middle block
-    v1 [sx XMPN 1] 62.5
-    hwire metal2 62.5 36.0 [sx XMPN 1]
+    via via1 [sx XMPN 1] 62.5 y
+    hline metal2 36.0 [sx XMPN 1] 62.5 0.3 extended
     gbar XMR5 -1 0 0
     gbar XMPC -1 0 0
     set yg [gy XMPC -1]
     rect metal1 [gx XMR5 0] [expr {$yg - 0.13}] [gx XMPC 0] [expr {$yg + 0.13}]
-    rect metal1 [expr {[sx XMPC 0] - 0.115}] $yg [expr {[sx XMPC 0] + 0.115}] [expr {[get XMPC y] - 2.3}]
-    v1 [sx XMPC 0] 67.0
-    hwire metal2 67.0 35.2 [sx XMPC 0]
-    v1 [sx XMR5 0] 68.0
-    hwire metal2 68.0 44.0 [sx XMR5 0]
-    v1 [sx XMR3 1] 69.0
-    v1 [sx XMR5 1] 69.0
-    hwire metal2 69.0 [sx XMR3 1] 58.4
-    v1 [sx XMPC 1] 70.5
-    hwire metal2 70.5 [sx XMPC 1] 66.4
+    rect metal1 [expr {[sx XMPC 0] - 0.115}] $yg [expr {[sx XMPC 0] + 0.115}] [expr {[geometry XMPC y] - 2.3}]
+    via via1 [sx XMPC 0] 67.0 y
+    hline metal2 35.2 [sx XMPC 0] 67.0 0.3 extended
+    via via1 [sx XMR5 0] 68.0 y
+    hline metal2 44.0 [sx XMR5 0] 68.0 0.3 extended
+    via via1 [sx XMR3 1] 69.0 y
+    via via1 [sx XMR5 1] 69.0 y
+    hline metal2 [sx XMR3 1] 58.4 69.0 0.3 extended
+    via via1 [sx XMPC 1] 70.5 y
+    hline metal2 [sx XMPC 1] 66.4 70.5 0.3 extended
 
     # pcas_gate on the top gate rows of the cascodes
     gbar XM5 1 0 1
     gbar XM6 1 0 1
     set yt [gy XM5 1]
-    v1 [gx XM5 0] $yt x
-    v1 [gx XM6 1] $yt x
-    hwire metal2 $yt 36.8 [gx XM6 1]
+    via via1 [gx XM5 0] $yt x
+    via via1 [gx XM6 1] $yt x
+    hline metal2 36.8 [gx XM6 1] $yt 0.3 extended
 }
 
 # long metal 3 risers between the switch band and the core rows
 proc ota1::risers {} {
     # pcas, ncas, pcas_gate, ncas_gate from the bias switches
     foreach {x y1 y2} {35.2 8.8 67.0  36.0 9.4 62.5  36.8 10.9 74.65  37.6 7.0 55.6} {
-        vwire metal3 $x $y1 $y2
-        v2 $x $y2
+        vline metal3 $x $y1 $y2 0.3 extended
+        via via2 $x $y2 x
     }
-    v2 35.2 21.4
-    v2 36.0 30.06
+    via via2 35.2 21.4 x
+    via via2 36.0 30.06 x
 
     # pbias, replica fold, vref, common, outputs
     foreach {x y1 y2} {34.4 20.2 59.1  58.4 21.4 69.0  44.0 16.0 68.0  52.0 23.4 44.285  39.3 52.285 60.5  50.7 51.285 60.5
                        33.67 50.5 62.0  56.33 50.5 62.0} {
-        vwire metal3 $x $y1 $y2
-        v2 $x $y1
-        v2 $x $y2
+        vline metal3 $x $y1 $y2 0.3 extended
+        via via2 $x $y1 x
+        via via2 $x $y2 x
     }
-    v12 44.0 [gy XMR9 -1]
-    v2 44.0 27.6
+    via via1 44.0 [gy XMR9 -1] y
+    via via2 44.0 [gy XMR9 -1] x
+    via via2 44.0 27.6 x
 
     # ground from the bottom rail
     foreach x {25.0 65.0} {
-        vwire metal3 $x 1.0 43.0 0.4
-        foreach y {1.0 20.8 43.0} {v2 $x $y}
+        vline metal3 $x 1.0 43.0 0.4 extended
+        foreach y {1.0 20.8 43.0} {via via2 $x $y x}
     }
-    v2 65.0 27.0
+    via via2 65.0 27.0 x
 
     # pins into the core: EN to the tail switch, IB, CMGATE
-    vwire metal3 48 14.2 [gy XMTS 1] 0.4
-    v2 48 [gy XMTS 1]
-    vwire metal3 55 0.2 [gy XMT -1] 0.4
-    v2 55 [gy XMT -1]
+    vline metal3 48 14.2 [gy XMTS 1] 0.4 extended
+    via via2 48 [gy XMTS 1] x
+    vline metal3 55 0.2 [gy XMT -1] 0.4 extended
+    via via2 55 [gy XMT -1] x
     pin IB metal3 54.8 0 55.2 1.0
-    vwire metal3 54 0.2 56.2 0.4
-    v2 54 56.2
+    vline metal3 54 0.2 56.2 0.4 extended
+    via via2 54 56.2 x
     pin CMGATE metal3 53.8 0 54.2 1.0
 }
 
@@ -482,9 +305,9 @@ proc ota1::switch_band {x0} {
     rect metal1 0 0 [expr {2 * $x0}] 2.0
     rect metal2 0 0 [expr {2 * $x0}] 2.0
     foreach y {2.6 3.2 3.8 4.4 13.0 13.6 14.2 14.8 15.4 16.0 16.6} {
-        hwire metal2 $y 7.5 [expr {2 * $x0 - 7.5}]
+        hline metal2 7.5 [expr {2 * $x0 - 7.5}] $y 0.3 extended
     }
-    hwire metal2 17.3 0.5 [expr {2 * $x0 - 0.5}] 0.6
+    hline metal2 0.5 [expr {2 * $x0 - 0.5}] 17.3 0.6 extended
 
     # transmission gates, left group then its mirror image
     set gates {XS3 P1 XS7 P2 XS8 P2 XS4 P1 XS1 P1 XS5 P2 XS6 P2 XS2 P1}
@@ -500,7 +323,7 @@ proc ota1::switch_band {x0} {
             mos ${name}P $p $x $yp 1 0.15 1 {*}$opt botc 0 {*}$ring
             foreach i {0 1} {
                 set xs [sx ${name}N $i]
-                rect metal1 [expr {$xs - 0.115}] [expr {[get ${name}N y] + 0.1}] [expr {$xs + 0.115}] [expr {[get ${name}P y] - 0.1}]
+                rect metal1 [expr {$xs - 0.115}] [expr {[geometry ${name}N y] + 0.1}] [expr {$xs + 0.115}] [expr {[geometry ${name}P y] - 0.1}]
             }
             set clock [dict get $gates $name]
             gate_stub ${name}N -1 [dict get $ntrack $clock]
@@ -518,32 +341,32 @@ proc ota1::switch_band {x0} {
         foreach {dev i xr y} [list $d0 $i0 8.3 7.4  $d1 $i1 17.6 8.6  $d2 $i0 14.4 7.4  $d3 $i1 16.1 7.4] {
             set xs [sx $dev $i]
             set xr [expr {abs($mx - $xr)}]
-            v1 $xs $y
-            hwire metal2 $y $xs $xr
-            v2 $xr $y
+            via via1 $xs $y y
+            hline metal2 $xs $xr $y 0.3 extended
+            via via2 $xr $y x
         }
         foreach {da ia db ib xr} [list $d0 $i1 $d1 $i0 10.0  $d2 $i1 $d3 $i0 12.8] {
             set xa [sx $da $ia]
             set xb [sx $db $ib]
             set xr [expr {abs($mx - $xr)}]
-            v1 $xa 8.0
-            v1 $xb 8.0
-            hwire metal2 8.0 [expr {min($xa,$xb,$xr)}] [expr {max($xa,$xb,$xr)}]
-            v2 $xr 8.0
+            via via1 $xa 8.0 y
+            via via1 $xb 8.0 y
+            hline metal2 [expr {min($xa,$xb,$xr)}] [expr {max($xa,$xb,$xr)}] 8.0 0.3 extended
+            via via2 $xr 8.0 x
         }
 
         # VCM and vref end on their tracks, CMSENSE also feeds the sense cap
         foreach {xr y} {8.3 15.4 16.1 16.0 14.4 16.6} {
             set xr [expr {abs($mx - $xr)}]
-            vwire metal3 $xr 7.4 $y
-            v2 $xr $y
+            vline metal3 $xr 7.4 $y 0.3 extended
+            via via2 $xr $y x
         }
 
         # well and substrate ties of the group
-        set xt [expr {$side < 0 ? [lindex [get $d0 ring] 0] : [lindex [get $d0 ring] 2]}]
-        vwire metal1 $xt [lindex [get [lindex $names 0]P ring] 3] 17.3 0.26
-        v1 $xt 17.3
-        vwire metal1 $xt 1.0 [lindex [get $d0 ring] 1] 0.26
+        set xt [expr {$side < 0 ? [lindex [geometry $d0 ring] 0] : [lindex [geometry $d0 ring] 2]}]
+        vline metal1 $xt [lindex [geometry [lindex $names 0]P ring] 3] 17.3 0.26 extended
+        via via1 $xt 17.3 y
+        vline metal1 $xt 1.0 [lindex [geometry $d0 ring] 1] 0.26 extended
     }
     rect nwell 7.5 [expr {$yp - 0.265}] [expr {2 * $x0 - 7.5}] [expr {$yp + 3.6}]
 
@@ -559,56 +382,47 @@ proc ota1::switch_band {x0} {
     foreach {nname pname} {XSPC2 XSPC1 XSNC1 XSNC2} {
         foreach i {0 1} {
             set xs [sx $nname $i]
-            rect metal1 [expr {$xs - 0.115}] [expr {[get $nname y] + 0.1}] [expr {$xs + 0.115}] [expr {[get $pname y] - 0.1}]
+            rect metal1 [expr {$xs - 0.115}] [expr {[geometry $nname y] + 0.1}] [expr {$xs + 0.115}] [expr {[geometry $pname y] - 0.1}]
         }
     }
     # pcas, ncas, pcas_gate, ncas_gate risers at 35.2, 36.0, 36.8, 37.6
-    v1 [sx XSPC2 0] 8.8
-    hwire metal2 8.8 35.2 [sx XSPC2 0]
-    v2 35.2 8.8
-    v1 [sx XSNC1 0] 9.4
-    hwire metal2 9.4 36.0 [sx XSNC1 0]
-    v2 36.0 9.4
-    v1 [sx XSPC1 1] 10.9
-    v1 [sx XSPC3 0] 10.9
-    hwire metal2 10.9 36.8 [sx XSPC3 0]
-    v2 36.8 10.9
-    v1 [sx XSNC1 1] 7.0
-    v1 [sx XSNC3 0] 7.0
-    hwire metal2 7.0 37.6 [sx XSNC3 0]
-    v2 37.6 7.0
+    via via1 [sx XSPC2 0] 8.8 y
+    hline metal2 35.2 [sx XSPC2 0] 8.8 0.3 extended
+    via via2 35.2 8.8 x
+    via via1 [sx XSNC1 0] 9.4 y
+    hline metal2 36.0 [sx XSNC1 0] 9.4 0.3 extended
+    via via2 36.0 9.4 x
+    via via1 [sx XSPC1 1] 10.9 y
+    via via1 [sx XSPC3 0] 10.9 y
+    hline metal2 36.8 [sx XSPC3 0] 10.9 0.3 extended
+    via via2 36.8 10.9 x
+    via via1 [sx XSNC1 1] 7.0 y
+    via via1 [sx XSNC3 0] 7.0 y
+    hline metal2 37.6 [sx XSNC3 0] 7.0 0.3 extended
+    via via2 37.6 7.0 x
     # XSNC3 source to ground, XSPC3 source to the supply
-    v1 [sx XSNC3 1] 6.4
-    hwire metal2 6.4 [sx XSNC3 1] 42.4
-    v2 42.4 6.4
-    vwire metal3 42.4 1.0 6.4
-    v2 42.4 1.0
-    v1 [sx XSPC3 1] 10.2
-    hwire metal2 10.2 [sx XSPC3 1] 42.4
-    v2 42.4 10.2
-    vwire metal3 42.4 10.2 17.3
-    v2 42.4 17.3
+    via via1 [sx XSNC3 1] 6.4 y
+    hline metal2 [sx XSNC3 1] 42.4 6.4 0.3 extended
+    via via2 42.4 6.4 x
+    vline metal3 42.4 1.0 6.4 0.3 extended
+    via via2 42.4 1.0 x
+    via via1 [sx XSPC3 1] 10.2 y
+    hline metal2 [sx XSPC3 1] 42.4 10.2 0.3 extended
+    via via2 42.4 10.2 x
+    vline metal3 42.4 10.2 17.3 0.3 extended
+    via via2 42.4 17.3 x
 
     # pins on the bottom edge
     set y {P1 2.6 P2 3.2 EN 3.8 ENB 4.4 P1B 13.0 P2B 13.6 VCM 15.4 CMSENSE 16.6}
     foreach name {P1 P2 EN ENB P1B P2B VCM CMSENSE} x {46 47 48 49 50 51 52 53} {
-        vwire metal3 $x 0.2 [dict get $y $name] 0.4
-        v2 $x [dict get $y $name]
+        vline metal3 $x 0.2 [dict get $y $name] 0.4 extended
+        via via2 $x [dict get $y $name] x
         pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
-    v2 48 14.2
-    vwire metal3 48 3.8 14.2 0.4
-    v2 49 14.8
-    vwire metal3 49 4.4 14.8 0.4
-}
-
-# metal 1 from a gate contact row to a metal 2 track
-proc ota1::gate_stub {name side y} {
-    set x [gx $name 0]
-    set yg [gy $name $side]
-    rect metal1 [expr {$x - 0.145}] [expr {$yg - 0.115}] [expr {$x + 0.145}] [expr {$yg + 0.115}]
-    vwire metal1 $x $yg $y 0.26
-    v1 $x $y x
+    via via2 48 14.2 x
+    vline metal3 48 3.8 14.2 0.4 extended
+    via via2 49 14.8 x
+    vline metal3 49 4.4 14.8 0.4 extended
 }
 
 # Columns: the MOS decoupling caps, each split in two halves, one per side;
@@ -630,26 +444,26 @@ proc ota1::columns {x0} {
         set pouter [sx XCPC$suffix [expr {$side < 0 ? 0 : 1}]]
         set pinner [sx XCPC$suffix [expr {$side < 0 ? 1 : 0}]]
         foreach x [list $nground $pouter] y {25.0 37.0} {
-            v1 $x $y
+            via via1 $x $y y
             rect metal1 $xe [expr {$y - 0.3}] $x [expr {$y + 0.3}]
         }
-        hwire metal2 25.0 [expr {abs($m - 0.3)}] $nground
-        v2 [expr {abs($m - 0.3)}] 25.0
-        v1 $pinner 37.0
-        hwire metal2 37.0 [expr {abs($m - 1.0)}] $pinner
-        v2 [expr {abs($m - 1.0)}] 37.0
-        v1 $ndrain 29.4
-        vwire metal2 $ndrain 29.4 30.06
+        hline metal2 [expr {abs($m - 0.3)}] $nground 25.0 0.3 extended
+        via via2 [expr {abs($m - 0.3)}] 25.0 x
+        via via1 $pinner 37.0 y
+        hline metal2 [expr {abs($m - 1.0)}] $pinner 37.0 0.3 extended
+        via via2 [expr {abs($m - 1.0)}] 37.0 x
+        via via1 $ndrain 29.4 y
+        vline metal2 $ndrain 29.4 30.06 0.3 extended
         foreach row {-1 1} {
             set y [gy XCNC$suffix $row]
-            set edge [expr {$row < 0 ? 19.0 : [lindex [get XCNC$suffix ring] 3]}]
+            set edge [expr {$row < 0 ? 19.0 : [lindex [geometry XCNC$suffix ring] 3]}]
             rect locali [expr {abs($m - 12.0)}] $y [expr {abs($m - 12.5)}] $edge
         }
 
         # pcas on the PMOS half
         set xg [expr {abs($m - 22.0)}]
         gbar XCPC$suffix -1 0 0
-        v1 $xg [gy XCPC$suffix -1] x
+        via via1 $xg [gy XCPC$suffix -1] x
 
         # refresh cap below, sense cap above
         set xc [expr {abs($m - 8.2)}]
@@ -667,93 +481,61 @@ proc ota1::columns {x0} {
         # on the strip the generator draws), because unrelated metal 3 must
         # keep 1.34 um from the MIM layer.
         set xt [expr {abs($m - 10.0)}]
-        vwire metal3 $xt 8.0 19.7
-        v3 $xt 19.7
-        vwire metal4 $xt 19.7 22.0 0.4
+        vline metal3 $xt 8.0 19.7 0.3 extended
+        via via3 $xt 19.7 x
+        vline metal4 $xt 19.7 22.0 0.4 extended
         set xb [expr {abs($m - 12.8)}]
-        vwire metal3 $xb 8.0 19.1
-        v3 $xb 19.1
-        vwire metal4 $xb 19.1 22.0 0.4
+        vline metal3 $xb 8.0 19.1 0.3 extended
+        via via3 $xb 19.1 x
+        vline metal4 $xb 19.1 22.0 0.4 extended
         set xs [expr {abs($m - 14.4)}]
-        vwire metal3 $xs 16.6 35.7
-        v3 $xs 35.7
-        hwire metal4 35.7 $xs [expr {abs($m - 13.1)}] 0.4
+        vline metal3 $xs 16.6 35.7 0.3 extended
+        via via3 $xs 35.7 x
+        hline metal4 $xs [expr {abs($m - 13.1)}] 35.7 0.4 extended
         set xo [expr {abs($m - 17.6)}]
         set xv [expr {abs($m - 9.0)}]
-        vwire metal3 $xo 8.6 48.0
-        v2 $xo 48.0
-        v3 $xo 41.55
-        hwire metal4 41.55 $xo $xv 0.4
-        vwire metal4 $xv 39.5 41.55 0.4
+        vline metal3 $xo 8.6 48.0 0.3 extended
+        via via2 $xo 48.0 x
+        via via3 $xo 41.55 x
+        hline metal4 $xo $xv 41.55 0.4 extended
+        vline metal4 $xv 39.5 41.55 0.4 extended
 
         # supply risers at the edge
         set xvss [expr {abs($m - 0.3)}]
         set xvdd [expr {abs($m - 1.0)}]
-        vwire metal3 $xvss 1.0 46.0 0.4
-        v2 $xvss 1.0
-        vwire metal3 $xvdd 17.3 79.0 0.4
-        v2 $xvdd 17.3
-        v2 $xvdd 79.0
+        vline metal3 $xvss 1.0 46.0 0.4 extended
+        via via2 $xvss 1.0 x
+        vline metal3 $xvdd 17.3 79.0 0.4 extended
+        via via2 $xvdd 17.3 x
+        via via2 $xvdd 79.0 x
     }
 
-    hwire metal2 [gy XCPCL -1] 22.0 68.0
-    v2 35.2 [gy XCPCL -1]
+    hline metal2 22.0 68.0 [gy XCPCL -1] 0.3 extended
+    via via2 35.2 [gy XCPCL -1] x
 
     # ncas_source resistor, eight segments with both ends at the bottom,
     # taken off just below the INP track
-    place XRNC sky130_fd_pr__res_high_po_0p35 15.0 44.5 l 16.75 nx 8
-    resistor_chain XRNC 8 16.75 bottom
-    v1 [resistor_x XRNC 8 0] 45.4
-    hwire metal2 45.4 0.3 [resistor_x XRNC 8 0]
-    v2 0.3 45.4
-    v1 [resistor_x XRNC 8 7] 45.4
-    hwire metal2 45.4 [resistor_x XRNC 8 7] 23.5
-    v2 23.5 45.4
-    vwire metal3 23.5 27.0 45.4
-    v2 23.5 27.0
-    hwire metal2 27.0 23.5 [sx XMNC 0]
-    v1 [sx XMNC 0] 27.0
+    resistor XRNC 15.0 44.5 16.75 8 bottom
+    via via1 [resistor_x XRNC 0] 45.4 y
+    hline metal2 0.3 [resistor_x XRNC 0] 45.4 0.3 extended
+    via via2 0.3 45.4 x
+    via via1 [resistor_x XRNC 7] 45.4 y
+    hline metal2 [resistor_x XRNC 7] 23.5 45.4 0.3 extended
+    via via2 23.5 45.4 x
+    vline metal3 23.5 27.0 45.4 0.3 extended
+    via via2 23.5 27.0 x
+    hline metal2 23.5 [sx XMNC 0] 27.0 0.3 extended
+    via via1 [sx XMNC 0] 27.0 y
 
     # pcas_source resistor, four segments with both ends at the top
-    place XRPC sky130_fd_pr__res_high_po_0p35 67.71 53.0 l 18.75 nx 4
-    resistor_chain XRPC 4 18.75 top
-    set yt [resistor_head XRPC 18.75 1]
-    v1 [resistor_x XRPC 4 0] $yt
-    hwire metal2 $yt 66.4 [resistor_x XRPC 4 0]
-    v2 66.4 $yt
-    vwire metal3 66.4 70.5 $yt
-    v2 66.4 70.5
-    vwire metal1 [resistor_x XRPC 4 3] $yt 78.5 0.25
-}
-
-# place a generated cell (no MOSFET geometry kept) with its FIXED_BBOX lower left at (x, y)
-proc ota1::place {name type x y args} {
-    variable geo
-    variable scale
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$type $name {*}$args
-    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    dict set geo($name) x [expr {$x + ([lindex $fixed 2] - [lindex $fixed 0]) / (2.0 * $scale)}]
-    dict set geo($name) y [expr {$y + ([lindex $fixed 3] - [lindex $fixed 1]) / (2.0 * $scale)}]
-}
-
-proc ota1::resistor_x {name n k} {
-    return [expr {[get $name x] + ($k - ($n - 1) / 2.0) * 0.83}]
-}
-
-# centre of the end contact of every segment, top (1) or bottom (-1)
-proc ota1::resistor_head {name l side} {
-    return [expr {[get $name y] + $side * ($l / 2.0 + 0.97)}]
-}
-
-# join the segments in series with metal 1 across alternate ends
-proc ota1::resistor_chain {name n l ends} {
-    set side [expr {$ends eq "bottom" ? 1 : -1}]
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set y [resistor_head $name $l $side]
-        rect metal1 [expr {[resistor_x $name $n $k] - 0.125}] [expr {$y - 0.5}] [expr {[resistor_x $name $n [expr {$k + 1}]] + 0.125}] [expr {$y + 0.5}]
-        set side [expr {-$side}]
-    }
+    resistor XRPC 67.71 53.0 18.75 4 top
+    set yt [resistor_head XRPC 1]
+    via via1 [resistor_x XRPC 0] $yt y
+    hline metal2 66.4 [resistor_x XRPC 0] $yt 0.3 extended
+    via via2 66.4 $yt x
+    vline metal3 66.4 70.5 $yt 0.3 extended
+    via via2 66.4 70.5 x
+    vline metal1 [resistor_x XRPC 3] $yt 78.5 0.25 extended
 }
 
 # rails, edge pins and the routes that reach them
@@ -767,20 +549,20 @@ proc ota1::edges {x0} {
     pin VSS metal2 0 0 $w 2.0
 
     # INP and OUTN on the left, INN and OUTP on the right
-    vwire metal3 24.2 42.01 46.0
-    v2 24.2 46.0
-    hwire metal2 46.0 0.2 24.2
+    vline metal3 24.2 42.01 46.0 0.3 extended
+    via via2 24.2 46.0 x
+    hline metal2 0.2 24.2 46.0 0.3 extended
     pin INP metal2 0 45.8 1.0 46.2
-    vwire metal3 45.9 46.0 [gy pair 1]
-    v2 45.9 46.0
-    hwire metal2 46.0 45.9 [expr {$w - 0.2}]
+    vline metal3 45.9 46.0 [gy pair 1] 0.3 extended
+    via via2 45.9 46.0 x
+    hline metal2 45.9 [expr {$w - 0.2}] 46.0 0.3 extended
     pin INN metal2 [expr {$w - 1.0}] 45.8 $w 46.2
-    vwire metal3 33.67 48.0 50.5
-    v2 33.67 48.0
-    hwire metal2 48.0 0.2 33.67
+    vline metal3 33.67 48.0 50.5 0.3 extended
+    via via2 33.67 48.0 x
+    hline metal2 0.2 33.67 48.0 0.3 extended
     pin OUTN metal2 0 47.8 1.0 48.2
-    vwire metal3 56.33 48.0 50.5
-    v2 56.33 48.0
-    hwire metal2 48.0 56.33 [expr {$w - 0.2}]
+    vline metal3 56.33 48.0 50.5 0.3 extended
+    via via2 56.33 48.0 x
+    hline metal2 56.33 [expr {$w - 0.2}] 48.0 0.3 extended
     pin OUTP metal2 [expr {$w - 1.0}] 47.8 $w 48.2
 }
