@@ -15,14 +15,20 @@ top: layout
 test:
 	$(PYTHON) -m pytest -q
 
-# first integrator and its op-amp, drawn by Magic into build/layout
-layout: build/layout/integ1.gds
+# first integrator, its op-amp and the second op-amp, drawn by Magic into build/layout
+layout: build/layout/integ1.gds build/layout/ota2.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl layout/draw.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/integ1.gds && test -s build/layout/ota1.gds
+
+build/layout/ota2.gds: layout/ota2_gds.tcl layout/ota2.tcl layout/draw.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota2_gds.tcl > build/layout_ota2.log 2>&1 \
+		|| { tail -20 build/layout_ota2.log; exit 1; }
+	test -s build/layout/ota2.gds
 
 # one bench at one corner, e.g. make bench BENCH=ota1_ac CORNER=ss_cold
 bench: layout
