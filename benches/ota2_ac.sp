@@ -150,9 +150,12 @@ set noise_thermal_uv = "$&thermal"
 * common-mode loops, voltage then current injection at the CMFB breaks
 * The sense networks have no DC path in an AC run, so the loop gain is quoted
 * at its mid-band plateau and falls below about 100 Hz through R1cm and R2cm.
-foreach name ii1p ii1n ii2p ii2n
-  alter @$name[acmag] = 0
-end
+* ngspice does not expand a variable inside alter's @device[parameter], so
+* every current injection is switched off by name.
+alter @ii1p[acmag] = 0
+alter @ii1n[acmag] = 0
+alter @ii2p[acmag] = 0
+alter @ii2n[acmag] = 0
 alter @vc1[acmag] = 1
 alter @vc2[acmag] = 1
 ac dec 20 1 1e9
