@@ -121,6 +121,7 @@ proc ota2::switch_band {x0} {
 # Columns: the CMFB refresh and sense caps over each switch group, with
 # their plates reached on metal4 and the supply risers at the edge
 proc ota2::columns {x0} {
+    variable width
     foreach side {-1 1} {
         set names [expr {$side < 0 ? {XCRN XCCN} : {XCRP XCCP}}]
         set xc [side_x $side 7.17]
@@ -136,6 +137,7 @@ proc ota2::columns {x0} {
         # Every plate is reached on metal4 (top plates on tabs, bottom plates
         # on the strip the generator draws), because unrelated metal3 must
         # keep 1.34 um from the MIM layer.
+        # refresh cap from its switches, sense cap from CMSENSE and the output
         set xt [side_x $side 8.5]
         vline metal3 $xt 7.4 16.6 0.3 extended
         via via3 $xt 16.6 x
@@ -168,13 +170,14 @@ proc ota2::columns {x0} {
 
     # pcas_source resistor on the left, sixteen segments with both ends at
     # the top, and the ncas_source resistor on the right with both ends at the bottom
+    # Magic draws the 11.875 um segments of XRPC 11.88 um long, so it is 190.08 um
+    # in all, 0.04% above the schematic; no whole split of 190 um fits the column.
     resistor XRPC 1.6 36.0 11.875 16 top
     set yh [resistor_head XRPC 1]
     vline metal1 [resistor_x XRPC 0] $yh 58.5 0.25 extended
     via via1 [resistor_x XRPC 15] $yh y
     hline metal2 [resistor_x XRPC 15] [expr {$x0 + 0.645}] $yh 0.3 extended
 
-    variable width
     resistor XRNC [expr {$width - 15.53}] 34.5 16.75 16 bottom
     set yh [resistor_head XRNC -1]
     via via1 [resistor_x XRNC 0] $yh y
@@ -187,7 +190,6 @@ proc ota2::columns {x0} {
 
 # IB mirrors, the tail and the replica tail
 proc ota2::core_bias {x0 y} {
-    variable width
     set n sky130_fd_pr__nfet_01v8
     mos XMBP $n [expr {$x0 - 14.355}] $y 2 2 1
     mos XMB $n [expr {$x0 - 10.325}] $y 4 2 1
@@ -264,6 +266,7 @@ proc ota2::core_replica {x0 y} {
 
 # input pair, cascodes and sinks
 proc ota2::core_nmos {x0 yN} {
+    variable width
     set yc [expr {$yN + 2.785}]
     set lvt sky130_fd_pr__nfet_01v8_lvt
 
@@ -313,7 +316,6 @@ proc ota2::core_nmos {x0 yN} {
     mos XM8 $n [expr {$x0 + 8.26}] $yN 4 0.5 1
     mos XM10 $n [expr {$x0 + 10.79}] $yN 4.5 4 1
 
-    variable width
     set ys [expr {$yN + 1.5}]
     strap XM9 1 $ys
     strap XM7 0 $ys
