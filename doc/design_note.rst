@@ -117,6 +117,12 @@ On the extraction each summing node carries about 347 fF, most of it the fringe
 between each MIM unit's plates, which adds to Cs1 and Ci1 in the same
 proportion. The settled steps still agree with a(x - y) within 0.08%.
 
+ota2 is drawn by layout/ota2.tcl in the same way, 68 by 59 um. Its input pair
+is one row of eight 4 um fingers, two for each of XM1A, XM2A, XM2B and XM1B,
+so that each fold node has two inner drain stripes, with a dummy at each end.
+Its sources, cascodes and sinks mirror each other about the pair's axis, and
+the extraction puts about 20 fF of wiring on each output.
+
 
 Behavioural model
 -----------------

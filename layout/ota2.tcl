@@ -171,7 +171,8 @@ proc ota2::columns {x0} {
     # pcas_source resistor on the left, sixteen segments with both ends at
     # the top, and the ncas_source resistor on the right with both ends at the bottom
     # Magic draws the 11.875 um segments of XRPC 11.88 um long, so it is 190.08 um
-    # in all, 0.04% above the schematic; no whole split of 190 um fits the column.
+    # in all, 0.04% above the schematic. No split of 190 um into equal segments on
+    # the 0.01 um grid fits the column.
     resistor XRPC 1.6 36.0 11.875 16 top
     set yh [resistor_head XRPC 1]
     vline metal1 [resistor_x XRPC 0] $yh 58.5 0.25 extended

@@ -139,7 +139,7 @@ signoff/pending. Both configurations ended at SIGNOFF PASS.
 | bias | spice/bias.spice | constant-gm beta multiplier on res_high_po, start-up, two 4 uA PMOS outputs |
 | ota1 | spice/ota1.spice, layout/ota1.tcl | folded cascode with LVT input pair, SC CMFB, EN1 bias switches on the tail and cascode gates |
 | integ1 | spice/integ1.spice, layout/integ1.tcl | ota1, Cs1 (4 x 250 fF) and Ci1 (16 x 250 fF) per side, LVT transmission gates, cal mux |
-| ota2 | spice/ota2.spice | folded cascode with SC CMFB, always on |
+| ota2 | spice/ota2.spice, layout/ota2.tcl | folded cascode with SC CMFB, always on |
 | integ2 | spice/integ2.spice | ota2, Cs2 (2 units), Cs3 (1 unit) and Ci2 (4 units) per side |
 | comparator | spice/comparator.spice | StrongARM latch, buffers, NAND SR latch |
 | clockgen | spice/clockgen.spice | non-overlapping phases with early phases, RC restore delay, EN1, CLKC |
@@ -185,8 +185,8 @@ The tests of the measurement code:
 
     make test
 
-The layout, written to build/layout/integ1.gds and ota1.gds (nothing built is
-committed), and its picture:
+The layout, written to build/layout/integ1.gds, ota1.gds and ota2.gds (nothing
+built is committed), and its picture:
 
     make layout
     make plots
