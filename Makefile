@@ -15,14 +15,20 @@ top: layout
 test:
 	$(PYTHON) -m pytest -q
 
-# first integrator and its op-amp, drawn by Magic into build/layout
-layout: build/layout/integ1.gds
+# first integrator, its op-amp and the comparator, drawn by Magic into build/layout
+layout: build/layout/integ1.gds build/layout/comparator.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/integ1.gds && test -s build/layout/ota1.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/draw.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/comparator_layout.log 2>&1 \
+		|| { tail -20 build/comparator_layout.log; exit 1; }
+	test -s build/layout/comparator.gds
 
 # one bench at one corner, e.g. make bench BENCH=ota1_ac CORNER=ss_cold
 bench: layout
@@ -45,6 +51,7 @@ flow:
 
 signoff: layout
 	signoff run signoff/integ1.toml
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the specification's ranges
