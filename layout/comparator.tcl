@@ -67,12 +67,6 @@ proc via12 {x y} {
     via via2 $x $y
 }
 
-proc via123 {x y} {
-    via via1 $x $y
-    via via2 $x $y
-    via via3 $x $y
-}
-
 # floorplan
 set rail_half 11.3
 set vss_bottom_top 0.6
@@ -80,7 +74,10 @@ set tail_y 3.3
 set input_y 7.6
 set cross_y 11.4
 set pmos_top 17.0
+set tail_x 1.2
 set pair_x 1.325
+set clock_x 7.0
+set clock_low_y 1.1
 set pmos_pitch 2.51
 set dummy_pitch 2.65
 set upper_bottom 17.5
@@ -88,8 +85,9 @@ set upper_top 24.57
 set upper_gap_y 21.06
 set column_pitch 2.6
 set first_column 1.545
-set outp_strap_y 13.2
-set outn_strap_y 14.0
+set strap_low_y 13.2
+set strap_high_y 14.0
+set bridge_x 0.6
 set buffer_tap_y 19.0
 set nand_tap_y 22.5
 set y_strap_y 25.8
@@ -100,8 +98,8 @@ set cell_top 27.0
 array set input_net {-1 INP 1 INN}
 
 # StrongARM devices
-mos XMT nfet_01v8 2 0.15 0 $tail_y bottom viagl 100 viagr 100
-foreach side {-1 1} suffix {P N} {
+foreach side {-1 1} suffix {P N} ring_side {viagl viagr} {
+    mos XMT$suffix nfet_01v8 1 0.15 [expr {$side * $tail_x}] $tail_y bottom $ring_side 100
     set x [expr {$side * $pair_x}]
     mos XMI$suffix nfet_01v8 2 0.3 $x $input_y bottom
     mos DUMMY$suffix nfet_01v8 2 0.3 [expr {$side * ($pair_x + $dummy_pitch)}] $input_y bottom
@@ -135,26 +133,31 @@ foreach x [list [expr {-$rail_half + 0.3}] [expr {$rail_half - 0.3}]] {
     via via2 $x $vss_top_y
 }
 
-# tail: gate down to CLKC, source to its ring, ring sides to the rail
-set gate_y [geo XMT gate_y]
-vline metal1 0 [expr {$gate_y + 0.1}] 1.1 0.29
-via123 0 1.1
-vline metal3 0 0 1.1 0.4
-pin CLKC metal3 -0.2 0 0.2 0.6
-stripe_to_ring XMT -1 up
-foreach side {-1 1} {
-    vline metal1 [expr {$side * 0.79}] 0.3 $tail_y 0.23
-}
+# Tail: two fingers with their drains on the inner stripes, joined on the
+# axis. The gates meet under them on metal1, where CLKC comes in from below.
 set tail_bar_y [diff_middle XMIP]
-vline metal1 [stripe_x XMT 1] [expr {[geo XMT diff_top] - 0.2}] [expr {$tail_bar_y + 0.2}] 0.23
-via via1 [stripe_x XMT 1] $tail_bar_y
+set tail_drain_y [diff_middle XMTP]
+foreach side {-1 1} suffix {P N} {
+    set device XMT$suffix
+    set x [geo $device x]
+    vline metal1 $x [expr {[geo $device gate_y] + 0.1}] $clock_low_y 0.29
+    stripe_to_ring $device $side up
+    vline metal1 [expr {$x + $side * 0.79}] 0.3 $tail_y 0.23
+    via via1 [stripe_x $device [expr {-$side}]] $tail_drain_y
+}
+hline metal1 [geo XMTP x] [geo XMTN x] $clock_low_y 0.29
+via12 0 $clock_low_y
+vline metal3 0 0 $clock_low_y 0.4
+pin CLKC metal3 -0.2 0 0.2 0.6
+hline metal2 [stripe_x XMTP 1] [stripe_x XMTN -1] $tail_drain_y 0.3
+vline metal2 0 $tail_drain_y $tail_bar_y 0.3
 hline metal2 [stripe_x XMIP -1] [stripe_x XMIN 1] $tail_bar_y 0.3
 
 # Substrate rings of the NMOS core are joined in local interconnect,
 # the tail's to the rail through its ring sides.
 foreach side {-1 1} suffix {P N} {
-    set x [expr {$side * 0.79}]
-    rect locali [expr {$x - 0.085}] [expr {[geo XMT ring_top] + 0.01}] [expr {$x + 0.085}] [expr {[geo XMI$suffix ring_bottom] - 0.01}]
+    set x [expr {$side * ($tail_x + 0.79)}]
+    rect locali [expr {$x - 0.085}] [expr {[geo XMT$suffix ring_top] + 0.01}] [expr {$x + 0.085}] [expr {[geo XMI$suffix ring_bottom] - 0.01}]
     set x [expr {$side * ($pair_x + 0.8)}]
     rect locali [expr {$x - 0.085}] [expr {[geo XMI$suffix ring_top] + 0.01}] [expr {$x + 0.085}] [expr {[geo XMN$suffix ring_bottom] - 0.01}]
     set x1 [expr {[geo DUMMY$suffix x] - $side * 0.77}]
@@ -204,10 +207,8 @@ foreach side {-1 1} suffix {P N} {
 
 # Cross-coupled pairs. Each column has its drains on the outer stripes,
 # joined on a metal3 line that runs on up to the buffer, and its gates on a
-# metal1 line between the rows. The two crossing straps on metal2 are the
-# only place where outp and outn are not mirror images: outp crosses 0.8 um
-# lower than outn.
-foreach side {-1 1} suffix {P N} strap_y [list $outp_strap_y $outn_strap_y] {
+# metal1 line between the rows.
+foreach side {-1 1} suffix {P N} {
     set outer_x [stripe_x XMN$suffix $side]
     set nmos_y [diff_middle XMN$suffix]
     set pmos_y [expr {[geo XMP$suffix diff_bottom] + 0.26}]
@@ -216,11 +217,8 @@ foreach side {-1 1} suffix {P N} strap_y [list $outp_strap_y $outn_strap_y] {
     set gate_x [geo XMN$suffix x]
     vline metal1 $gate_x [expr {[geo XMN$suffix gate_y] - 0.1}] [expr {[geo XMP$suffix gate_y] + 0.1}] 0.23
     stripe_to_ring XMP$suffix [expr {-$side}] up
-
-    # strap from this side's drains to the other side's gates
-    via via2 $outer_x $strap_y
-    hline metal2 $outer_x [expr {-$gate_x}] $strap_y 0.3
-    via via1 [expr {-$gate_x}] $strap_y
+    via via2 $outer_x $strap_low_y
+    via via1 $gate_x $strap_high_y
 
     # reset of the output
     set reset_x [stripe_x XMR$suffix [expr {-$side}]]
@@ -229,11 +227,32 @@ foreach side {-1 1} suffix {P N} strap_y [list $outp_strap_y $outn_strap_y] {
     stripe_to_ring XMR$suffix $side down
 }
 
-# CLKC up the axis on metal4 to the reset gates
+# Straps from each drain line to the other side's gate line. Both leave at
+# the lower level and arrive at the upper one, so that each sees the same
+# neighbours on its way. They cross on the axis, where outp bridges on metal3
+# and outn turns on metal2: the only place where the two are not mirror images.
+set drain_x [stripe_x XMNN 1]
+set gate_x [geo XMNN x]
+hline metal2 -$drain_x -$bridge_x $strap_low_y 0.3
+via via2 -$bridge_x $strap_low_y
+vline metal3 -$bridge_x $strap_low_y [expr {$strap_high_y + 0.15}] 0.3
+hline metal3 [expr {-$bridge_x - 0.15}] $bridge_x $strap_high_y 0.3
+via via2 $bridge_x $strap_high_y
+hline metal2 $bridge_x $gate_x $strap_high_y 0.3
+hline metal2 $drain_x -0.15 $strap_low_y 0.3
+vline metal2 0 [expr {$strap_low_y - 0.15}] [expr {$strap_high_y + 0.15}] 0.3
+hline metal2 0.15 -$gate_x $strap_high_y 0.3
+
+# CLKC reaches the reset gates up both outer edges of the core, so that it
+# crosses neither the outp and outn straps nor the tail.
 set clock_bus_y [geo XMRP gate_y]
-vline metal4 0 1.1 $clock_bus_y 0.4
-stacked_via 0 $clock_bus_y
-hline metal2 [geo XMRDP x] [geo XMRDN x] $clock_bus_y 0.3
+hline metal2 -$clock_x $clock_x $clock_low_y 0.3
+hline metal2 -$clock_x $clock_x $clock_bus_y 0.3
+foreach x [list -$clock_x $clock_x] {
+    via via2 $x $clock_low_y
+    via via2 $x $clock_bus_y
+    vline metal3 $x $clock_low_y $clock_bus_y 0.3
+}
 foreach device {XMRDP XMRP XMRN XMRDN} {
     via via1 [geo $device x] $clock_bus_y
 }

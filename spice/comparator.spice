@@ -2,8 +2,9 @@
 
 .subckt comparator VDDA VSS INP INN CLKC Y YB
 
-* clocked tail
-XMT tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clocked tail, one finger on each side of the axis
+XMTP tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTN tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, L = 0.3 for matching at a modest gate area to limit kickback
 XMIP dp INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
