@@ -15,8 +15,8 @@ top: layout
 test:
 	$(PYTHON) -m pytest -q
 
-# first integrator, its op-amp and the second op-amp, drawn by Magic into build/layout
-layout: build/layout/integ1.gds build/layout/ota2.gds
+# drawn cells, by Magic into build/layout
+layout: build/layout/integ1.gds build/layout/ota2.gds build/layout/comparator.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl layout/draw.tcl
 	mkdir -p build
@@ -29,6 +29,12 @@ build/layout/ota2.gds: layout/ota2_gds.tcl layout/ota2.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota2_gds.tcl > build/layout_ota2.log 2>&1 \
 		|| { tail -20 build/layout_ota2.log; exit 1; }
 	test -s build/layout/ota2.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/draw.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/comparator_layout.log 2>&1 \
+		|| { tail -20 build/comparator_layout.log; exit 1; }
+	test -s build/layout/comparator.gds
 
 # one bench at one corner, e.g. make bench BENCH=ota1_ac CORNER=ss_cold
 bench: layout
@@ -51,6 +57,7 @@ flow:
 
 signoff: layout
 	signoff run signoff/integ1.toml
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the specification's ranges
