@@ -74,14 +74,4 @@ XCIN4 SUMN V2N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * op-amp: P-side charge enters INN, so V2P rises with V1P
 XOTA VDDA VSS SUMN SUMP V2P V2N VCM IB P1 P1B P2 P2B CMFB CMFB ota2
 
-* wire load estimates, with metal 3 to substrate under the MIM bottom plates
-CWSP SUMP VSS 20f
-CWSN SUMN VSS 20f
-CWB2P BOT2P VSS 20f
-CWB2N BOT2N VSS 20f
-CWB3P BOT3P VSS 15f
-CWB3N BOT3N VSS 15f
-CWOP V2P VSS 30f
-CWON V2N VSS 30f
-
 .ends integ2
