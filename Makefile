@@ -15,14 +15,20 @@ top: layout
 test:
 	$(PYTHON) -m pytest -q
 
-# first integrator, its op-amp and the second op-amp, drawn by Magic into build/layout
-layout: build/layout/integ1.gds build/layout/ota2.gds
+# both integrators and their op-amps, drawn by Magic into build/layout
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/ota2.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl layout/draw.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/integ1.gds && test -s build/layout/ota1.gds
+
+build/layout/integ2.gds: layout/integ2.tcl layout/ota2.tcl layout/draw.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ2.tcl > build/layout_integ2.log 2>&1 \
+		|| { tail -20 build/layout_integ2.log; exit 1; }
+	test -s build/layout/integ2.gds
 
 build/layout/ota2.gds: layout/ota2_gds.tcl layout/ota2.tcl layout/draw.tcl
 	mkdir -p build
@@ -51,6 +57,7 @@ flow:
 
 signoff: layout
 	signoff run signoff/integ1.toml
+	signoff run signoff/integ2.toml
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the specification's ranges

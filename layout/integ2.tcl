@@ -19,6 +19,7 @@ foreach name {VSS VDDA INP INN OUTP OUTN VCM IB P1 P1B P2 P2B CMSENSE CMGATE} {
         error "ota2 has no label $name"
     }
 }
+array unset pin_boxes
 
 # The outline runs from the origin to the right edge of INN and the top of VDDA.
 set ota_width [lindex $ota_pin(INN) 2]
@@ -429,21 +430,28 @@ proc ota_pin_y {name} {
     return [expr {$ota_y + ($y1 + $y2) / 2.0}]
 }
 
-# summing nodes on metal4 and outputs on metal3, in from the trunks
+# Summing nodes on metal4 and outputs on metal3, in from the trunks.
+# The op-amp's input and output pins lie only 0.6 um apart, so each route
+# runs 1.5 um away from its pin and drops to it on metal2 by the edge.
 foreach side {left right} sum {SUMP SUMN} input {INN INP} output {V2P V2N} pin_output {OUTP OUTN} {
     set edge_x [expr {$side eq "left" ? $ota_x : $ota_x + $ota_width}]
     set step [expr {$side eq "left" ? -1 : 1}]
     set stack_x [expr {$edge_x + $step * 1.6}]
-    set y [ota_pin_y $input]
+    set pin_y [ota_pin_y $input]
+    set y [expr {$pin_y + 1.5}]
     hline metal4 $trunk_x($side,$sum) $stack_x $y 0.4
     stacked_via $stack_x $y
-    hline metal2 $stack_x [ota_pin_x $input] $y 0.4
+    vline metal2 $stack_x [expr {$pin_y - 0.2}] $y 0.4
+    hline metal2 $stack_x [ota_pin_x $input] $pin_y 0.4
     lappend trunk_tracks($side,$sum) $y
-    set y [ota_pin_y $pin_output]
+    set pin_y [ota_pin_y $pin_output]
+    set y [expr {$pin_y - 1.5}]
     via via3 $trunk_x($side,$output) $y
+    lappend trunk_tracks($side,$output) $y
     hline metal3 $trunk_x($side,$output) $stack_x $y 0.4
     via via2 $stack_x $y
-    hline metal2 $stack_x [ota_pin_x $pin_output] $y 0.4
+    vline metal2 $stack_x $y [expr {$pin_y + 0.2}] 0.4
+    hline metal2 $stack_x [ota_pin_x $pin_output] $pin_y 0.4
 }
 
 # VDDA strap on the top rail, fed from the VDDA node line on metal4 just
@@ -529,16 +537,9 @@ set port_order {VDDA VSS V1P V1N VCM REFP REFN V2P V2N IB DP DPB DN DNB
 label_ports $port_order
 
 # output
-# Magic leaves the RPM layer of high-resistance poly out of every GDS file
-# after the first one that it writes in a session, which turns the resistors
-# of ota2 into generic poly. ota2.gds is therefore written by a Magic of its own.
+# ota2.gds is written by layout/ota2_gds.tcl in a Magic of its own, because
+# Magic drops the RPM layer of ota2's resistors from every GDS file after the
+# first one in a session.
 load integ2
 gds write $output_folder/integ2.gds
-file delete $output_folder/ota2.gds
-set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile << \
-    "source layout/ota2.tcl\nota2::draw\nload ota2\ngds write $output_folder/ota2.gds\nquit -noprompt\n"
-if {![file exists $output_folder/ota2.gds]} {
-    error "ota2.gds was not written"
-}
 quit -noprompt
