@@ -16,13 +16,19 @@ test:
 	$(PYTHON) -m pytest -q
 
 # drawn cells, by Magic into build/layout
-layout: build/layout/integ1.gds build/layout/ota2.gds build/layout/comparator.gds
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/ota2.gds build/layout/comparator.gds
 
 build/layout/integ1.gds: layout/integ1.tcl layout/ota1.tcl layout/draw.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/integ1.gds && test -s build/layout/ota1.gds
+
+build/layout/integ2.gds: layout/integ2.tcl layout/ota2.tcl layout/draw.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ2.tcl > build/layout_integ2.log 2>&1 \
+		|| { tail -20 build/layout_integ2.log; exit 1; }
+	test -s build/layout/integ2.gds
 
 build/layout/ota2.gds: layout/ota2_gds.tcl layout/ota2.tcl layout/draw.tcl
 	mkdir -p build
@@ -57,6 +63,7 @@ flow:
 
 signoff: layout
 	signoff run signoff/integ1.toml
+	signoff run signoff/integ2.toml
 	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
