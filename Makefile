@@ -72,10 +72,12 @@ crossings: layout
 	mkdir -p build
 	signoff run crossings/crossings.toml -v 2>&1 | tee build/crossings.log
 
-# datasheet plots from the last sign-off run, and the layout picture
+# datasheet plots from the last sign-off run, and the layout pictures
 plots: layout
 	$(PYTHON) doc/plots/datasheet.py build/signoff/mus2sdm/spec doc/plots
-	$(PYTHON_KLAYOUT) doc/plots/layout_png.py build/layout/integ1.gds doc/plots/integ1_layout.png
+	for cell in integ1 integ2 ota2 comparator; do \
+		$(PYTHON_KLAYOUT) doc/plots/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 lock:
 	signoff lock

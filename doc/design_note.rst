@@ -23,8 +23,36 @@ Supply and signal swing
 Full scale is +/-0.9 V differential against a 0.9 V reference pair (REFP =
 1.35 V, REFN = 0.45 V), about half the published swing. At -3 dBFS the
 integrator outputs reach about 0.36 V per side, and at 1.62 V a folded cascode
-has roughly 0.32 V above its output for two PMOS devices, so the op-amp's upper
-stack is biased close to weak inversion with a cascode bias that tracks.
+has then only 0.36 V above its output for two PMOS devices, so the op-amp's
+upper stack is biased close to weak inversion with a cascode bias that tracks.
+
+First op-amp at the top of its swing
+------------------------------------
+
+What limits v1 is not where OTA1's output clips but where its open-loop gain
+falls. We read the gain A against output swing from the unity-feedback DC
+sweep of ota1_ac: the sweep holds the outputs at each level, the input left
+over is vod/A, and measure/gain_curve.py takes dvod/dvin at each point. OTA1's
+output range is quoted where A falls to 60 dB, and OTA2's where A falls 6 dB
+below its balance gain (OTA2's errors are shaped by the first integrator, so
+its absolute gain matters less).
+
+The first cut used LVT PMOS cascodes. At ff, 1.62 V and 85 C, with the output
+0.36 V above VCM, their Vds was about 0.16 V against a BSIM saturation voltage
+of 0.15 V, their output conductance rose tenfold, and A fell from 69 dB at
+balance to 54 dB. The same LVT devices leaked the floating outputs upwards
+while the bias is off (1.33 V of output common mode at turn-on at ff_hot).
+Wider LVT cascodes and lower branch currents won a few dB each. What worked is
+a standard-Vt cascode (pfet_01v8, same 30/1 size, and its bias diode and
+replica device to match): it holds its output resistance down to a much
+smaller Vds, so A at balance rose to about 79 dB and the leak fell. The source
+Vds resistor went from 95 to 75 um (0.13 V at ss_cold, 0.19 V at ff_hot), to
+give the cascode the Vds that the sources did not need.
+
+The gain at 0.36 V a side is a row of our own (ota1_gain_swing, 60 dB min),
+run at every corner and again at every corner with the supply at 1.62 V, so
+that the ff, 1.62 V, 85 C case is held by every sign-off. The model takes the
+whole curve (see Behavioural model).
 
 Capacitors
 ----------
@@ -117,6 +145,25 @@ On the extraction each summing node carries about 347 fF, most of it the fringe
 between each MIM unit's plates, which adds to Cs1 and Ci1 in the same
 proportion. The settled steps still agree with a(x - y) within 0.08%.
 
+integ2 is drawn by layout/integ2.tcl in the same way, 156 by 169 um. Its 14
+working units (Ci2 4, Cs2 2 and Cs3 1 a side) sit in a 9 by 4 array with a
+ring of 22 dummies. Ci2 and Cs2 of both sides have their centroids exactly at
+the array's centre; Cs3 has one unit a side, so the two Cs3 units share the
+centre column half a row above and below the centre. Every top plate runs into
+the centre channel and every bottom plate into the outer channel of its row,
+and the centre channel reads the same turned over with P and N swapped, so
+the two summing nodes have equal routes and neighbours (126.3 fF each on the
+extraction). The switch banks mirror each other as in integ1, and ota2 sits
+below them.
+
+The comparator is drawn by layout/comparator.tcl, 22.6 by 27.0 um. The
+StrongARM is mirrored about its tail, which is split into two 1 um fingers on
+the axis, with the input pair (a dummy at each end), the cross-coupled NMOS and
+the PMOS row above it. The outp and outn straps cross once on the axis, and
+CLKC comes round the outside of the core, because a riser on the axis coupled
+to one output more than the other and gave 0.7 mV of offset in the first cut.
+The buffers and the SR latch sit above the shared VDDA rail.
+
 ota2 is drawn by layout/ota2.tcl in the same way, 68 by 59 um. Its input pair
 is one row of eight 4 um fingers, two for each of XM1A, XM2A, XM2B and XM1B,
 so that each fold node has two inner drain stripes, with a dummy at each end.
@@ -133,12 +180,19 @@ integrator computes
 
     v(n+1) = p v(n) + g (Cs/Ci) (x + e_s) + g (Ct/Ci) e_a - g (Cd/Ci) y Vref
 
-clipped at twice its op-amp's per-side output range. Cs samples the input, Cd
+clipped where its op-amp's gain table ends. Cs samples the input, Cd
 takes the DAC charge and Ct is all that switches onto the summing node (Cs1
 is all three in the first integrator; Cs2, Cs3 and both in the second). The
 finite gain A and the feedback factor beta = Ci/(Ci + Ct + Cp) give
 g = k/(1 + 1/(A beta)) and p = (1 + (1 + Cp/Ci)/A)/(1 + 1/(A beta)), where k,
-the settled step, takes up what the transistors' measured step adds. e_s is
+the settled step, takes up what the transistors' measured step adds. A is
+not one number: each integrator carries a table of its op-amp's gain against
+output swing a side, from the unity-feedback sweep at the corner (25 mV steps,
+down to where the gain falls to 20 dB or the sweep ends). The v(n) term of p
+takes A at v(n), and the v(n+1) terms take A at v(n+1), found in three passes,
+because the summing-node error at the end of each integration is the output
+over the gain at that output. So the SNDR rows see the gain fall with swing,
+and the integrator clips only where the table ends. e_s is
 kT/C noise, sqrt(4kT Ct)/Cs, and e_a is the op-amp's offset, white noise and
 1/f noise. The model benches take these from block runs at their own corner
 and mismatch sample:
@@ -151,13 +205,19 @@ and mismatch sample:
    * - unit capacitor
      - model/decks/mim_unit.sp (AC current of one unit)
    * - unit counts of Cs1, Ci1, Cs2, Cs3, Ci2
-     - the cells file: the extraction of integ1, the schematic of integ2
+     - the cells file: the extractions of integ1 and integ2
    * - Cp of the first integrator
      - extracted capacitance on the summing node and Cs1's top plate
-   * - A, white and 1/f noise, output range of each op-amp
-     - ota1_ac and ota2_ac (.noise, AC and DC sweep)
-   * - settled step k
-     - integ1_settle (full-scale steps) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
+   * - A at balance, white and 1/f noise of each op-amp
+     - ota1_ac and ota2_ac (AC and .noise)
+   * - A against output swing of each op-amp
+     - ota1_ac and ota2_ac (unity-feedback DC sweep, ota1_gain.txt and ota2_gain.txt), the worse of OTA2's two configurations
+   * - settled step of the second integrator
+     - integ2_settle (steps against c and b, mean of the two) for model and model_match; model_offset and model_drift run no integ2_settle and take 1, because the second integrator's errors reach the input only through the first integrator's gain
+   * - Cp of the second integrator
+     - 20 fF, an estimate, not yet taken from integ2's extraction
+   * - settled step k of the first integrator
+     - integ1_settle (full-scale steps from v1 near zero) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
    * - raw offset, input with CAL high, OTA1 and OTA2 offsets
      - model/decks/integ1_offsets.sp (two runs of the same timing), and model/decks/integ1_settled_offset.sp for model_match
    * - comparator offset
@@ -168,3 +228,11 @@ The raw offset settles for some tens of cycles after switch-on (at ff_hot from
 compares 64 integrations after 16, takes it from integrations 21 to 29. The
 calibration benches need only the difference between the CAL-high input and
 the raw offset, which two runs of the same timing give within a microvolt.
+
+The model bench also runs one calibration cycle at nominal mismatch on the
+parameters of its own corner, and its residual is a row of our own
+(offset_cal_nominal, 50 uV max). This is the figure that the planted fault of
+the calibration mux moves: with the patch applied, the model bench at tt read
+228 uV and refused the calibration, against 17 uV without it (integ1 and ota1
+extracted, the other cells on their schematics). The fault then costs three
+model runs instead of thirty mismatch samples.

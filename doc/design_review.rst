@@ -6,7 +6,10 @@ working concrete cases through it (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the CPU time of the longest run). Each
 fault below was shown with its failing case, and the plan was changed before the
 first circuit. A second reading later added SR1, and a review of the first
-transistor-level cut added CR1 to CR4. Severity says what the fault would have
+transistor-level cut added CR1 to CR4. A review of the built modulator added
+RV1 to RV7, and a review of the plan beyond the specification (the CHOP and PD
+modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7 and BR1
+to BR4 belong to the two modes and are open until they are built. Severity says what the fault would have
 done if left in. The last column gives where each stands now, with the first
 integrator and its op-amp extracted from their layout and every other block on
 its schematic, from the sign-off run at tt, ss_cold and ff_hot unless a run is
@@ -68,12 +71,14 @@ named.
        -3 dBFS. The model had no range, so it could report a peak the
        transistors cannot swing.
      - wrong model figure
-     - Each op-amp's output range is measured at every corner and at that
-       crossing, and the model clips its integrators there.
-     - ota1_ac and ota2_ac print out_range_v; the crossing run is recorded; the
-       model bench clips at each corner's range and prints v1_peak_v, v2_peak_v
-       and peak_amplitude_dbfs
-     - met: ranges at the ff, 1.62 V, 85 C crossing 0.48 V per side for OTA1 and 0.46 V for OTA2 (doc/crossings.rst); the model peaks at -2.5 to -3.5 dBFS with v1 at 0.361 V and v2 at 0.392 V per side at most, against ranges of 0.631 and 0.605 V at ff_hot (model bench)
+     - Each op-amp's gain against output swing is measured at every corner,
+       and the model carries it (RV1).
+     - ota1_ac and ota2_ac print the gain at balance, at 0.36 and 0.40 V a
+       side, and the range where it falls to 60 dB (OTA1) or 6 dB below
+       balance (OTA2); the model bench prints v1_peak_v, v2_peak_v and
+       peak_amplitude_dbfs
+     - met: see RV1. The range first quoted here was where A/(1 + A) fell 1%,
+       which is where A is about 40 dB, not a range of full gain
    * - DR6
      - With y = +/-1 the sinc3 words span +/-2^24, which a 25-bit signed word
        cannot hold, so an all-ones stream reads as negative full scale.
@@ -146,3 +151,101 @@ named.
      - Row integ1_step holds both settled steps within 0.5% of a(x - y).
      - integ1_settle at every corner, on the extraction
      - met: 0.08% or less; the same slip in a scratch copy of the schematic read 12.9% and failed the row. On the extraction LVS refuses the slip first (fault_layout).
+   * - RV1
+     - ota1_ac's range was where A/(1 + A) fell 1%, where A is about 40 dB.
+       At 0.36 V a side, v1's swing at the SNDR peak, A was 54 dB at ff,
+       1.62 V and 85 C, and the model kept the balance gain up to its clip.
+     - degrades margin; a model blind to a real loss
+     - Standard-Vt PMOS cascodes in OTA1 and a 75 um source resistor; ranges
+       quoted where A falls to 60 dB (OTA1) or 6 dB below balance (OTA2); the
+       model takes each op-amp's gain against swing as a table.
+     - rows ota1_gain_swing at every corner and ota1_gain_swing_lowv at every
+       corner at 1.62 V (ota1_ac, extracted); the model bench's SNDR
+     - met: RESULT_RV1
+   * - RV2
+     - No bench woke OTA1 with v1 at its peak swing plus the drift of the off
+       phase.
+     - settling row shown from its easiest state
+     - integ1_settle walks v1 to 0.34 V a side (x = +FS/2, y alternating) and
+       repeats both full-scale steps from there; the 1 us row and integ1_step
+       take the worse of the two states.
+     - integ1_settle at every corner (extracted), and at ff_hot with 1.62 V
+       by signoff sim
+     - met: RESULT_RV2
+   * - RV3
+     - Model parameters from no simulation: integ2's settled step and
+       summing-node parasitic, OTA2 and comparator figures at 27 C in
+       model_drift, integ1's parasitic counted as a load to ground.
+     - model figures whose stated source is untrue
+     - integ2's settled step now comes from integ2_settle in the model and
+       model_match benches. The rest belongs to the next piece of work.
+     - model_params.txt of the model bench (integ2_settled_step)
+     - in part: the offset benches take integ2's step as 1, integ2's parasitic
+       is still a 20 fF estimate, and the drift and parasitic split are open
+   * - RV4
+     - The raw offset is read over integrations 3 to 7, while it still
+       settles.
+     - a reported figure read early
+     - The offset decks read the settled offset.
+     - integ1_offset over its samples
+     - open, for the CHOP mode's work
+   * - RV5
+     - The clock bench loaded every phase with 150 fF.
+     - timing rows on the wrong load
+     - Each phase line is loaded by transistors of the type, width and length
+       of the gates that it drives in sdm_top, counted from the schematics,
+       and 20 fF of wire.
+     - clockgen at every corner
+     - met: RESULT_RV5
+   * - RV6
+     - CI took 1854 and 1885 s; the model's circuit fault reran model_offset
+       for 30 samples.
+     - misses CI's 30-minute aim
+     - The fault aims at offset_cal_nominal, one calibration at nominal
+       mismatch inside the model bench.
+     - CI's stage times
+     - RESULT_RV6
+   * - RV7
+     - data_valid rises on the first words after reset, before the sinc3
+       holds a full impulse response.
+     - a wrong word marked valid
+     - data_valid low for three words after reset and after a restart.
+     - decim_bench and decim_reset
+     - open, for the CHOP mode's work
+   * - BR1
+     - The output chopper swaps OTA1's outputs with their CMFB caps while the
+       summing nodes float, so an input chopper switched after it would carry
+       a signal-dependent charge every cycle.
+     - the chopped mode loses its noise shaping
+     - Two chop phases from P1, input chopper first; OTA1's side of the output
+       chopper kept light.
+     - integ1_settle in both chop states, model_match with CHOP high
+     - open, for the CHOP mode
+   * - BR2
+     - A wake-up from an operating point shows none of a real sleep's drifted
+       nodes, and clockgen would fire P2 at once on release.
+     - wake-up shown from a state it never starts from
+     - A known PD state and a counted start with P1.
+     - a wake-up bench from leaked node voltages
+     - open, for the PD mode
+   * - BR3
+     - The decimator knows nothing of the modes.
+     - a wrong stored offset accepted
+     - CHOP and PD are inputs of the decimator.
+     - decim_bench cases
+     - open, for the two modes
+   * - BR4
+     - The modes and the rest of the core add 7,000 to 9,000 CPU-seconds.
+     - misses CI's 30-minute aim
+     - A CPU line for each new bench, short chopped runs, faults at LVS or
+       short benches.
+     - CI's stage times
+     - open, for the two modes and the rest of the core
+   * - BR5
+     - The headroom repair's binding case ran only in the crossings, outside
+       CI.
+     - a repair that CI does not hold
+     - The headroom row runs in CI with the supply at 1.62 V at every corner.
+     - ota1_ac at every corner at 1.62 V (ota1_gain_swing_lowv)
+     - met: RESULT_BR5
+

@@ -276,3 +276,49 @@ stretch limit of 1 uV/C (0.41 uV/C nominal, from signoff sim of model_drift at t
 first integrator's raw offset, which moves by several tens of microvolts across
 the range in some samples. Calibrating again at the temperature of use removes
 it. The row is a stretch row and gates nothing; no change was made for it.
+
+Output range read as a 1% point
+-------------------------------
+
+ota1_ac and ota2_ac quoted each op-amp's "output range" where the slope of the
+unity-feedback sweep, A/(1 + A), fell 1% below its value at balance. That is
+where A itself has fallen to about 40 dB, not a 1% loss of gain, so the figure
+read as a comfortable margin while OTA1 had only 54 dB at v1's peak swing at
+ff, 1.62 V and 85 C. The benches now write the sweep, measure/gain_curve.py
+takes A = dvod/dvin at every point, and they print A at balance, at 0.36 V and
+at 0.40 V a side, with OTA1's range where A falls to 60 dB and OTA2's where it
+falls 6 dB below balance. The 50 mV steps became 25 mV steps over +/-1.4 V.
+
+LVT cascodes out of saturation at the top of the swing
+------------------------------------------------------
+
+With the outputs 0.36 V from VCM at ff, 1.62 V and 85 C, OTA1's LVT PMOS
+cascodes had 0.16 V across them against a saturation voltage of 0.15 V, and
+their output conductance rose from 2 to 20 uS, which took A from 69 to 54 dB
+(ota1_ac on the schematic, scratch runs). Wider LVT cascodes (90 um), a shorter
+source resistor and a seventh tail unit each won 1 to 4 dB, and a smaller
+source Vds cost gain at balance. Standard-Vt cascodes of the same size gave
+80 dB at balance at tt and 67 dB at 0.36 V a side at the crossing (ota1_ac,
+extracted), and the source resistor went from 95 to 75 um. They also cut the
+upward drift of the floating outputs while the bias is off (output common mode
+at turn-on 1.15 V against 1.33 V, integ1_settle at ff_hot on the schematic).
+
+Common-mode injections left on in ota2_ac
+-----------------------------------------
+
+ota2_ac switched its differential current injections off with
+`foreach name ... alter @$name[acmag] = 0`, and ngspice does not expand the
+variable inside the instance parameter, so a 1 A differential injection stayed
+on through the common-mode runs. The schematic's symmetry hid it; on the
+extraction the common-mode phase margin read 382.9 degrees at tt. Each
+injection is now switched off by name, as in ota1_ac.
+
+Comparator offset from the clock route
+--------------------------------------
+
+The first drawn comparator brought CLKC up the StrongARM's axis and crossed the
+outp and outn straps at two heights. outn then coupled 0.055 fF more than outp
+to CLKC, and the extracted comparator had about 0.7 mV of offset at tt, close
+to the 1 mV decisions of its bench. CLKC now comes round the outside of the
+core and the straps cross once on the axis, which leaves 0.013 fF of
+difference and 0.10 to 0.20 mV of offset at the three corners.

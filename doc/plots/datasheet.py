@@ -14,6 +14,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from measure.gain_curve import GainCurve  # noqa: E402
+from measure.bitstream import MeasurementError, read_table  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (5.0, 3.2)
 DPI = 110
@@ -90,8 +94,8 @@ def settling(spec, out):
         time, v1, en1 = table["time"], table["d"], table["v(en1)"]
         half = 0.5 * en1.max()
         rises = np.nonzero((en1[:-1] < half) & (en1[1:] >= half))[0]
-        # the up step of the twelfth cycle, x = +FS with y = -1
-        start = time[rises[-1]]
+        # the up step of the twelfth cycle, x = +FS with y = -1, from v1 near zero
+        start = time[rises[np.argmin(np.abs(time[rises] - 46.9e-6))]]
         window = (time >= start - 0.2e-6) & (time <= start + 1.8e-6)
         axes.plot(1e6 * (time[window] - start), v1[window], label=corner, linewidth=0.9)
     axes.set_xlabel("time from bias switch-on (us)")
@@ -119,6 +123,25 @@ def loop_gain(spec, out):
     save(figure, out, "ota1_loop.png")
 
 
+def gain_swing(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(run_file(spec, "ota1_ac", corner, "ota1_gain.txt"), ["v-sweep", "vod", "vin"])
+        curve = GainCurve(table["vod"], table["vin"])
+        axes.plot(curve.swing, curve.gain_db, label=corner, linewidth=0.9)
+    axes.axhline(60, color="grey", linestyle="--", linewidth=0.8)
+    for swing in (-0.36, 0.36):
+        axes.axvline(swing, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlim(-0.7, 0.7)
+    axes.set_ylim(20, 90)
+    axes.set_xlabel("output swing from VCM, one side (V)")
+    axes.set_ylabel("open-loop gain (dB)")
+    axes.set_title("OTA1 gain against output swing, extracted", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out, "ota1_gain_swing.png")
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
@@ -126,9 +149,9 @@ def main(argv):
     spec, out = argv
     os.makedirs(out, exist_ok=True)
     try:
-        for plot in (spectrum, sndr_sweep, settling, loop_gain):
+        for plot in (spectrum, sndr_sweep, settling, loop_gain, gain_swing):
             plot(spec, out)
-    except (PlotError, OSError, KeyError, IndexError, ValueError) as error:
+    except (PlotError, MeasurementError, OSError, KeyError, IndexError, ValueError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -134,17 +134,30 @@ signoff/pending. Both configurations ended at SIGNOFF PASS.
 
 ## Blocks
 
-| Block | File | Contents |
+| Block | File | Contents | Drawn | Size |
+|---|---|---|---|---|
+| bias | spice/bias.spice | constant-gm beta multiplier on res_high_po, start-up, two 4 uA PMOS outputs | no | |
+| ota1 | spice/ota1.spice, layout/ota1.tcl | folded cascode with LVT input pair and standard-Vt cascodes, SC CMFB, EN1 bias switches on the tail and cascode gates | yes | 90 x 80 um |
+| integ1 | spice/integ1.spice, layout/integ1.tcl | ota1, Cs1 (4 x 250 fF) and Ci1 (16 x 250 fF) per side, LVT transmission gates, cal mux | yes | 193 x 258 um |
+| ota2 | spice/ota2.spice, layout/ota2.tcl | folded cascode with SC CMFB, always on | yes | 68 x 59 um |
+| integ2 | spice/integ2.spice, layout/integ2.tcl | ota2, Cs2 (2 units), Cs3 (1 unit) and Ci2 (4 units) per side | yes | 156 x 169 um |
+| comparator | spice/comparator.spice, layout/comparator.tcl | StrongARM latch, buffers, NAND SR latch | yes | 22.6 x 27.0 um |
+| clockgen | spice/clockgen.spice | non-overlapping phases with early phases, RC restore delay, EN1, CLKC | no | |
+| daclogic | spice/daclogic.spice | DP = Y AND P2, DN = YB AND P2 with complements, CAL buffers | no | |
+| sdm_top | spice/sdm_top.spice | wiring, with the estimated wire load from the first to the second integrator | no | |
+
+The drawn cells are scripts of Magic Tcl that place the kit's device
+generators and share the drawing helpers of layout/draw.tcl. Each has a
+configuration of kind analog (signoff/integ1.toml for integ1 and ota1,
+signoff/integ2.toml for integ2 and ota2, signoff/comparator.toml) with DRC in
+the kit's KLayout deck and Magic's rules, LVS, a capacitance extraction and
+one row on the block alone, and every bench of signoff/mus2sdm.toml simulates
+them from their extraction. The blocks that are not drawn are simulated from
+their schematics.
+
+| integ2 | ota2 | comparator |
 |---|---|---|
-| bias | spice/bias.spice | constant-gm beta multiplier on res_high_po, start-up, two 4 uA PMOS outputs |
-| ota1 | spice/ota1.spice, layout/ota1.tcl | folded cascode with LVT input pair, SC CMFB, EN1 bias switches on the tail and cascode gates |
-| integ1 | spice/integ1.spice, layout/integ1.tcl | ota1, Cs1 (4 x 250 fF) and Ci1 (16 x 250 fF) per side, LVT transmission gates, cal mux |
-| ota2 | spice/ota2.spice, layout/ota2.tcl | folded cascode with SC CMFB, always on |
-| integ2 | spice/integ2.spice | ota2, Cs2 (2 units), Cs3 (1 unit) and Ci2 (4 units) per side |
-| comparator | spice/comparator.spice | StrongARM latch, buffers, NAND SR latch |
-| clockgen | spice/clockgen.spice | non-overlapping phases with early phases, RC restore delay, EN1, CLKC |
-| daclogic | spice/daclogic.spice | DP = Y AND P2, DN = YB AND P2 with complements, CAL buffers |
-| sdm_top | spice/sdm_top.spice | wiring, with the estimated wire load from the first to the second integrator |
+| ![integ2](doc/plots/integ2_layout.png) | ![ota2](doc/plots/ota2_layout.png) | ![comparator](doc/plots/comparator_layout.png) |
 
 Each op-amp brings out its CMFB sense node (CMSENSE) and its sink gates
 (CMGATE) as two ports, which its integrator joins. The AC benches break the
