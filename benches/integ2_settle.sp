@@ -103,6 +103,10 @@ let b_error_pct = 100*vecmax(errors)
 let errors[0] = abs(c_step2/0.5 - 1)
 let errors[1] = abs(c_step4/0.5 - 1)
 let c_error_pct = 100*vecmax(errors)
+let step_error_pct = c_error_pct
+if b_error_pct > c_error_pct
+  let step_error_pct = b_error_pct
+end
 let b_step = (b_step1 + b_step3)/2
 let c_step = (c_step2 + c_step4)/2
 
@@ -136,6 +140,7 @@ echo "c_step = $&c_step"
 echo "b_step = $&b_step"
 echo "c_step_error_pct = $&c_error_pct"
 echo "b_step_error_pct = $&b_error_pct"
+echo "step_error_pct = $&step_error_pct"
 .endc
 
 .end
