@@ -45,15 +45,18 @@ integ1_settle, ota1_gain, ota1_pm, ota2_pm and bias_startup. It is kept out of
      - nominal
      - slow and hot at the lowest supply
 
-The first integrator and its op-amp were simulated from their extraction
-(layout/integ1.tcl as drawn), every other block from its schematic. The run
-gave SIGNOFF PASS: every row held at every crossing, and no block was mended.
+The drawn cells (integ1, ota1, integ2, ota2 and the comparator) were
+simulated from their extraction, every other block from its schematic. The
+last run, with OTA1's standard-Vt cascodes, the gain rows against output swing
+and integ1_settle's walked start, gave SIGNOFF PASS: every row held at every
+crossing, and no block was mended.
 
 Results
 -------
 
 integ1_settle (first integrator, extracted, with its real bias, clocks, DAC
-logic and second integrator):
+logic and second integrator). Settling and step error are the worse of the
+start from v1 near zero and the start from v1 walked to 0.34 V a side:
 
 .. list-table::
    :header-rows: 1
@@ -65,120 +68,129 @@ logic and second integrator):
      - Output CM at turn-on (V)
      - Highest output at turn-on (V)
    * - ss_cold_fastrc
-     - 0.399
-     - 0.024
+     - 0.428
+     - 0.071
      - 0.891
-     - 0.963
-     - 1.186
+     - 0.979
+     - 1.314
    * - ff_lowv_hot
-     - 0.276
-     - 0.034
-     - 0.865
-     - 1.043
-     - 1.262
+     - 0.291
+     - 0.046
+     - 0.864
+     - 0.970
+     - 1.299
    * - ff_hot_slowrc
-     - 0.446
-     - 0.056
+     - 0.461
+     - 0.063
      - 0.877
-     - 1.051
-     - 1.264
+     - 0.968
+     - 1.303
    * - ss_lowv_hot
-     - 0.376
-     - 0.015
+     - 0.392
+     - 0.051
      - 0.873
-     - 0.958
-     - 1.183
+     - 0.973
+     - 1.307
 
-The outputs drift up in common mode while OTA1 is off (see CR3 in
-doc/design_review.rst). At ff_lowv_hot the higher output sits at 1.26 V when
-the bias comes back, 0.36 V below the 1.62 V supply, and the integrator still
-settles in 0.28 us.
+The highest output at turn-on now comes from the walked start, where v1 sits
+0.34 V a side from VCM as OTA1 wakes. At ff_lowv_hot it is 1.30 V, 0.32 V below
+the 1.62 V supply, and the integrator settles in 0.29 us.
 
-ota1_ac (first op-amp, extracted, loaded by its integrator):
+ota1_ac (first op-amp, extracted, loaded by its integrator). The gain figures
+come from the unity-feedback DC sweep, the range is where the gain falls to
+60 dB:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Gain (dB, 60 min)
+     - Gain, AC (dB, 60 min)
+     - Gain at 0.36 V a side (dB, 60 min)
+     - Gain at 0.40 V a side (dB)
+     - Range to 60 dB (V a side)
      - PM (deg, 60 min)
-     - CM loop gain (dB)
      - CM loop PM (deg, 60 min)
-     - Output range per side (V)
      - 1/f noise 4 to 500 Hz (uV)
      - Thermal noise in band (uV)
    * - ss_cold_fastrc
-     - 68.9
-     - 79.8
-     - 30.0
-     - 79.4
-     - 0.54
-     - 6.6
-     - 6.5
-   * - ff_lowv_hot
-     - 69.4
-     - 81.9
-     - 31.0
-     - 87.6
+     - 78.8
+     - 74.9
+     - 72.8
      - 0.48
+     - 74.8
+     - 79.2
+     - 6.4
+     - 6.4
+   * - ff_lowv_hot
+     - 76.0
+     - 67.2
+     - 60.2
+     - 0.40
+     - 80.0
+     - 87.6
+     - 8.0
      - 8.2
-     - 8.3
    * - ff_hot_slowrc
-     - 71.5
-     - 83.3
-     - 33.9
+     - 80.0
+     - 77.3
+     - 74.9
+     - 0.51
+     - 81.5
      - 88.6
-     - 0.66
-     - 8.5
-     - 7.4
+     - 8.3
+     - 7.3
    * - ss_lowv_hot
-     - 69.1
-     - 83.6
-     - 31.0
+     - 76.7
+     - 69.3
+     - 64.2
+     - 0.42
+     - 81.0
      - 85.8
-     - 0.50
-     - 7.9
      - 7.8
+     - 7.6
 
-ota2_ac (second op-amp, schematic, worse of its two phase configurations):
+ota2_ac (second op-amp, extracted, worse of its two phase configurations;
+range where the gain falls 6 dB below balance):
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Gain (dB)
+     - Gain, AC (dB)
+     - Gain at 0.36 V a side (dB)
+     - Range to 6 dB below balance (V a side)
      - PM (deg, 60 min)
-     - CM loop gain (dB)
      - CM loop PM (deg, 60 min)
-     - Output range per side (V)
    * - ss_cold_fastrc
-     - 56.5
-     - 80.5
-     - 33.3
-     - 81.2
-     - 0.52
+     - 58.5
+     - 55.2
+     - 0.41
+     - 78.9
+     - 82.9
    * - ff_lowv_hot
-     - 65.3
-     - 82.1
-     - 35.4
-     - 83.9
-     - 0.46
+     - 65.7
+     - 50.6
+     - 0.26
+     - 81.1
+     - 85.5
    * - ff_hot_slowrc
-     - 68.1
-     - 84.1
-     - 38.8
-     - 85.3
-     - 0.64
+     - 68.5
+     - 64.9
+     - 0.39
+     - 83.4
+     - 86.6
    * - ss_lowv_hot
-     - 61.3
-     - 83.2
-     - 34.9
-     - 82.4
-     - 0.47
+     - 63.0
+     - 54.0
+     - 0.32
+     - 82.3
+     - 83.7
 
-Both op-amps keep more than the 0.40 V per side that the loop needs at -3 dBFS
-at ff_lowv_hot, the crossing that DR5 named (0.48 V for OTA1 and 0.46 V for
-OTA2).
+OTA1 holds 60 dB to 0.40 V a side at ff_lowv_hot, the crossing that DR5 and
+RV1 named. OTA2's gain falls faster with swing there (50.6 dB at 0.36 V a
+side). Its errors reach the input only through the first integrator's gain, so
+it has no row of its own, but the model now carries its gain curve at each
+corner.
 
 bias_startup (start time after the ramp, us, 10 max):
 
@@ -211,7 +223,8 @@ bias_startup (start time after the ramp, us, 10 max):
      - 0
      - 4.55
 
-comparator and clockgen (rows of our own):
+comparator (extracted) and clockgen (schematic, each phase loaded by the
+gates that it drives), rows of our own:
 
 .. list-table::
    :header-rows: 1
@@ -224,38 +237,39 @@ comparator and clockgen (rows of our own):
      - Early leads (ns, 5 min)
      - CLKC window (ns, 10 min)
    * - ss_cold_fastrc
-     - 1.20
+     - 2.14
      - 0
-     - 118.6
-     - 15.6
-     - 9.8
-     - 12.0
+     - 118.3
+     - 15.3
+     - 9.5
+     - 11.6
    * - ff_lowv_hot
-     - 0.67
+     - 1.17
      - 0
-     - 127.3
-     - 15.0
-     - 8.7
-     - 11.8
+     - 127.2
+     - 14.8
+     - 8.4
+     - 11.5
    * - ff_hot_slowrc
-     - 0.58
+     - 0.99
      - 0
      - 214.4
-     - 26.4
-     - 14.9
-     - 20.8
+     - 26.2
+     - 14.6
+     - 20.6
    * - ss_lowv_hot
-     - 0.98
+     - 1.73
      - 0
-     - 167.7
-     - 18.5
-     - 11.0
-     - 14.4
+     - 167.5
+     - 18.2
+     - 10.6
+     - 14.1
 
 No phase overlap was seen at any crossing. The restore gap is shortest at
-ss_cold_fastrc (118.6 ns), because the RC that times it is fast there while the
-transistors are slow, and the first integrator still settles in 0.40 us from
+ss_cold_fastrc (118.3 ns), because the RC that times it is fast there while the
+transistors are slow, and the first integrator still settles in 0.43 us from
 switch-on.
 
-Not run at the crossings: top_dc, cal_short and integ1_offset, which are longer
-and run at the three sign-off corners only.
+Not run at the crossings: top_dc, cal_short, integ1_offset, integ2_settle and
+the model benches, which are longer or carry no row here and run at the three
+sign-off corners only.
