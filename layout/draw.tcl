@@ -262,3 +262,349 @@ proc label_ports {port_order} {
     }
     array unset pin_boxes
 }
+
+# Integrators
+# The procedures below serve integ1 and integ2. They read the geometry that
+# each script sets as globals, and call its own unit_y and track_y.
+
+# op-amp pins, read back from its labels, and its outline
+proc read_ota {cell pins} {
+    global ota_pin ota_width ota_height ota_box
+    load $cell
+    set scale [cif scale out]
+    foreach name $pins {
+        box -1000um -1000um -1000um -1000um
+        findlabel $name
+        set ota_pin($name) [lmap value [box values] {expr {$value * $scale}}]
+        if {[lindex $ota_pin($name) 0] < -999} {
+            error "$cell has no label $name"
+        }
+    }
+
+    # The outline runs from the origin to the right edge of INN and the top of VDDA.
+    set ota_width [lindex $ota_pin(INN) 2]
+    set ota_height [lindex $ota_pin(VDDA) 3]
+    select top cell
+    set ota_box [lmap value [box values] {expr {$value * $scale}}]
+    lassign $ota_box x1 y1 x2 y2
+    if {$x1 < -0.001 || $y1 < -0.001 || $x2 > $ota_width + 0.001 || $y2 > $ota_height + 0.001} {
+        puts "warning: $cell reaches out of its outline, to $ota_box"
+    }
+}
+
+# rows of an array map, top row first
+proc map_rows {map} {
+    set rows {}
+    foreach line [split [string trim $map] \n] {
+        if {[llength $line] > 0} {
+            lappend rows $line
+        }
+    }
+    return $rows
+}
+
+# group sizes and centroids, printed for review
+proc print_centroids {rows letters} {
+    foreach letter [lsort $letters] {
+        set count 0
+        set column_sum 0
+        set row_sum 0
+        for {set row 0} {$row < [llength $rows]} {incr row} {
+            foreach column [lsearch -all -exact [lindex $rows $row] $letter] {
+                incr count
+                incr column_sum $column
+                incr row_sum $row
+            }
+        }
+        if {$count > 0} {
+            puts [format "array map: %s %2d units, centroid at column %.2f row %.2f" \
+                $letter $count [expr {1.0 * $column_sum / $count}] [expr {1.0 * $row_sum / $count}]]
+        }
+    }
+}
+
+proc unit_x {column} {
+    global column_pitch unit_width
+    return [expr {$column * $column_pitch + $unit_width / 2.0}]
+}
+
+# capacitor units
+proc place_units {def rows letters} {
+    for {set row 0} {$row < [llength $rows]} {incr row} {
+        set column 0
+        foreach letter [lindex $rows $row] {
+            if {$letter ni $letters} {
+                error "array map: unknown unit '$letter' in row $row"
+            }
+            place $def [unit_x $column] [unit_y $row]
+            incr column
+        }
+    }
+}
+
+# trunk columns beside the array, innermost first
+proc trunk_columns {} {
+    global left_trunks right_trunks trunk_pitch axis trunk_x
+    set index 0
+    foreach left $left_trunks right $right_trunks {
+        set trunk_x(left,$left) [expr {-1.6 - $index * $trunk_pitch}]
+        set trunk_x(right,$right) [expr {2 * $axis + 1.6 + $index * $trunk_pitch}]
+        incr index
+    }
+}
+
+# Channel tracks on metal3. P nets run in from the left trunks, N nets from
+# the right ones, and VSS crosses every channel.
+proc channel_tracks {channel slots} {
+    global stubs trunk_x trunk_tracks track_width
+    set slot 0
+    foreach net $slots {
+        set y [track_y $channel $slot]
+        set xs $stubs($channel,$slot)
+        incr slot
+        if {$net eq "VSS"} {
+            set x1 [expr {$trunk_x(left,VSS) - 0.2}]
+            set x2 [expr {$trunk_x(right,VSS) + 0.2}]
+        } elseif {[llength $xs] == 0} {
+            continue
+        } elseif {[string index $net end] eq "P"} {
+            set x1 [expr {$trunk_x(left,$net) - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        } else {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set x2 [expr {$trunk_x(right,$net) + 0.2}]
+        }
+        hline metal3 $x1 $x2 $y $track_width
+        foreach side {left right} {
+            if {[info exists trunk_x($side,$net)] && $trunk_x($side,$net) >= $x1 && $trunk_x($side,$net) <= $x2} {
+                via via3 $trunk_x($side,$net) $y
+                lappend trunk_tracks($side,$net) $y
+            }
+        }
+    }
+}
+
+proc node_line_y {net} {
+    global node_height nmos_y
+    return [expr {$nmos_y + $node_height($net)}]
+}
+
+proc n_bus_y {net} {
+    global n_gate_buses nmos_y bus_pitch
+    return [expr {$nmos_y - 4.0 - [lsearch $n_gate_buses $net] * $bus_pitch}]
+}
+
+proc p_bus_y {net} {
+    global p_gate_buses pmos_y bus_pitch
+    return [expr {$pmos_y + 6.6 + [lsearch $p_gate_buses $net] * $bus_pitch}]
+}
+
+# switch columns of the P side and their mirror images on the N side
+proc mirror_switches {columns} {
+    global first_switch_x switch_pitch axis n_side_net
+    set switches {}
+    set index 0
+    foreach column $columns {
+        lassign $column left right n_gate p_gate
+        set x [expr {$first_switch_x + $index * $switch_pitch}]
+        lappend switches [list $x $left $right $n_gate $p_gate]
+        set mirrored_x [expr {2 * $axis - $x}]
+        lappend switches [list $mirrored_x $n_side_net($right) $n_side_net($left) $n_gate $p_gate]
+        incr index
+    }
+    return $switches
+}
+
+# Transmission gates, NMOS w=5 l=0.15 under PMOS w=10 l=0.35, each given as
+# x, left net, right net, NMOS gate and PMOS gate
+proc switch_bank {switches} {
+    global nmos_y pmos_y drain_offset drain_width switch_pitch axis node_taps bus_taps
+    set nmos_def [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 topc 0 viagt 100]
+    set pmos_def [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 1 botc 0 viagb 100]
+
+    foreach switch $switches {
+        lassign $switch x left right n_gate p_gate
+        place $nmos_def $x $nmos_y
+        place $pmos_def $x $pmos_y
+
+        # drain and source out to metal2 verticals beside the ring
+        foreach net [list $left $right] side {-1 1} {
+            set drain_x [expr {$x + $side * $drain_offset}]
+            set node_y [node_line_y $net]
+            hline metal1 $drain_x [expr {$x + $side * 0.105}] [expr {$nmos_y + 0.15}] 0.32
+            hline metal1 $drain_x [expr {$x + $side * 0.205}] [expr {$pmos_y - 0.18}] 0.32
+            via via1 $drain_x [expr {$nmos_y + 0.15}]
+            via via1 $drain_x [expr {$pmos_y - 0.18}]
+            vline metal2 $drain_x [expr {min($nmos_y + 0.15, $node_y) - 0.22}] \
+                [expr {max($pmos_y - 0.18, $node_y) + 0.22}] $drain_width
+            via via2 $drain_x $node_y
+            lappend node_taps($net) $drain_x
+        }
+
+        # gates down and up on metal1 to their buses
+        set bus [n_bus_y $n_gate]
+        vline metal1 $x [expr {$bus - 0.16}] [expr {$nmos_y - 2.6}] 0.32
+        via via1 $x $bus
+        lappend bus_taps(n,$n_gate) $x
+        set bus [p_bus_y $p_gate]
+        vline metal1 $x [expr {$pmos_y + 5.1}] [expr {$bus + 0.16}] 0.32
+        via via1 $x $bus
+        lappend bus_taps(p,$p_gate) $x
+    }
+
+    # well and substrate rails of each side, tied to node lines between columns
+    foreach side {1 -1} {
+        set xs {}
+        foreach column [lsort -index 0 -real $switches] {
+            set x [lindex $column 0]
+            if {($x - $axis) * $side < 0} {
+                lappend xs $x
+            }
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        rect nwell [expr {$x1 - 1.155}] [expr {$pmos_y - 5.92}] [expr {$x2 + 1.155}] [expr {$pmos_y + 5.92}]
+        hline metal1 [expr {$x1 - 0.765}] [expr {$x2 + 0.765}] [expr {$nmos_y + 3.13}] 0.23
+        hline metal1 [expr {$x1 - 0.865}] [expr {$x2 + 0.865}] [expr {$pmos_y - 5.655}] 0.23
+        foreach x [lrange $xs 0 end-1] {
+            set gap_x [expr {$x + $switch_pitch / 2.0}]
+            foreach net {VSS VDDA} {
+                via via1 $gap_x [node_line_y $net]
+                via via2 $gap_x [node_line_y $net]
+                lappend node_taps($net) $gap_x
+            }
+        }
+    }
+}
+
+# Node lines on metal3 across the switch rows, reaching the trunks of their
+# nets and the pins at the left and right edges
+proc node_lines {left_pins right_pins} {
+    global node_taps node_height trunk_x trunk_tracks left_trunks right_trunks edge_left edge_right track_width
+    foreach side {left right} nets [list $left_trunks $right_trunks] {
+        foreach net $nets {
+            if {[info exists node_height($net)]} {
+                via via3 $trunk_x($side,$net) [node_line_y $net]
+                lappend trunk_tracks($side,$net) [node_line_y $net]
+                lappend node_taps($net) $trunk_x($side,$net)
+            }
+        }
+    }
+    foreach net $left_pins {
+        lappend node_taps($net) [expr {$edge_left + 0.2}]
+        pin $net metal3 $edge_left [expr {[node_line_y $net] - 0.2}] [expr {$edge_left + 0.4}] [expr {[node_line_y $net] + 0.2}]
+    }
+    foreach net $right_pins {
+        lappend node_taps($net) [expr {$edge_right - 0.2}]
+        pin $net metal3 [expr {$edge_right - 0.4}] [expr {[node_line_y $net] - 0.2}] $edge_right [expr {[node_line_y $net] + 0.2}]
+    }
+    foreach net [array names node_taps] {
+        set y [node_line_y $net]
+        hline metal3 [expr {[tcl::mathfunc::min {*}$node_taps($net)] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$node_taps($net)] + 0.2}] $y $track_width
+    }
+}
+
+# Gate buses on metal2 from the left edge. A net with both an NMOS and a
+# PMOS bus gets its pin on the NMOS one.
+proc gate_buses {} {
+    global n_gate_buses p_gate_buses bus_taps bus_width edge_left
+    foreach group {n p} buses [list $n_gate_buses $p_gate_buses] {
+        foreach net $buses {
+            set y [${group}_bus_y $net]
+            hline metal2 $edge_left [expr {[tcl::mathfunc::max {*}$bus_taps($group,$net)] + 0.2}] $y $bus_width
+            if {$group eq "n" || $net ni $n_gate_buses} {
+                pin $net metal2 $edge_left [expr {$y - 0.2}] [expr {$edge_left + 0.4}] [expr {$y + 0.2}]
+            }
+        }
+    }
+}
+
+# Op-amp under the gate buses. It is placed mirrored, so that INN and OUTP
+# face the P side on the left.
+proc place_ota {cell} {
+    global n_gate_buses bus_width axis ota_width ota_height ota_box ota_x ota_y
+    set n_bus_bottom [expr {[n_bus_y [lindex $n_gate_buses end]] - $bus_width / 2.0}]
+    set ota_x [expr {$axis - $ota_width / 2.0}]
+    set ota_y [expr {$n_bus_bottom - 2.5 - $ota_height}]
+    lassign $ota_box x1 y1 x2 y2
+    set corner_x [expr {$ota_x + $ota_width - $x2}]
+    set corner_y [expr {$ota_y + $y1}]
+    box [um $corner_x] [um $corner_y] [um $corner_x] [um $corner_y]
+    getcell $cell h
+}
+
+proc ota_pin_x {name} {
+    global ota_pin ota_x ota_width
+    lassign $ota_pin($name) x1 y1 x2 y2
+    return [expr {$ota_x + $ota_width - ($x1 + $x2) / 2.0}]
+}
+
+proc ota_pin_y {name} {
+    global ota_pin ota_y
+    lassign $ota_pin($name) x1 y1 x2 y2
+    return [expr {$ota_y + ($y1 + $y2) / 2.0}]
+}
+
+# VSS strap under the op-amp's bottom rail, between the two VSS trunks
+proc vss_strap {} {
+    global ota_y trunk_x trunk_tracks
+    set strap_y [expr {$ota_y - 0.25}]
+    rect metal2 [expr {$trunk_x(left,VSS) - 0.4}] [expr {$ota_y - 1.0}] [expr {$trunk_x(right,VSS) + 0.4}] [expr {$ota_y + 0.5}]
+    foreach side {left right} {
+        stacked_via $trunk_x($side,VSS) $strap_y
+        lappend trunk_tracks($side,VSS) $strap_y
+    }
+}
+
+# Op-amp control buses on metal2 under the op-amp, up to its pins on metal3,
+# given as pairs of net and pin from slot first down. The cell ends 1 um
+# under the last bus.
+proc ota_buses {buses first pinned} {
+    global ota_y bus_pitch bus_width edge_left ota_bus_y cell_bottom
+    set index $first
+    foreach {net name} $buses {
+        set y [expr {$ota_y - 2.0 - $index * $bus_pitch}]
+        set ota_bus_y($net) $y
+        set x [ota_pin_x $name]
+        hline metal2 $edge_left [expr {$x + 0.2}] $y $bus_width
+        vline metal3 $x [expr {$y - 0.2}] [expr {[ota_pin_y $name] + 0.2}] 0.4
+        via via2 $x $y
+        if {$net in $pinned} {
+            pin $net metal2 $edge_left [expr {$y - 0.2}] [expr {$edge_left + 0.4}] [expr {$y + 0.2}]
+        }
+        incr index
+    }
+    set cell_bottom [expr {$ota_y - 2.0 - $index * $bus_pitch - 1.0}]
+}
+
+# Nets that appear in two groups are joined on metal1 beyond the trunks,
+# each given as net, lower and upper height. VCM reaches its node line on metal3.
+proc join_buses {x joins} {
+    foreach {net bottom top} $joins {
+        vline metal1 $x [expr {$bottom - 0.16}] [expr {$top + 0.16}] 0.32
+        via via1 $x $bottom
+        if {$net eq "VCM"} {
+            via via2 $x $top
+        }
+        via via1 $x $top
+        set x [expr {$x - 0.8}]
+    }
+}
+
+# trunks, the outputs running on to their pins at the bottom edge
+proc trunks {outputs} {
+    global left_trunks right_trunks trunk_tracks trunk_x trunk_width cell_bottom
+    foreach side {left right} nets [list $left_trunks $right_trunks] {
+        foreach net $nets {
+            set ys $trunk_tracks($side,$net)
+            set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+            if {$net in $outputs} {
+                set bottom $cell_bottom
+                pin $net metal4 [expr {$trunk_x($side,$net) - 0.4}] $bottom \
+                    [expr {$trunk_x($side,$net) + 0.4}] [expr {$bottom + 0.8}]
+            }
+            vline metal4 $trunk_x($side,$net) $bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_width
+        }
+    }
+}
