@@ -6,30 +6,10 @@ drc off
 
 source layout/draw.tcl
 
-# ota2 comes from its own script; its pins are read back from its labels
+# ota2 comes from its own script
 source layout/ota2.tcl
 ota2::draw
-load ota2
-set scale [cif scale out]
-foreach name {VSS VDDA INP INN OUTP OUTN VCM IB P1 P1B P2 P2B CMSENSE CMGATE} {
-    box -1000um -1000um -1000um -1000um
-    findlabel $name
-    set ota_pin($name) [lmap value [box values] {expr {$value * $scale}}]
-    if {[lindex $ota_pin($name) 0] < -999} {
-        error "ota2 has no label $name"
-    }
-}
-array unset pin_boxes
-
-# The outline runs from the origin to the right edge of INN and the top of VDDA.
-set ota_width [lindex $ota_pin(INN) 2]
-set ota_height [lindex $ota_pin(VDDA) 3]
-select top cell
-set ota_box [lmap value [box values] {expr {$value * $scale}}]
-lassign $ota_box x1 y1 x2 y2
-if {$x1 < -0.001 || $y1 < -0.001 || $x2 > $ota_width + 0.001 || $y2 > $ota_height + 0.001} {
-    puts "warning: ota2 reaches out of its outline, to $ota_box"
-}
+read_ota ota2 {VSS VDDA INP INN OUTP OUTN VCM IB P1 P1B P2 P2B CMSENSE CMGATE}
 
 load integ2
 
@@ -52,38 +32,14 @@ array set unit_nets {
     x {TOP3P BOT3P} y {TOP3N BOT3N} d {VSS VSS}
 }
 
-set rows {}
-foreach line [split [string trim $array_map] \n] {
-    if {[llength $line] > 0} {
-        lappend rows $line
-    }
-}
+set rows [map_rows $array_map]
 set row_count [llength $rows]
-set column_count 0
-foreach row $rows {
-    set column_count [expr {max($column_count, [llength $row])}]
-}
+set column_count [tcl::mathfunc::max {*}[lmap row $rows {llength $row}]]
 if {$row_count != 4} {
     error "array map: the channel plan needs two rows of units inside the dummy ring"
 }
 
-# group sizes and centroids, printed for review
-foreach letter [lsort [array names unit_nets]] {
-    set count 0
-    set column_sum 0
-    set row_sum 0
-    for {set row 0} {$row < $row_count} {incr row} {
-        foreach column [lsearch -all -exact [lindex $rows $row] $letter] {
-            incr count
-            incr column_sum $column
-            incr row_sum $row
-        }
-    }
-    if {$count > 0} {
-        puts [format "array map: %s %2d units, centroid at column %.2f row %.2f" \
-            $letter $count [expr {1.0 * $column_sum / $count}] [expr {1.0 * $row_sum / $count}]]
-    }
-}
+print_centroids $rows [array names unit_nets]
 
 # array geometry
 # The unit is 12.89 x 11.43 um with its origin at the centre. Its top plate
@@ -127,11 +83,6 @@ set array_top [expr {$row_y(0) + $unit_height / 2.0}]
 set array_width [expr {($column_count - 1) * $column_pitch + $unit_width}]
 set axis [expr {$array_width / 2.0}]
 
-proc unit_x {column} {
-    global column_pitch unit_width
-    return [expr {$column * $column_pitch + $unit_width / 2.0}]
-}
-
 proc unit_y {row} {
     global row_y
     return $row_y($row)
@@ -148,25 +99,11 @@ set left_trunks {SUMP TOP2P TOP3P VSS BOT3P BOT2P V2P}
 set right_trunks {SUMN TOP2N TOP3N VSS BOT3N BOT2N V2N}
 set trunk_width 0.80
 set trunk_pitch 1.40
-set index 0
-foreach left $left_trunks right $right_trunks {
-    set trunk_x(left,$left) [expr {-1.6 - $index * $trunk_pitch}]
-    set trunk_x(right,$right) [expr {2 * $axis + 1.6 + $index * $trunk_pitch}]
-    incr index
-}
+trunk_columns
 
 # capacitor units
 set unit_def [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
-for {set row 0} {$row < $row_count} {incr row} {
-    set column 0
-    foreach letter [lindex $rows $row] {
-        if {![info exists unit_nets($letter)]} {
-            error "array map: unknown unit '$letter' in row $row"
-        }
-        place $unit_def [unit_x $column] [unit_y $row]
-        incr column
-    }
-}
+place_units $unit_def $rows [array names unit_nets]
 
 # Plate stubs on metal4, from each unit to its channel. Units above and below
 # the centre channel face each other across it, so the top-plate stubs of the
@@ -212,34 +149,9 @@ for {set row 0} {$row < $row_count} {incr row} {
     }
 }
 
-# Channel tracks on metal3. P nets run in from the left trunks, N nets from
-# the right ones, and VSS crosses every channel.
+# channel tracks
 for {set channel 1} {$channel < $row_count} {incr channel} {
-    set slot 0
-    foreach net $track_slots($channel) {
-        set y [track_y $channel $slot]
-        set xs $stubs($channel,$slot)
-        incr slot
-        if {$net eq "VSS"} {
-            set x1 [expr {$trunk_x(left,VSS) - 0.2}]
-            set x2 [expr {$trunk_x(right,VSS) + 0.2}]
-        } elseif {[llength $xs] == 0} {
-            continue
-        } elseif {[string index $net end] eq "P"} {
-            set x1 [expr {$trunk_x(left,$net) - 0.2}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-            set x2 [expr {$trunk_x(right,$net) + 0.2}]
-        }
-        hline metal3 $x1 $x2 $y $track_width
-        foreach side {left right} {
-            if {[info exists trunk_x($side,$net)] && $trunk_x($side,$net) >= $x1 && $trunk_x($side,$net) <= $x2} {
-                via via3 $trunk_x($side,$net) $y
-                lappend trunk_tracks($side,$net) $y
-            }
-        }
-    }
+    channel_tracks $channel $track_slots($channel)
 }
 
 # Switch columns of the P side, from the left edge towards the axis. Each
@@ -285,150 +197,19 @@ set pmos_y [expr {-1.5 - 6.8 - [llength $p_gate_buses] * $bus_pitch}]
 set nmos_y [expr {$pmos_y - $pmos_above}]
 set first_switch_x 2.00
 
-proc node_line_y {net} {
-    global node_height nmos_y
-    return [expr {$nmos_y + $node_height($net)}]
-}
-
-proc n_bus_y {net} {
-    global n_gate_buses nmos_y bus_pitch
-    return [expr {$nmos_y - 4.0 - [lsearch $n_gate_buses $net] * $bus_pitch}]
-}
-
-proc p_bus_y {net} {
-    global p_gate_buses pmos_y bus_pitch
-    return [expr {$pmos_y + 6.6 + [lsearch $p_gate_buses $net] * $bus_pitch}]
-}
-
-set nmos_def [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 topc 0 viagt 100]
-set pmos_def [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 1 botc 0 viagb 100]
-
-set switches {}
-set index 0
-foreach column $switch_columns {
-    lassign $column left right n_gate p_gate
-    set x [expr {$first_switch_x + $index * $switch_pitch}]
-    lappend switches [list $x $left $right $n_gate $p_gate]
-    set mirrored_x [expr {2 * $axis - $x}]
-    lappend switches [list $mirrored_x $n_side_net($right) $n_side_net($left) $n_gate $p_gate]
-    incr index
-}
-
-foreach switch $switches {
-    lassign $switch x left right n_gate p_gate
-    place $nmos_def $x $nmos_y
-    place $pmos_def $x $pmos_y
-
-    # drain and source out to metal2 verticals beside the ring
-    foreach net [list $left $right] side {-1 1} {
-        set drain_x [expr {$x + $side * $drain_offset}]
-        set node_y [node_line_y $net]
-        hline metal1 $drain_x [expr {$x + $side * 0.105}] [expr {$nmos_y + 0.15}] 0.32
-        hline metal1 $drain_x [expr {$x + $side * 0.205}] [expr {$pmos_y - 0.18}] 0.32
-        via via1 $drain_x [expr {$nmos_y + 0.15}]
-        via via1 $drain_x [expr {$pmos_y - 0.18}]
-        vline metal2 $drain_x [expr {min($nmos_y + 0.15, $node_y) - 0.22}] \
-            [expr {max($pmos_y - 0.18, $node_y) + 0.22}] $drain_width
-        via via2 $drain_x $node_y
-        lappend node_taps($net) $drain_x
-    }
-
-    # gates down and up on metal1 to their buses
-    set bus [n_bus_y $n_gate]
-    vline metal1 $x [expr {$bus - 0.16}] [expr {$nmos_y - 2.6}] 0.32
-    via via1 $x $bus
-    lappend bus_taps(n,$n_gate) $x
-    set bus [p_bus_y $p_gate]
-    vline metal1 $x [expr {$pmos_y + 5.1}] [expr {$bus + 0.16}] 0.32
-    via via1 $x $bus
-    lappend bus_taps(p,$p_gate) $x
-}
-
-# well and substrate rails of each side, tied to node lines between columns
+# switches
+set switches [mirror_switches $switch_columns]
+switch_bank $switches
 set join_count 5
 set edge_left [expr {$trunk_x(left,V2P) - 1.2 - $join_count * 0.8}]
 set edge_right [expr {2 * $axis - $edge_left}]
-foreach side {1 -1} {
-    set xs {}
-    foreach column [lsort -index 0 -real $switches] {
-        set x [lindex $column 0]
-        if {($x - $axis) * $side < 0} {
-            lappend xs $x
-        }
-    }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    rect nwell [expr {$x1 - 1.155}] [expr {$pmos_y - 5.92}] [expr {$x2 + 1.155}] [expr {$pmos_y + 5.92}]
-    hline metal1 [expr {$x1 - 0.765}] [expr {$x2 + 0.765}] [expr {$nmos_y + 3.13}] 0.23
-    hline metal1 [expr {$x1 - 0.865}] [expr {$x2 + 0.865}] [expr {$pmos_y - 5.655}] 0.23
-    foreach x [lrange $xs 0 end-1] {
-        set gap_x [expr {$x + $switch_pitch / 2.0}]
-        foreach net {VSS VDDA} {
-            via via1 $gap_x [node_line_y $net]
-            via via2 $gap_x [node_line_y $net]
-            lappend node_taps($net) $gap_x
-        }
-    }
-}
 
-# node lines, reaching the trunks or the edge where their pin is
-foreach net {SUMP TOP2P TOP3P BOT2P BOT3P VSS} {
-    lappend node_taps($net) $trunk_x(left,$net)
-}
-foreach net {SUMN TOP2N TOP3N BOT2N BOT3N VSS} {
-    lappend node_taps($net) $trunk_x(right,$net)
-}
-foreach net {V1P VCM REFP REFN VDDA VSS} {
-    lappend node_taps($net) [expr {$edge_left + 0.2}]
-    pin $net metal3 $edge_left [expr {[node_line_y $net] - 0.2}] [expr {$edge_left + 0.4}] [expr {[node_line_y $net] + 0.2}]
-}
-lappend node_taps(V1N) [expr {$edge_right - 0.2}]
-pin V1N metal3 [expr {$edge_right - 0.4}] [expr {[node_line_y V1N] - 0.2}] $edge_right [expr {[node_line_y V1N] + 0.2}]
-foreach net [array names node_taps] {
-    set y [node_line_y $net]
-    hline metal3 [expr {[tcl::mathfunc::min {*}$node_taps($net)] - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$node_taps($net)] + 0.2}] $y $track_width
-}
-foreach side {left right} nets [list $left_trunks $right_trunks] {
-    foreach net $nets {
-        if {[info exists node_height($net)]} {
-            via via3 $trunk_x($side,$net) [node_line_y $net]
-            lappend trunk_tracks($side,$net) [node_line_y $net]
-        }
-    }
-}
+# node lines and gate buses
+node_lines {V1P VCM REFP REFN VDDA VSS} V1N
+gate_buses
 
-# gate buses on metal2 from the left edge
-foreach group {n p} buses [list $n_gate_buses $p_gate_buses] {
-    foreach net $buses {
-        set y [${group}_bus_y $net]
-        hline metal2 $edge_left [expr {[tcl::mathfunc::max {*}$bus_taps($group,$net)] + 0.2}] $y $bus_width
-        pin $net metal2 $edge_left [expr {$y - 0.2}] [expr {$edge_left + 0.4}] [expr {$y + 0.2}]
-    }
-}
-
-# op-amp under the gate buses
-# It is placed mirrored, so that INN and OUTP face the P side on the left.
-set n_bus_bottom [expr {[n_bus_y [lindex $n_gate_buses end]] - $bus_width / 2.0}]
-set ota_x [expr {$axis - $ota_width / 2.0}]
-set ota_y [expr {$n_bus_bottom - 2.5 - $ota_height}]
-lassign $ota_box x1 y1 x2 y2
-set corner_x [expr {$ota_x + $ota_width - $x2}]
-set corner_y [expr {$ota_y + $y1}]
-box [um $corner_x] [um $corner_y] [um $corner_x] [um $corner_y]
-getcell ota2 h
-
-proc ota_pin_x {name} {
-    global ota_pin ota_x ota_width
-    lassign $ota_pin($name) x1 y1 x2 y2
-    return [expr {$ota_x + $ota_width - ($x1 + $x2) / 2.0}]
-}
-
-proc ota_pin_y {name} {
-    global ota_pin ota_y
-    lassign $ota_pin($name) x1 y1 x2 y2
-    return [expr {$ota_y + ($y1 + $y2) / 2.0}]
-}
+# op-amp
+place_ota ota2
 
 # Summing nodes on metal4 and outputs on metal3, in from the trunks.
 # The op-amp's input and output pins lie only 0.6 um apart, so each route
@@ -465,13 +246,7 @@ foreach x [list [expr {$ota_x - 2.8}] [expr {$ota_x + $ota_width + 2.8}]] {
     stacked_via $x [expr {$strap_y + 0.25}]
 }
 
-# VSS strap under the bottom rail, between the two VSS trunks
-set strap_y [expr {$ota_y - 0.25}]
-rect metal2 [expr {$trunk_x(left,VSS) - 0.4}] [expr {$ota_y - 1.0}] [expr {$trunk_x(right,VSS) + 0.4}] [expr {$ota_y + 0.5}]
-foreach side {left right} {
-    stacked_via $trunk_x($side,VSS) $strap_y
-    lappend trunk_tracks($side,VSS) $strap_y
-}
+vss_strap
 
 # CMSENSE and CMGATE joined on a short metal2 bar under the op-amp (net CMFB)
 set cmfb_y [expr {$ota_y - 2.0}]
@@ -482,22 +257,8 @@ foreach name {CMSENSE CMGATE} {
     via via2 [ota_pin_x $name] $cmfb_y
 }
 
-# op-amp control buses on metal2 under the op-amp, up to its pins on metal3
-set ota_buses {P1 P2 P1B P2B VCM IB}
-set index 1
-foreach net $ota_buses {
-    set y [expr {$ota_y - 2.0 - $index * $bus_pitch}]
-    set ota_bus_y($net) $y
-    set x [ota_pin_x $net]
-    hline metal2 $edge_left [expr {$x + 0.2}] $y $bus_width
-    vline metal3 $x [expr {$y - 0.2}] [expr {[ota_pin_y $net] + 0.2}] 0.4
-    via via2 $x $y
-    if {$net eq "IB"} {
-        pin $net metal2 $edge_left [expr {$y - 0.2}] [expr {$edge_left + 0.4}] [expr {$y + 0.2}]
-    }
-    incr index
-}
-set cell_bottom [expr {$ota_y - 2.0 - $index * $bus_pitch - 1.0}]
+# op-amp control buses, under the CMFB bar
+ota_buses {P1 P1 P2 P2 P1B P1B P2B P2B VCM VCM IB IB} 1 IB
 
 # Nets that appear in two groups are joined on metal1 beyond the trunks.
 set joins [list \
@@ -506,30 +267,10 @@ set joins [list \
     P1B  $ota_bus_y(P1B) [p_bus_y P1B] \
     P2B  $ota_bus_y(P2B) [p_bus_y P2B] \
     VCM  $ota_bus_y(VCM) [node_line_y VCM]]
-set x [expr {$trunk_x(left,V2P) - 1.2}]
-foreach {net bottom top} $joins {
-    vline metal1 $x [expr {$bottom - 0.16}] [expr {$top + 0.16}] 0.32
-    via via1 $x $bottom
-    if {$net eq "VCM"} {
-        via via2 $x $top
-    }
-    via via1 $x $top
-    set x [expr {$x - 0.8}]
-}
+join_buses [expr {$trunk_x(left,V2P) - 1.2}] $joins
 
-# trunks, the outputs running on to their pins at the bottom edge
-foreach side {left right} nets [list $left_trunks $right_trunks] {
-    foreach net $nets {
-        set ys $trunk_tracks($side,$net)
-        set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        if {$net in {V2P V2N}} {
-            set bottom $cell_bottom
-            pin $net metal4 [expr {$trunk_x($side,$net) - 0.4}] $bottom \
-                [expr {$trunk_x($side,$net) + 0.4}] [expr {$bottom + 0.8}]
-        }
-        vline metal4 $trunk_x($side,$net) $bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_width
-    }
-}
+# trunks
+trunks {V2P V2N}
 
 # ports in the order of the schematic
 set port_order {VDDA VSS V1P V1N VCM REFP REFN V2P V2N IB DP DPB DN DNB
