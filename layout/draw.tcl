@@ -263,6 +263,61 @@ proc label_ports {port_order} {
     array unset pin_boxes
 }
 
+# Op-amps
+
+# Input pair A B B A (nf 8) with a dummy at each end, in a substrate ring of
+# its own whose lower edge is at y. Returns the height of the pair's centre.
+proc input_pair {x0 y w l dummy_x ring_x ring_height} {
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set half [expr {$ring_height / 2.0}]
+    set yc [expr {$y + $half}]
+    mos pair $lvt $x0 $yc $w $l 8 guard 0
+    mos dummyl $lvt [expr {$x0 - $dummy_x}] $yc $w $l 1 guard 0
+    mos dummyr $lvt [expr {$x0 + $dummy_x}] $yc $w $l 1 guard 0
+    pring [expr {$x0 - $ring_x}] $y [expr {$x0 + $ring_x}] [expr {$y + $ring_height}]
+    rect pwell [expr {$x0 - $ring_x - 0.265}] [expr {$y - 0.265}] [expr {$x0 + $ring_x + 0.265}] [expr {$y + $ring_height + 0.265}]
+
+    # dummies tied to the ring in local interconnect
+    foreach dummy {dummyl dummyr} side {-1 1} {
+        set outer [sx $dummy [expr {$side > 0 ? 1 : 0}]]
+        set inner [sx $dummy [expr {$side > 0 ? 0 : 1}]]
+        set edge [expr {$x0 + $side * $ring_x}]
+        rect locali $outer [expr {$yc - 0.3}] $edge [expr {$yc + 0.3}]
+        rect metal1 [expr {min($inner,$outer) - 0.115}] [expr {$yc - 0.15}] [expr {max($inner,$outer) + 0.115}] [expr {$yc + 0.15}]
+        foreach row {-1 1} {
+            set row_y [gy $dummy $row]
+            rect locali [expr {[gx $dummy 0] - 0.2}] $row_y [expr {[gx $dummy 0] + 0.2}] [expr {$yc + $row * $half}]
+        }
+    }
+    return $yc
+}
+
+# CMFB transmission gate, NMOS w=0.5 under PMOS w=1, with the stripes of the
+# two joined in metal1 between the rows and the gates taken to metal2 tracks
+proc transmission_gate {name x yn yp n_track p_track mirror tie} {
+    mos ${name}N sky130_fd_pr__nfet_01v8 $x $yn 0.5 0.15 1 {*}$mirror topc 0 {*}$tie
+    mos ${name}P sky130_fd_pr__pfet_01v8 $x $yp 1 0.15 1 {*}$mirror botc 0 {*}$tie
+    foreach i {0 1} {
+        set xs [sx ${name}N $i]
+        rect metal1 [expr {$xs - 0.115}] [expr {[geometry ${name}N y] + 0.1}] [expr {$xs + 0.115}] [expr {[geometry ${name}P y] - 0.1}]
+    }
+    gate_stub ${name}N -1 $n_track
+    gate_stub ${name}P 1 $p_track
+}
+
+# VSS and VDDA rails, 2 um high along the bottom and top edges
+proc supply_rails {width height} {
+    set top [expr {$height - 2.0}]
+    foreach layer {metal1 metal2} {
+        rect $layer 0 0 $width 2.0
+        rect $layer 0 $top $width $height
+    }
+    rect via1 0.3 [expr {$top + 0.3}] [expr {$width - 0.3}] [expr {$height - 0.3}]
+    rect via1 0.3 0.3 [expr {$width - 0.3}] 1.7
+    pin VDDA metal2 0 $top $width $height
+    pin VSS metal2 0 0 $width 2.0
+}
+
 # Integrators
 # The procedures below serve integ1 and integ2. They read the geometry that
 # each script sets as globals, and call its own unit_y and track_y.

@@ -102,27 +102,7 @@ proc ota1::core_replica {x0 y} {
 
 # input pair, cascodes and sinks
 proc ota1::core_nmos {x0 yN} {
-    set yc [expr {$yN + 6.785}]
-
-    # input pair A B B A with a dummy at each end, in a ring of its own
-    mos pair sky130_fd_pr__nfet_01v8_lvt $x0 $yc 12 1.5 8 guard 0
-    mos dummyl sky130_fd_pr__nfet_01v8_lvt [expr {$x0 - 8.695}] $yc 12 1.5 1 guard 0
-    mos dummyr sky130_fd_pr__nfet_01v8_lvt [expr {$x0 + 8.695}] $yc 12 1.5 1 guard 0
-    pring [expr {$x0 - 10.16}] $yN [expr {$x0 + 10.16}] [expr {$yN + 13.57}]
-    rect pwell [expr {$x0 - 10.425}] [expr {$yN - 0.265}] [expr {$x0 + 10.425}] [expr {$yN + 13.835}]
-
-    # dummies tied to the ring in local interconnect
-    foreach dummy {dummyl dummyr} side {-1 1} {
-        set outer [sx $dummy [expr {$side > 0 ? 1 : 0}]]
-        set inner [sx $dummy [expr {$side > 0 ? 0 : 1}]]
-        set edge [expr {$x0 + $side * 10.16}]
-        rect locali $outer [expr {$yc - 0.3}] $edge [expr {$yc + 0.3}]
-        rect metal1 [expr {min($inner,$outer) - 0.115}] [expr {$yc - 0.15}] [expr {max($inner,$outer) + 0.115}] [expr {$yc + 0.15}]
-        foreach row {-1 1} {
-            set y [gy $dummy $row]
-            rect locali [expr {[gx $dummy 0] - 0.2}] $y [expr {[gx $dummy 0] + 0.2}] [expr {$yc + $row * 6.785}]
-        }
-    }
+    set yc [input_pair $x0 $yN 12 1.5 8.695 10.16 13.57]
 
     # common source, and the two fold nodes reaching out to their risers
     strap pair {0 2 4 6 8} [expr {$yc - 4.0}]
@@ -301,9 +281,7 @@ proc ota1::switch_band {x0} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
 
-    # rails and gate tracks
-    rect metal1 0 0 [expr {2 * $x0}] 2.0
-    rect metal2 0 0 [expr {2 * $x0}] 2.0
+    # gate tracks
     foreach y {2.6 3.2 3.8 4.4 13.0 13.6 14.2 14.8 15.4 16.0 16.6} {
         hline metal2 7.5 [expr {2 * $x0 - 7.5}] $y 0.3 extended
     }
@@ -319,15 +297,8 @@ proc ota1::switch_band {x0} {
             set x [expr {$x0 + $side * (36.845 - 2.18 * $k)}]
             set opt [expr {$side < 0 ? {} : {-right}}]
             set ring [expr {$k == 0 ? ($side < 0 ? {viagl 100} : {viagr 100}) : {}}]
-            mos ${name}N $n $x $yn 0.5 0.15 1 {*}$opt topc 0 {*}$ring
-            mos ${name}P $p $x $yp 1 0.15 1 {*}$opt botc 0 {*}$ring
-            foreach i {0 1} {
-                set xs [sx ${name}N $i]
-                rect metal1 [expr {$xs - 0.115}] [expr {[geometry ${name}N y] + 0.1}] [expr {$xs + 0.115}] [expr {[geometry ${name}P y] - 0.1}]
-            }
             set clock [dict get $gates $name]
-            gate_stub ${name}N -1 [dict get $ntrack $clock]
-            gate_stub ${name}P 1 [dict get $ptrack $clock]
+            transmission_gate $name $x $yn $yp [dict get $ntrack $clock] [dict get $ptrack $clock] $opt $ring
         }
 
         # stripes to risers: metal 2 stubs between the rows, metal 3 up
@@ -541,12 +512,7 @@ proc ota1::columns {x0} {
 # rails, edge pins and the routes that reach them
 proc ota1::edges {x0} {
     set w [expr {2 * $x0}]
-    rect metal1 0 78.0 $w 80.0
-    rect metal2 0 78.0 $w 80.0
-    rect via1 0.3 78.3 [expr {$w - 0.3}] 79.7
-    rect via1 0.3 0.3 [expr {$w - 0.3}] 1.7
-    pin VDDA metal2 0 78.0 $w 80.0
-    pin VSS metal2 0 0 $w 2.0
+    supply_rails $w 80.0
 
     # INP and OUTN on the left, INN and OUTP on the right
     vline metal3 24.2 42.01 46.0 0.3 extended

@@ -40,12 +40,8 @@ proc ota2::switch_band {x0} {
     variable width
     set yn 4.6
     set yp 8.46
-    set n sky130_fd_pr__nfet_01v8
-    set p sky130_fd_pr__pfet_01v8
 
-    # rails and gate tracks
-    rect metal1 0 0 $width 2.0
-    rect metal2 0 0 $width 2.0
+    # gate tracks
     foreach y {2.6 3.2 12.4 13.0 13.6 14.2 14.8} {
         hline metal2 6.0 [expr {$width - 6.0}] $y 0.3 extended
     }
@@ -61,15 +57,8 @@ proc ota2::switch_band {x0} {
             set x [side_x $side [expr {6.655 + 2.18 * $k}]]
             set mirror [expr {$side < 0 ? {} : {-right}}]
             set tie [expr {$k == 0 ? ($side < 0 ? {viagl 100} : {viagr 100}) : {}}]
-            mos ${name}N $n $x $yn 0.5 0.15 1 {*}$mirror topc 0 {*}$tie
-            mos ${name}P $p $x $yp 1 0.15 1 {*}$mirror botc 0 {*}$tie
-            foreach i {0 1} {
-                set xs [sx ${name}N $i]
-                rect metal1 [expr {$xs - 0.115}] [expr {[geometry ${name}N y] + 0.1}] [expr {$xs + 0.115}] [expr {[geometry ${name}P y] - 0.1}]
-            }
             set clock [dict get $gates $name]
-            gate_stub ${name}N -1 [dict get $ntrack $clock]
-            gate_stub ${name}P 1 [dict get $ptrack $clock]
+            transmission_gate $name $x $yn $yp [dict get $ntrack $clock] [dict get $ptrack $clock] $mirror $tie
         }
 
         # stripes to risers: metal2 stubs between the rows, metal3 up
@@ -268,28 +257,7 @@ proc ota2::core_replica {x0 y} {
 # input pair, cascodes and sinks
 proc ota2::core_nmos {x0 yN} {
     variable width
-    set yc [expr {$yN + 2.785}]
-    set lvt sky130_fd_pr__nfet_01v8_lvt
-
-    # input pair A B B A with a dummy at each end, in a ring of its own
-    mos pair $lvt $x0 $yc 4 1 8 guard 0
-    mos dummyl $lvt [expr {$x0 - 6.445}] $yc 4 1 1 guard 0
-    mos dummyr $lvt [expr {$x0 + 6.445}] $yc 4 1 1 guard 0
-    pring [expr {$x0 - 7.66}] $yN [expr {$x0 + 7.66}] [expr {$yN + 5.57}]
-    rect pwell [expr {$x0 - 7.925}] [expr {$yN - 0.265}] [expr {$x0 + 7.925}] [expr {$yN + 5.835}]
-
-    # dummies tied to the ring in local interconnect
-    foreach dummy {dummyl dummyr} side {-1 1} {
-        set outer [sx $dummy [expr {$side > 0 ? 1 : 0}]]
-        set inner [sx $dummy [expr {$side > 0 ? 0 : 1}]]
-        set edge [expr {$x0 + $side * 7.66}]
-        rect locali $outer [expr {$yc - 0.3}] $edge [expr {$yc + 0.3}]
-        rect metal1 [expr {min($inner,$outer) - 0.115}] [expr {$yc - 0.15}] [expr {max($inner,$outer) + 0.115}] [expr {$yc + 0.15}]
-        foreach row {-1 1} {
-            set y [gy $dummy $row]
-            rect locali [expr {[gx $dummy 0] - 0.2}] $y [expr {[gx $dummy 0] + 0.2}] [expr {$yc + $row * 2.785}]
-        }
-    }
+    set yc [input_pair $x0 $yN 4 1 6.445 7.66 5.57]
 
     # common source from the tail, and the two fold nodes out to their risers
     strap pair {0 2 4 6 8} [expr {$yc - 1.0}]
@@ -496,13 +464,7 @@ proc ota2::edges {x0} {
     variable width
     variable height
     set w $width
-    set top [expr {$height - 2.0}]
-    rect metal1 0 $top $w $height
-    rect metal2 0 $top $w $height
-    rect via1 0.3 [expr {$top + 0.3}] [expr {$w - 0.3}] [expr {$height - 0.3}]
-    rect via1 0.3 0.3 [expr {$w - 0.3}] 1.7
-    pin VDDA metal2 0 $top $w $height
-    pin VSS metal2 0 0 $w 2.0
+    supply_rails $w $height
 
     # INP and OUTN on the left, INN and OUTP on the right
     vline metal3 17.2 [gy pair -1] 38.5 0.3 extended
