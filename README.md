@@ -218,13 +218,14 @@ signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
 bench at the crossings of the specification's ranges, outside CI, is
 `make crossings` (results in doc/crossings.rst).
 
-Four planted faults are [[fault]] entries:
+Five planted faults are [[fault]] entries:
 
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
 | fault_circuit | tests/faults/bias_no_startup.patch | bias start-up device removed | bias_startup |
 | fault_layout | tests/faults/layout_missing_ci1_unit.patch | one P-side Ci1 unit drawn as a dummy | LVS of integ1 |
-| fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal on the model |
+| fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal_nominal, the model bench's calibration at nominal mismatch |
+| fault_layout (integ2) | tests/faults/layout_missing_ci2_unit.patch | one P-side Ci2 unit drawn as a dummy | LVS of integ2 |
 | fault_logic | tests/faults/decim_offset_added.patch | decimator adds the stored offset | decim_bench |
 
 ## Documents
