@@ -19,11 +19,11 @@ Performance
 -----------
 
 Every figure below comes from one CI run of ``signoff run
-signoff/mus2sdm.toml`` on a clean clone (the CI run of commit 00760d1). The corners are tt
+signoff/mus2sdm.toml`` on a clean clone (the CI run of commit CI_COMMIT). The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
-ff_hot (ff, 1.98 V, 85 C, low). "Extracted" means that the first integrator and
-its op-amp are simulated from the capacitance extraction of their layout, with
-every other block on its schematic. "Model" means the real-number model
+ff_hot (ff, 1.98 V, 85 C, low). "Extracted" means that both integrators, their
+op-amps and the comparator are simulated from the capacitance extraction of
+their layout, with bias, clockgen and daclogic on their schematics. "Model" means the real-number model
 (model/sdm_model.sv) in Icarus, with its parameters from block simulations
 made by the same bench at the same corner and mismatch sample.
 
@@ -188,6 +188,13 @@ corner.
 First integrator's differential output through the full-scale up-step (x = +FS,
 y = -1) from the moment its bias comes back (integ1_settle, extracted).
 
+.. image:: plots/ota1_gain_swing.png
+
+OTA1's open-loop gain against the swing of one output from VCM, from the
+unity-feedback DC sweep (ota1_ac, extracted). The dotted lines mark v1's
+largest swing at the SNDR peak, 0.36 V a side, and the dashed line the 60 dB
+that the rows ota1_gain_swing and ota1_gain_swing_lowv hold there.
+
 .. image:: plots/ota1_loop.png
 
 OTA1's loop gain and phase in its integrator, from double injection at the
@@ -197,7 +204,9 @@ input break (ota1_ac, extracted).
 
 The first integrator, 193 x 258 um: the 40-unit common-centroid MIM array with
 its ring of dummies on top, the P-side switches on the left, the N-side ones on
-the right, and ota1 at the bottom.
+the right, and ota1 at the bottom. The second integrator (156 x 169 um, with
+ota2) and the comparator (22.6 x 27.0 um) are drawn the same way; their
+pictures are in the README.
 
 Pins
 ----
@@ -299,8 +308,11 @@ words after reset are partial while the filter fills.
 Limitations
 -----------
 
-The model is linear inside its op-amps' output ranges and clips at them; it
-carries no gain compression below the range. Mismatch was run at the three
-corners, not at the crossings of the specification's ranges. The layout was
-checked by signoff's DRC and LVS, and neither antenna nor density rules were
-run on it.
+The model carries each op-amp's gain against output swing from a DC sweep, so
+its leak grows with swing, but not the op-amps' slew or settling at large
+swing beyond the settled step measured near zero. Mismatch was run at the
+three corners, not at the crossings of the specification's ranges. Bias,
+clockgen and daclogic are not drawn yet and are simulated from their
+schematics, and the clock lines carry an estimate of their wiring. The drawn
+cells were checked by signoff's DRC and LVS, and neither antenna nor density
+rules were run on them. The extraction is of capacitance only.

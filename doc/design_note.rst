@@ -229,10 +229,10 @@ compares 64 integrations after 16, takes it from integrations 21 to 29. The
 calibration benches need only the difference between the CAL-high input and
 the raw offset, which two runs of the same timing give within a microvolt.
 
-The model bench also runs one calibration cycle at nominal mismatch on the
-parameters of its own corner, and its residual is a row of our own
-(offset_cal_nominal, 50 uV max). This is the figure that the planted fault of
-the calibration mux moves: with the patch applied, the model bench at tt read
-228 uV and refused the calibration, against 17 uV without it (integ1 and ota1
-extracted, the other cells on their schematics). The fault then costs three
+The calibration bench also runs once more at nominal mismatch alone, as the
+bench model_cal, and its residual is a row of our own (offset_cal_nominal,
+50 uV max). This is the figure that the planted fault of the calibration mux
+moves: with the patch applied, model_cal at tt read 272.6 uV and refused the
+calibration, against 12.6 uV without it (the drawn cells extracted, bias,
+clockgen and daclogic on their schematics). The fault then costs three short
 model runs instead of thirty mismatch samples.

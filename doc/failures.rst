@@ -287,7 +287,10 @@ read as a comfortable margin while OTA1 had only 54 dB at v1's peak swing at
 ff, 1.62 V and 85 C. The benches now write the sweep, measure/gain_curve.py
 takes A = dvod/dvin at every point, and they print A at balance, at 0.36 V and
 at 0.40 V a side, with OTA1's range where A falls to 60 dB and OTA2's where it
-falls 6 dB below balance. The 50 mV steps became 25 mV steps over +/-1.4 V.
+falls 6 dB below balance. OTA1's sweep takes 25 mV steps over +/-1.4 V, which
+read 0.5 dB higher at 0.36 V a side than 50 mV steps at the ff, 1.62 V, 85 C
+crossing; OTA2's keeps 50 mV steps, because each of its points costs about
+0.4 s and ota2_ac runs in every model sample.
 
 LVT cascodes out of saturation at the top of the swing
 ------------------------------------------------------

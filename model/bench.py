@@ -18,7 +18,8 @@ RECORD = 65536
 WARMUP = 4096
 SIGNAL_BIN = 25
 
-SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ1_offsets", "comparator_offset"]
+SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ2_settle", "integ1_offsets",
+              "comparator_offset"]
 OFFSET_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_offsets", "comparator_offset"]
 DRIFT_TEMPERATURES = [27, -20, 85]
 MATCH_DECKS = ["mim_unit", "ota1_ac", "integ1_settle", "integ1_offsets", "integ1_settled_offset", "top_match"]
@@ -96,12 +97,6 @@ def sndr_bench(corner):
     print(f"v2_range_v = {params['integ2_gain_swing_' + str(params['integ2_gain_points'] - 1)]:.4f}")
     print(f"ota1_noise_1f_uv = {figures['ota1_ac']['noise_1f_uv']:.3f}")
     print(f"ota1_noise_thermal_uv = {figures['ota1_ac']['noise_thermal_uv']:.3f}")
-
-    # one calibration at nominal mismatch, on the same parameters
-    result = calibrate(corner, path, "words_nominal.txt")
-    print(f"offset_cal_nominal_uv = {abs(result.cal_signed_uv):.3f}")
-    print(f"offset_raw_nominal_uv = {abs(result.raw_signed_uv):.3f}")
-    print(f"cal_error_nominal = {result.cal_error}")
 
 
 def calibrate(corner, params_path, words_file):

@@ -13,8 +13,8 @@ zero-scale calibration in SystemVerilog (rtl/decim.sv) turns the bitstream into
 
 Every analog block is a hand-written SPICE subcircuit under `spice/` on the
 PDK's devices (sky130_fd_pr), with the reasons for its sizes beside the
-devices. The first integrator and its op-amp are also drawn, by Magic Tcl
-scripts under `layout/` that place the kit's device generators. The benches
+devices. Both integrators, their op-amps and the comparator are also drawn, by
+Magic Tcl scripts under `layout/` that place the kit's device generators. The benches
 under `benches/` are plain ngspice decks. The datasheet is doc/datasheet.rst.
 
 ```
@@ -28,13 +28,13 @@ Y, P2, CAL -> DACLOGIC -> DP DPB DN DNB, CALI CALIB        BIAS -> IB1, IB2
 
 ## Results
 
-The first integrator (integ1) and its op-amp (ota1) are drawn in Magic by
-`layout/integ1.tcl`, DRC clean in the kit's KLayout deck and in Magic's full
-rules and LVS matched (`signoff/integ1.toml`), and every bench simulates them
-from their capacitance extraction. Every other block is simulated from its
-schematic (spice/, with estimated wire loads). Every figure below is from the
-CI run of `signoff run signoff/mus2sdm.toml` on a clean clone (commit 00760d1),
-with ngspice and, for the model, Icarus.
+The drawn cells (integ1 with ota1, integ2 with ota2, and the comparator) are DRC
+clean in the kit's KLayout deck and in Magic's full rules and LVS matched
+(`signoff/integ1.toml`, `signoff/integ2.toml`, `signoff/comparator.toml`), and
+every bench simulates them from their capacitance extraction. Bias, clockgen
+and daclogic are simulated from their schematics. Every figure below is from
+the CI run of `signoff run` on a clean clone (commit CI_COMMIT), with ngspice
+and, for the model, Icarus.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
 real-number model, with its parameters from block runs (integ1 and ota1
@@ -198,8 +198,8 @@ The tests of the measurement code:
 
     make test
 
-The layout, written to build/layout/integ1.gds, ota1.gds and ota2.gds (nothing
-built is committed), and its picture:
+The layout, written to build/layout/ (integ1, ota1, integ2, ota2 and
+comparator GDS; nothing built is committed), and the pictures:
 
     make layout
     make plots
@@ -213,8 +213,8 @@ flow (into build/flow, GDS included, nothing committed):
     make flow
 
 One bench at one corner is `make bench BENCH=integ1_settle CORNER=ss_cold`, and
-the whole sign-off is `make signoff` (signoff/integ1.toml, then
-signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
+the whole sign-off is `make signoff` (signoff/integ1.toml, integ2.toml and
+comparator.toml, then signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
 bench at the crossings of the specification's ranges, outside CI, is
 `make crossings` (results in doc/crossings.rst).
 
@@ -224,7 +224,7 @@ Five planted faults are [[fault]] entries:
 |---|---|---|---|
 | fault_circuit | tests/faults/bias_no_startup.patch | bias start-up device removed | bias_startup |
 | fault_layout | tests/faults/layout_missing_ci1_unit.patch | one P-side Ci1 unit drawn as a dummy | LVS of integ1 |
-| fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal_nominal, the model bench's calibration at nominal mismatch |
+| fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal_nominal, the calibration bench at nominal mismatch (model_cal) |
 | fault_layout (integ2) | tests/faults/layout_missing_ci2_unit.patch | one P-side Ci2 unit drawn as a dummy | LVS of integ2 |
 | fault_logic | tests/faults/decim_offset_added.patch | decimator adds the stored offset | decim_bench |
 
