@@ -19,7 +19,7 @@ Performance
 -----------
 
 Every figure below comes from one CI run of ``signoff run
-signoff/mus2sdm.toml`` on a clean clone (the CI run of commit CI_COMMIT). The corners are tt
+signoff/mus2sdm.toml`` on a clean clone (the CI run of commit c4089a9). The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 85 C, low). "Extracted" means that both integrators, their
 op-amps and the comparator are simulated from the capacitance extraction of
@@ -38,81 +38,105 @@ made by the same bench at the same corner and mismatch sample.
      - Bench
    * - Peak SNDR in 500 Hz (97.7 Hz sine, 65,536 samples)
      - 78 dB min (84 stretch)
-     - 90.35 dB (91.41 tt, 92.30 ss_cold)
+     - 90.43 dB (91.45 tt, 92.41 ss_cold)
      - ff_hot
      - model
      - model
    * - Input amplitude of the peak
      -
-     - -2.5 dBFS (-3.0 tt, -3.5 ss_cold)
+     - -2.5 dBFS (-3.0 tt, -3.0 ss_cold)
      - ff_hot
      - model
      - model
-   * - Largest v1 and v2 at the peak, per side, against the op-amp range
+   * - Largest v1 and v2 at the peak, per side, against the end of each op-amp's gain table
      -
-     - v1 0.361 of 0.631 V, v2 0.392 of 0.605 V
-     - ff_hot
+     - v1 0.362 of 0.675 V, v2 0.369 of 0.650 V
+     - ss_cold
      - model
      - model
    * - Input-referred offset after calibration, 10 mismatch samples a corner
      - 50 uV max
-     - 27.5 uV (26.1 tt, 14.6 ss_cold)
-     - ff_hot sample 9
+     - 25.5 uV (22.2 tt, 14.7 ss_cold)
+     - ff_hot sample 4
      - model
      - model_offset
    * - Input-referred offset before calibration, 30 samples
      - reported
-     - 3.97 mV (0.26 mV least)
-     - ff_hot sample 5
+     - 2.75 mV (0.38 mV least)
+     - ff_hot sample 7
      - model
      - model_offset
    * - Calibrated offset drift, -20 to 85 C, 10 samples
      - 1 uV/C max (stretch)
-     - 1.54 uV/C, missed (0.35 uV/C least)
-     - tt sample 3
+     - 1.17 uV/C, missed (0.20 uV/C least)
+     - tt sample 2
      - model
      - model_drift
    * - Model against the first integrator's V1, 64 integrations at +0.4 FS
      - 5 mV max
-     - 3.79 mV (1.70 tt, 0.66 ss_cold)
+     - 1.18 mV (1.05 tt, 0.94 ss_cold)
      - ff_hot
      - model and extracted
      - model_match
    * - Bitstream mean error at +0.25 FS, 256 cycles after 16
      - 0.02 max
-     - 0.00024
-     - tt
+     - 0.00000
+     - every corner
      - extracted
      - top_dc
    * - VDDA current, averaged over the run
      - 110 uA max at tt
-     - 57.1 uA (40.0 ss_cold, 82.9 ff_hot)
+     - 56.7 uA (39.7 ss_cold, 82.4 ff_hot)
      - tt
      - extracted
      - top_dc
    * - First integrator settling to 0.1% from bias switch-on
      - 1 us max
-     - 0.670 us
+     - 0.715 us (worse of the start near zero and the start from v1 at 0.34 V a side)
      - ss_cold
      - extracted
      - integ1_settle
    * - OTA1 DC gain, loaded
      - 60 dB min
-     - 68.8 dB
-     - ss_cold
+     - 78.8 dB
+     - ff_hot
      - extracted
      - ota1_ac
+   * - OTA1 open-loop gain with its outputs 0.36 V from VCM a side
+     - 60 dB min (ours)
+     - 74.7 dB (67.2 dB with the supply at 1.62 V)
+     - ff_hot
+     - extracted
+     - ota1_ac
+   * - OTA1 output range, where its gain falls to 60 dB, per side
+     -
+     - 0.474 V (0.401 V at 1.62 V)
+     - ff_hot
+     - extracted
+     - ota1_ac
+   * - Second integrator settling to 0.1% within its phase
+     - 1 us max (ours)
+     - 0.337 us
+     - ss_cold
+     - extracted
+     - integ2_settle
+   * - Comparator decision at 1 mV
+     - 10 ns max (ours)
+     - 2.14 ns
+     - ss_cold
+     - extracted
+     - comparator
    * - OTA1 phase margin, loaded
      - 60 deg min
-     - 81.2 deg
-     - ff_hot
+     - 77.6 deg
+     - ss_cold
      - extracted
      - ota1_ac
    * - OTA2 phase margin, loaded
      - 60 deg min
-     - 81.9 deg
+     - 81.0 deg
      - ff_hot
-     - schematic
+     - extracted
      - ota2_ac
    * - Bias within 5% after the supply ramp (1, 10 and 100 us ramps)
      - 10 us max
@@ -122,7 +146,7 @@ made by the same bench at the same corner and mismatch sample.
      - bias_startup
    * - OTA1 input noise, 1/f 4 to 500 Hz and thermal in band (.noise estimate)
      -
-     - 8.3 uV and 8.4 uV
+     - 8.1 uV and 8.2 uV
      - ff_hot
      - extracted
      - ota1_ac
@@ -179,9 +203,10 @@ samples, Hann window). The dashed line is the 500 Hz band edge.
 .. image:: plots/sndr_sweep.png
 
 SNDR in the 500 Hz band against input amplitude at each corner (model bench).
-Above about -3 dBFS the single-bit loop nears overload and the SNDR falls; the
-integrator outputs stay inside their op-amps' ranges up to -1.5 dBFS at every
-corner.
+Above about -3 dBFS the single-bit loop nears overload and the SNDR falls. At
+-1.5 dBFS v2 reaches 0.46 V a side, past OTA2's 6 dB range at ff_hot (0.36 V),
+so the model's leak there includes the fall of OTA2's gain; no integrator
+reaches the end of its gain table.
 
 .. image:: plots/integ1_settling.png
 

@@ -9,11 +9,12 @@ first circuit. A second reading later added SR1, and a review of the first
 transistor-level cut added CR1 to CR4. A review of the built modulator added
 RV1 to RV7, and a review of the plan beyond the specification (the CHOP and PD
 modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7 and BR1
-to BR4 belong to the two modes and are open until they are built. Severity says what the fault would have
-done if left in. The last column gives where each stands now, with the first
-integrator and its op-amp extracted from their layout and every other block on
-its schematic, from the sign-off run at tt, ss_cold and ff_hot unless a run is
-named.
+to BR4 belong to the two modes and are open until they are built. Severity
+says what the fault would have done if left in. The last column gives where
+each stands now, with both integrators, their op-amps and the comparator
+extracted from their layout and bias, clockgen and daclogic on their
+schematics, from the CI run of commit c4089a9 at tt, ss_cold and ff_hot unless
+a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,7 @@ named.
        holds P2 back by a restore gap of 100 to 250 ns.
      - integ1_settle from the off state with both full-scale steps and integ2
        attached; restore_gap row on the clockgen bench
-     - met: settling 0.67 us at ss_cold on the extraction, restore gap 127 to 195 ns (119 to 214 ns at the crossings)
+     - met: settling 0.71 us at ss_cold on the extraction, restore gap 127 to 194 ns (118 to 214 ns at the crossings)
    * - DR4
      - The constant-gm currents fall to 0.56 to 0.74 of typical at ss_cold, so
        a 30 uA OTA1 would slew the 1.1 pC kick too slowly there.
@@ -63,7 +64,7 @@ named.
      - OTA1 runs at 60 uA while on (30 uA on average), and every timing item
        is sized with ss_cold currents.
      - integ1_settle at ss_cold; supply_current at tt
-     - met: 0.67 us at ss_cold on the extraction; 57 uA at tt
+     - met: 0.71 us at ss_cold on the extraction; 56.7 uA at tt
    * - DR5
      - The op-amps' output range was set at ss_cold alone, but constant-gm bias
        gives 1.4 to 1.6 times the saturation voltage at ff, 85 C and 1.62 V,
@@ -104,7 +105,7 @@ named.
      - OTA1's in-band 1/f noise under 10 uV rms, and the residual measured in
        the words right after calibration.
      - ota1_ac prints noise_1f_uv; offset_cal on the model over 30 samples
-     - met: 8.3 uV or less on the extraction at the corners, 8.5 uV at the crossings; offset_cal 27.5 uV worst over 30 samples (ff_hot sample 9, model_offset)
+     - met: 8.1 uV or less on the extraction at the corners, 8.3 uV at the crossings; offset_cal 25.5 uV worst over 30 samples (ff_hot sample 4, model_offset)
    * - SR1
      - No transistor run ever set CAL high. A calibration mux leg tied to REFN
        instead of VCM would pass every bench with CAL low, and on silicon every
@@ -124,7 +125,7 @@ named.
        (CMGATE) out as separate ports, joined one level up, and the AC bench
        breaks the loop there with Middlebrook's double injection.
      - ota1_ac and ota2_ac, rows ota1_cm_pm and ota2_cm_pm (60 degrees min)
-     - met: 79.7 degrees for OTA1 (extracted) and 81.5 for OTA2 at ss_cold, 79.4 and 81.2 at the crossings
+     - met: 79.6 degrees for OTA1 and 82.7 for OTA2 at ss_cold (both extracted), 79.2 and 82.9 at the crossings
    * - CR2
      - top_dc took 902 to 916 s a corner in CI, about 1,050 time points a cycle,
        with the extraction still to come.
@@ -133,7 +134,7 @@ named.
        Longer steps let the latch holding Y flip inside one step across the
        P2E edge (doc/failures.rst).
      - top_dc at ss_cold alone on one thread; CI's stage times
-     - met: 87,622 time points and 4 min 37 s alone at ss_cold on the extraction
+     - met: 298 s at ss_cold with the five drawn cells extracted, beside one other run (signoff sim, commit 5477b0d); 454 s at most in CI beside every other run
    * - CR3
      - While OTA1 is off its outputs drift up in common mode, so at turn-on
        one output can sit near the top of its range, and extraction adds
@@ -142,7 +143,7 @@ named.
      - None needed. integ1_settle prints the output common mode and the
        highest output at turn-on.
      - integ1_settle on the extraction, corners and crossings
-     - met: highest output 1.27 V at ff_hot and 1.26 V at the ff, 1.62 V, 85 C crossing; settling 0.26 and 0.28 us there
+     - met: highest output 1.30 V at ff_hot and at the ff, 1.62 V, 85 C crossing, from the walked start of RV2; settling 0.26 and 0.29 us there
    * - CR4
      - With one Cs1 unit left off the P side every row still passed, because
        the bitstream's DC mean cannot see a ratio error that input and DAC
@@ -161,7 +162,7 @@ named.
        model takes each op-amp's gain against swing as a table.
      - rows ota1_gain_swing at every corner and ota1_gain_swing_lowv at every
        corner at 1.62 V (ota1_ac, extracted); the model bench's SNDR
-     - met: RESULT_RV1
+     - met: OTA1 gives 74.7 dB at 0.36 V a side at ff_hot and 67.2 dB at ff_hot with 1.62 V (the crossing), 60.2 dB at 0.40 V a side there, with 78.8 dB or more at balance (CI run of c4089a9); the model's peak SNDR moved by less than 0.4 dB at every corner with the gain tables (README)
    * - RV2
      - No bench woke OTA1 with v1 at its peak swing plus the drift of the off
        phase.
@@ -171,7 +172,7 @@ named.
        take the worse of the two states.
      - integ1_settle at every corner (extracted), and at ff_hot with 1.62 V
        by signoff sim
-     - met: RESULT_RV2
+     - met: settling 0.715 us at ss_cold, worse of the two starts (0.660 us from the walked start); steps within 0.081%; highest output at turn-on 1.30 to 1.31 V from the walked start against 1.18 to 1.20 V near zero (CI run); at ff_hot with 1.62 V, 0.283 us and 1.31 V (signoff sim). The output stack stays in saturation, so the drift needed no further cut beyond the standard-Vt cascodes of RV1
    * - RV3
      - Model parameters from no simulation: integ2's settled step and
        summing-node parasitic, OTA2 and comparator figures at 27 C in
@@ -196,7 +197,7 @@ named.
        of the gates that it drives in sdm_top, counted from the schematics,
        and 20 fF of wire.
      - clockgen at every corner
-     - met: RESULT_RV5
+     - met: restore gap 127 to 194 ns, gap after P2 15.4 to 25.3 ns, early leads 8.6 ns min, CLKC window 12.0 ns min (CI run); about 0.2 ns less lead than with 150 fF
    * - RV6
      - CI took 1854 and 1885 s; the model's circuit fault reran model_offset
        for 30 samples.
@@ -204,7 +205,7 @@ named.
      - The fault aims at offset_cal_nominal, one calibration at nominal
        mismatch inside the model bench.
      - CI's stage times
-     - RESULT_RV6
+     - met: CI took 1695 s (clean clone of c4089a9), the whole-circuit sign-off 1680 s of it with its faults in 189 s, the three drawn-cell configurations beside it
    * - RV7
      - data_valid rises on the first words after reset, before the sinc3
        holds a full impulse response.
@@ -247,5 +248,5 @@ named.
      - a repair that CI does not hold
      - The headroom row runs in CI with the supply at 1.62 V at every corner.
      - ota1_ac at every corner at 1.62 V (ota1_gain_swing_lowv)
-     - met: RESULT_BR5
+     - met: 67.2 dB at ff_hot, 73.3 dB at tt and 76.4 dB at ss_cold with the supply at 1.62 V (CI run)
 

@@ -271,8 +271,10 @@ Offset drift over the stretch limit
 -----------------------------------
 
 model_drift calibrates at 27 C and reads the calibrated offset at -20 and
-85 C. Under mismatch at tt the largest change is 1.54 uV/C against the
-stretch limit of 1 uV/C (0.41 uV/C nominal, from signoff sim of model_drift at tt). The residual follows the
+85 C. Under mismatch at tt the largest change was 1.54 uV/C against the
+stretch limit of 1 uV/C (0.41 uV/C nominal, from signoff sim of model_drift at
+tt), and 1.17 uV/C after OTA1's cascodes became standard-Vt (CI run of
+c4089a9). The residual follows the
 first integrator's raw offset, which moves by several tens of microvolts across
 the range in some samples. Calibrating again at the temperature of use removes
 it. The row is a stretch row and gates nothing; no change was made for it.

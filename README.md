@@ -33,7 +33,7 @@ clean in the kit's KLayout deck and in Magic's full rules and LVS matched
 (`signoff/integ1.toml`, `signoff/integ2.toml`, `signoff/comparator.toml`), and
 every bench simulates them from their capacitance extraction. Bias, clockgen
 and daclogic are simulated from their schematics. Every figure below is from
-the CI run of `signoff run` on a clean clone (commit CI_COMMIT), with ngspice
+the CI run of `signoff run` on a clean clone (commit c4089a9), with ngspice
 and, for the model, Icarus.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
@@ -41,43 +41,53 @@ real-number model, with its parameters from block runs (integ1 and ota1
 extracted) made by the same bench at the same corner and sample. The datasheet
 (doc/datasheet.rst) gathers the figures with their worst corners and plots.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench | integ1 and ota1 |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00024 | 0.00012 | 0.00024 | top_dc | extracted |
-| VDDA current, averaged over the run | 110 uA max at tt | 57.1 uA | 40.0 uA | 82.9 uA | top_dc | extracted |
-| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 14.8 mV | 4.5 mV | 29.9 mV | top_dc | extracted |
-| First integrator settling to 0.1% from bias switch-on | 1 us max | 0.365 us | 0.670 us | 0.259 us | integ1_settle | extracted |
-| Settled full-scale steps against a(x - y), larger distance | 0.5% max (ours) | 0.038% | 0.010% | 0.079% | integ1_settle | extracted |
-| OTA1 output common mode at bias switch-on | | 0.958 V | 0.959 V | 1.059 V | integ1_settle | extracted |
-| Highest OTA1 output at bias switch-on | | 1.18 V | 1.18 V | 1.27 V | integ1_settle | extracted |
-| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 3.34 mV | 3.20 mV | 3.97 mV | model_offset | extracted |
-| OTA1 DC gain, loaded | 60 dB min | 70.4 dB | 68.8 dB | 71.3 dB | ota1_ac | extracted |
-| OTA1 phase margin, loaded | 60 deg min | 83.2 deg | 82.1 deg | 81.2 deg | ota1_ac | extracted |
-| OTA1 common-mode loop gain, mid-band | | 32.3 dB | 32.0 dB | 31.1 dB | ota1_ac | extracted |
-| OTA1 common-mode loop phase margin | 60 deg min (ours) | 87.6 deg | 79.7 deg | 88.7 deg | ota1_ac | extracted |
-| OTA1 output range per side (1% gain drop) | | 0.67 V | 0.55 V | 0.63 V | ota1_ac | extracted |
-| OTA1 input noise, 1/f from 4 to 500 Hz (.noise) | | 7.5 uV | 6.7 uV | 8.3 uV | ota1_ac | extracted |
-| OTA1 input noise, thermal in band (.noise estimate with folding) | | 6.8 uV | 5.7 uV | 8.4 uV | ota1_ac | extracted |
-| OTA2 DC gain, loaded | | 62.9 dB | 56.7 dB | 67.5 dB | ota2_ac | schematic |
-| OTA2 phase margin, loaded | 60 deg min | 83.5 deg | 83.4 deg | 81.9 deg | ota2_ac | schematic |
-| OTA2 common-mode loop gain, mid-band | | 36.6 dB | 35.7 dB | 35.7 dB | ota2_ac | schematic |
-| OTA2 common-mode loop phase margin | 60 deg min (ours) | 84.1 deg | 81.5 deg | 85.0 deg | ota2_ac | schematic |
+| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00000 | 0.00000 | 0.00000 | top_dc | extracted |
+| VDDA current, averaged over the run | 110 uA max at tt | 56.7 uA | 39.7 uA | 82.4 uA | top_dc | extracted |
+| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 17.0 mV | 4.6 mV | 30.1 mV | top_dc | extracted |
+| First integrator settling to 0.1% from bias switch-on, worse of the two starts | 1 us max | 0.403 us | 0.715 us | 0.260 us | integ1_settle | extracted |
+| The same from v1 walked to 0.34 V a side | | 0.403 us | 0.660 us | 0.260 us | integ1_settle | extracted |
+| Settled full-scale steps against a(x - y), larger distance, both starts | 0.5% max (ours) | 0.072% | 0.055% | 0.081% | integ1_settle | extracted |
+| OTA1 output common mode at bias switch-on, start near zero | | 0.973 V | 0.973 V | 0.968 V | integ1_settle | extracted |
+| Highest OTA1 output at bias switch-on, start near zero and walked start | | 1.196 and 1.303 V | 1.196 and 1.305 V | 1.181 and 1.304 V | integ1_settle | extracted |
+| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 2.63 mV | 2.47 mV | 2.76 mV | model_offset | extracted |
+| OTA1 DC gain, loaded (AC) | 60 dB min | 79.7 dB | 79.7 dB | 78.8 dB | ota1_ac | extracted |
+| OTA1 gain at 0.36 V a side (DC sweep) | 60 dB min (ours) | 77.8 dB | 76.4 dB | 74.7 dB | ota1_ac | extracted |
+| The same with the supply at 1.62 V | 60 dB min (ours) | 73.3 dB | 76.4 dB | 67.2 dB | ota1_ac | extracted |
+| OTA1 gain at 0.40 V a side, nominal and 1.62 V supply | | 77.1 and 70.1 dB | 74.6 dB | 70.8 and 60.2 dB | ota1_ac | extracted |
+| OTA1 range where the gain falls to 60 dB, per side, nominal and 1.62 V supply | | 0.571 and 0.456 V | 0.494 V | 0.474 and 0.401 V | ota1_ac | extracted |
+| OTA1 phase margin, loaded | 60 deg min | 80.2 deg | 77.6 deg | 79.4 deg | ota1_ac | extracted |
+| OTA1 common-mode loop gain, mid-band | | 32.6 dB | 32.3 dB | 31.4 dB | ota1_ac | extracted |
+| OTA1 common-mode loop phase margin | 60 deg min (ours) | 87.6 deg | 79.6 deg | 88.6 deg | ota1_ac | extracted |
+| OTA1 input noise, 1/f from 4 to 500 Hz (.noise) | | 7.3 uV | 6.5 uV | 8.1 uV | ota1_ac | extracted |
+| OTA1 input noise, thermal in band (.noise estimate with folding) | | 6.7 uV | 5.6 uV | 8.2 uV | ota1_ac | extracted |
+| OTA2 DC gain, loaded (AC) | | 64.3 dB | 58.7 dB | 68.1 dB | ota2_ac | extracted |
+| OTA2 gain at 0.36 V a side (DC sweep) | | 62.9 dB | 55.9 dB | 62.2 dB | ota2_ac | extracted |
+| OTA2 range where the gain falls 6 dB below balance, per side | | 0.469 V | 0.426 V | 0.362 V | ota2_ac | extracted |
+| OTA2 phase margin, loaded | 60 deg min | 82.6 deg | 82.0 deg | 81.0 deg | ota2_ac | extracted |
+| OTA2 common-mode loop gain, mid-band | | 32.2 dB | 32.1 dB | 31.2 dB | ota2_ac | extracted |
+| OTA2 common-mode loop phase margin | 60 deg min (ours) | 85.5 deg | 82.7 deg | 86.6 deg | ota2_ac | extracted |
+| Second integrator settling to 0.1% within its phase | 1 us max (ours) | 0.115 us | 0.337 us | 0.085 us | integ2_settle (signoff/integ2.toml) | extracted |
+| Second integrator steps against c and b, larger distance | 2% max (ours) | 0.55% | 0.52% | 0.73% | integ2_settle (signoff/integ2.toml) | extracted |
 | Bias current within 5% after the supply ramp, worst of 1, 10 and 100 us ramps | 10 us max | 0.46 us | 0.71 us | 0 us | bias_startup | schematic |
 | Bias output current (IB1) | | 4.00 uA | 3.04 uA | 5.45 uA | bias_startup | schematic |
-| Restore gap, P1 falling to P2E rising | 100 to 250 ns (ours) | 154 ns | 195 ns | 127 ns | clockgen | schematic |
-| Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.5 ns | 25.5 ns | 15.5 ns | clockgen | schematic |
-| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.3 ns | 19.6 ns | 12.2 ns | clockgen | schematic |
-| Comparator decision at 1 mV | 10 ns max (ours) | 0.66 ns | 1.20 ns | 0.58 ns | comparator | schematic |
-| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0023 mV | 0.013 mV | 0.0032 mV | cal_short | extracted |
-| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0091 mV | 0.0023 mV | 0.0080 mV | cal_short | extracted |
-| Peak SNDR in 500 Hz | 78 dB min (84 stretch) | 91.41 dB | 92.30 dB | 90.35 dB | model | model |
-| Input amplitude of the peak | | -3.0 dBFS | -3.5 dBFS | -2.5 dBFS | model | model |
-| Largest v1 per side at the peak, against OTA1's range | | 0.360 of 0.671 V | 0.351 of 0.551 V | 0.361 of 0.631 V | model | model |
-| Largest v2 per side at the peak, against OTA2's range | | 0.358 of 0.650 V | 0.330 of 0.533 V | 0.392 of 0.605 V | model | model |
-| Offset after calibration, 10 mismatch samples | 50 uV max | 26.1 uV | 14.6 uV | 27.5 uV | model_offset | model |
-| Offset before calibration, 10 mismatch samples | reported | 0.26 to 3.34 mV | 0.35 to 3.20 mV | 0.26 to 3.97 mV | model_offset | model |
-| Calibrated offset drift, -20 to 85 C, 10 samples at tt | 1 uV/C max (stretch) | 1.54 uV/C, missed | | | model_drift | model |
-| Model against V1 at the end of each of 64 integrations | 5 mV max | 1.70 mV | 0.66 mV | 3.79 mV | model_match | extracted and model |
+| Restore gap, P1 falling to P2E rising | 100 to 250 ns (ours) | 154 ns | 194 ns | 127 ns | clockgen | schematic, gate loads |
+| Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.3 ns | 25.3 ns | 15.4 ns | clockgen | schematic, gate loads |
+| Early leads of P1E and P2E | 5 ns min (ours) | 10.9 ns | 15.3 ns | 8.6 ns | clockgen | schematic, gate loads |
+| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.1 ns | 19.3 ns | 12.0 ns | clockgen | schematic, gate loads |
+| Comparator decision at 1 mV | 10 ns max (ours) | 1.22 ns | 2.14 ns | 0.99 ns | comparator | extracted |
+| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0029 mV | 0.013 mV | 0.0006 mV | cal_short | extracted |
+| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0029 mV | 0.0003 mV | 0.0050 mV | cal_short | extracted |
+| Peak SNDR in 500 Hz | 78 dB min (84 stretch) | 91.45 dB | 92.41 dB | 90.43 dB | model | model |
+| Input amplitude of the peak | | -3.0 dBFS | -3.0 dBFS | -2.5 dBFS | model | model |
+| Largest v1 per side at the peak, against the end of OTA1's gain table | | 0.337 of 0.675 V | 0.362 of 0.675 V | 0.355 of 0.675 V | model | model |
+| Largest v2 per side at the peak, against the end of OTA2's gain table | | 0.293 of 0.675 V | 0.369 of 0.650 V | 0.364 of 0.675 V | model | model |
+| Offset after calibration, 10 mismatch samples | 50 uV max | 22.2 uV | 14.7 uV | 25.5 uV | model_offset | model |
+| Offset after calibration, nominal mismatch | 50 uV max (ours) | 12.6 uV | 11.8 uV | 24.3 uV | model_cal | model |
+| Offset before calibration, 10 mismatch samples | reported | 0.41 to 2.63 mV | 0.38 to 2.47 mV | 0.42 to 2.75 mV | model_offset | model |
+| Calibrated offset drift, -20 to 85 C, 10 samples at tt | 1 uV/C max (stretch) | 1.17 uV/C, missed | | | model_drift | model |
+| Model against V1 at the end of each of 64 integrations | 5 mV max | 1.05 mV | 0.94 mV | 1.18 mV | model_match | extracted and model |
 
 A start time of 0 us means that the bias current was already within 5% when
 the supply ramp ended; only the 1 us ramp leaves a start time at any corner.
@@ -94,10 +104,12 @@ sky130hd with no violation, 1170.7 ns of setup and 0.208 ns of hold slack at
 the slow and fast corners with a 5% derate (decim_bench, decim_reset and
 decim_flow, no corner). The offset drift is a stretch row and is not met (doc/failures.rst).
 
-`signoff/integ1.toml` holds the specification's 1 us settling row on integ1
-alone, at the same three corners, with the bench's bias, clocks, DAC logic and
-second integrator on their schematics. It gave 0.365, 0.670 and 0.259 us at
-tt, ss_cold and ff_hot. integ1 measures 193 x 258 um and ota1 90 x 80 um.
+The configurations of the drawn cells hold one row each on the block alone, at
+the same three corners, with the benches' other blocks on their schematics:
+integ1_settle (signoff/integ1.toml) gave 0.246 to 0.714 us (ss_cold worst),
+integ2_settle (signoff/integ2.toml) 0.085 to 0.337 us with steps within 0.73%
+of c and b, and the comparator (signoff/comparator.toml) decided at 1 mV in
+0.99 to 2.14 ns with no wrong decision. Sizes are in the blocks table.
 
 ![First integrator layout](doc/plots/integ1_layout.png)
 
@@ -106,31 +118,47 @@ common-centroid MIM array with its ring of dummies on top, the transmission
 gates of the P side on the left and of the N side on the right, and ota1 at
 the bottom, its input pair in an A B B A row with a dummy at each end.
 
+### Peak SNDR before and after the gain table
+
+The model first held each op-amp's balance gain up to a clip at the 40 dB
+point of its sweep. Run that way with the repaired OTA1 (model bench,
+commit 4226a7c, integ1 and ota1 extracted, the other cells on their
+schematics), it gave 91.37 dB at tt, 92.73 dB at ss_cold and 90.26 dB at
+ff_hot. With the gain tables, the CI run above gives 91.45, 92.41 and
+90.43 dB. The CI run before the repair (commit 00760d1, LVT cascodes) gave
+91.41, 92.30 and 90.35 dB. The peak moves by less than 0.4 dB at every corner,
+because v1 and v2 stay under 0.37 V a side at the peak, where OTA1 keeps more
+than 74 dB.
+
 ### CPU time
 
 top_dc runs at reltol=1e-3 with a 20 ns maximum step and KLU (see
-doc/failures.rst for why the step is capped). At ss_cold on the extracted
-first integrator, alone on one thread, it takes 87,622 time points (11,013
-rejected) and 4 min 37 s. Each model bench runs its block decks one ngspice
-start a deck, then the model in Icarus. The longest run of each bench in the
-CI run of commit 00760d1, with every bench side by side on 8 cores:
+doc/failures.rst for why the step is capped). At ss_cold with the five drawn
+cells extracted it took 298 s alone beside one other run (signoff sim, commit
+5477b0d), under its 6-minute ceiling. Each model bench runs its block decks
+one ngspice start a deck, then the model in Icarus. The longest run of each
+bench in the CI run of commit c4089a9, with every bench side by side on 8
+cores:
 
 | Bench | Longest run | Runs | Ceiling in the plan |
 |---|---|---|---|
-| top_dc | 275 s (ss_cold) | 3 | 6 min |
-| model | 154 s | 3 | 3 min |
-| model_match | 362 s | 3 | 2.5 min, exceeded |
-| model_offset | 64 s | 30 | 40 s, exceeded |
-| model_drift | 146 s | 10 | 40 s, exceeded |
-| cal_short | 107 s | 3 | |
-| decim_flow | 202 s | 1 | 8 min |
+| top_dc | 454 s (ff_hot) | 3 | 6 min, exceeded in CI beside the other runs |
+| model | 329 s | 3 | 3 min, exceeded |
+| model_cal | 91 s | 3 | |
+| model_match | 570 s | 3 | 2.5 min, exceeded |
+| model_offset | 104 s | 30 | 40 s, exceeded |
+| model_drift | 232 s | 10 | 40 s, exceeded |
+| integ1_settle | 127 s | 3 | 1 min, exceeded |
+| ota2_ac | 37 s | 3 | 1 min |
+| cal_short | 172 s | 3 | |
+| decim_flow | 249 s | 1 | 8 min |
 
-model_match spends about 4 minutes of its run on the transistors at
-reltol=1e-4, which the comparison needs (doc/failures.rst). The sign-off of
-signoff/mus2sdm.toml took 1802 s, of which the planted faults took
-898 s (fault_circuit_model reruns model_offset for all 30 samples, two at a
-time), and CI as a whole 1854 s, 54 s over its 30-minute aim. This is listed in
-signoff/pending. Both configurations ended at SIGNOFF PASS.
+model_match spends most of its run on the transistors at reltol=1e-4, which
+the comparison needs (doc/failures.rst). integ1_settle runs 20.5 periods since
+it also starts from v1 walked to its peak swing. In that CI run the three
+configurations of the drawn cells took 27, 105 and 59 s beside the
+whole-circuit sign-off, which took 1680 s (spec 1490 s, planted faults 189 s),
+and CI as a whole took 1695 s. Every configuration ended at SIGNOFF PASS.
 
 ## Blocks
 
