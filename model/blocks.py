@@ -333,7 +333,7 @@ def parameters(figures, corner, temperature=None, step="settle"):
             "integ2_c_dac": cs3,
             "integ2_c_top": cs2 + cs3,
             "integ2_c_integrate": ci2,
-            # the schematic's estimated wire load on the summing node
+            # an estimate; integ2's extracted summing-node capacitance is not read yet
             "integ2_c_parasitic": c_parasitic2,
             "integ2_dc_gain": dc_gain2,
             "integ2_settled_step": settled2,

@@ -91,8 +91,8 @@ extracted) made by the same bench at the same corner and sample. The datasheet
 
 A start time of 0 us means that the bias current was already within 5% when
 the supply ramp ended; only the 1 us ramp leaves a start time at any corner.
-Rows marked "ours" are the project's own, kept in `signoff/include/blocks.toml`
-and `signoff/mus2sdm.toml`; the others are the specification's locked rows. The
+Rows marked "ours" are the project's own, kept in `signoff/include/blocks.toml`,
+`signoff/mus2sdm.toml` and the configurations of the drawn cells; the others are the specification's locked rows. The
 common-mode loop gain is quoted at its mid-band plateau, because the sense
 capacitors give the loop no DC path in an AC run. The integrator offset is the
 raw offset that the calibration takes out, read over integrations 3 to 7 of
