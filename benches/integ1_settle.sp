@@ -3,23 +3,7 @@
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/integ1_fixture.spice
 
-* ten cycles at x = 0 settle the CMFB; then cycle 11 steps down with x = -FS,
-* y = +1, and cycle 12 back up with x = +FS, y = -1 (0.45 V differential each)
-* Cycles 13 to 18 walk v1 up with x = +FS/2 and y alternating, to 0.34 V a
-* side, where v1 stands at the SNDR peak; cycles 19 and 20 repeat the two steps
-* from there, so that the output's drift while OTA1 is off and its largest
-* swing meet at turn-on.
-* The input moves 40 ns after CLK rises, as sampling starts, so that its
-* coupling into the summing nodes never lands inside a measured integration.
-VINP vinp_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 0.45 {11.5*period+40n} 0.45
-+ {11.5*period+42n} 1.35 {12.5*period+40n} 1.35 {12.5*period+42n} 1.125 {18.5*period+40n} 1.125
-+ {18.5*period+42n} 0.45 {19.5*period+40n} 0.45 {19.5*period+42n} 1.35)
-RINP vinp_board vinp 1k
-VINN vinn_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 1.35 {11.5*period+40n} 1.35
-+ {11.5*period+42n} 0.45 {12.5*period+40n} 0.45 {12.5*period+42n} 0.675 {18.5*period+40n} 0.675
-+ {18.5*period+42n} 1.35 {19.5*period+40n} 1.35 {19.5*period+42n} 0.45)
-RINN vinn_board vinn 1k
-VCAL cal 0 0
+.include $ROOT/benches/integ1_steps.spice
 
 .option klu
 .tran 1n {20.5*period+200n} 0 10n
@@ -28,37 +12,23 @@ VCAL cal 0 0
 .control
 set num_threads=1
 run
-let half = v(vdda_board)[0]/2
-let d = v(v1p) - v(v1n)
+.include $ROOT/benches/integ1_steps.ctl
 let cm = (v(v1p) + v(v1n))/2
 
-* EN1 rises as P1 falls; the integration ends as P2E opens the top plates
-meas tran end0 when v(p2e)=$&half fall=1 from=39e-6
-meas tran on1 when v(en1)=$&half rise=1 from=42e-6
-meas tran end1 when v(p2e)=$&half fall=1 from=43e-6
-meas tran on2 when v(en1)=$&half rise=1 from=46e-6
-meas tran end2 when v(p2e)=$&half fall=1 from=47e-6
+* the same two steps from the walked start
 meas tran end3 when v(p2e)=$&half fall=1 from=71e-6
 meas tran on4 when v(en1)=$&half rise=1 from=73.5e-6
 meas tran end4 when v(p2e)=$&half fall=1 from=75e-6
 meas tran on5 when v(en1)=$&half rise=1 from=77.5e-6
 meas tran end5 when v(p2e)=$&half fall=1 from=79e-6
 
-* settled value 2 ns before P2E falls; each step starts where the previous
-* integration ended, because the outputs float and drift while OTA1 is off
-let at0 = end0 - 2e-9
-let at1 = end1 - 2e-9
-let at2 = end2 - 2e-9
+* read as the first two are
 let at3 = end3 - 2e-9
 let at4 = end4 - 2e-9
 let at5 = end5 - 2e-9
-meas tran start1 find d at=$&at0
-meas tran final1 find d at=$&at1
-meas tran final2 find d at=$&at2
 meas tran start4 find d at=$&at3
 meas tran final4 find d at=$&at4
 meas tran final5 find d at=$&at5
-let start2 = final1
 let start5 = final4
 meas tran cm_end find cm at=$&at2
 
@@ -94,8 +64,6 @@ if abs(cm_on2 - 0.9) > abs(cm_on1 - 0.9)
 end
 
 * last exit from the 0.1% band of each step
-let step1 = final1 - start1
-let step2 = final2 - start2
 let step4 = final4 - start4
 let step5 = final5 - start5
 let err1 = abs(d - final1)/abs(step1)
@@ -118,8 +86,6 @@ let times[3] = settle_walked_up_us
 let settle_us = vecmax(times)
 
 * steps against a (x - y) 0.9 V = 0.45 V
-let step_down_error_pct = 100*(-step1 - 0.45)/0.45
-let step_up_error_pct = 100*(step2 - 0.45)/0.45
 let step_walked_down_error_pct = 100*(-step4 - 0.45)/0.45
 let step_walked_up_error_pct = 100*(step5 - 0.45)/0.45
 let errors = vector(4)

@@ -18,15 +18,19 @@ RECORD = 65536
 WARMUP = 4096
 SIGNAL_BIN = 25
 
-SNDR_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_settle", "integ2_settle", "integ1_offsets",
+# Each bench runs the block decks that its model parameters need, and no
+# more: the CAL-high run (integ1_cal_input) only where the model calibrates.
+SNDR_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_steps", "integ2_settle", "integ1_offsets",
               "comparator_offset"]
-OFFSET_DECKS = ["mim_unit", "ota1_ac", "ota2_ac", "integ1_offsets", "comparator_offset"]
+OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets", "integ1_cal_input", "comparator_offset"]
 DRIFT_TEMPERATURES = [27, -20, 85]
-MATCH_DECKS = ["mim_unit", "ota1_ac", "integ1_settle", "integ1_offsets", "integ1_settled_offset", "top_match"]
+MATCH_DECKS = ["mim_unit", "ota1_loop", "integ1_steps", "integ1_settled_offset", "top_match"]
 
 # OTA2 and the comparator reach the input offset through the first
-# integrator's gain alone, so model_drift takes their figures at 27 C
-DRIFT_DECKS = ["mim_unit", "ota1_ac", "integ1_offsets"]
+# integrator's gain alone, so model_drift takes their figures at 27 C; the
+# calibration runs at 27 C, so the CAL-high run is made there alone
+DRIFT_DECKS = ["mim_unit", "ota1_loop", "integ1_offsets"]
+DRIFT_AT_REFERENCE = ["ota2_loop", "comparator_offset"]
 
 # the DC input of top_match, +0.4 FS
 MATCH_INPUT_V = 0.36
@@ -95,8 +99,8 @@ def sndr_bench(corner):
     print(f"v1_range_v = {params['integ1_gain_swing_' + str(params['integ1_gain_points'] - 1)]:.4f}")
     print(f"v2_peak_v = {v2 / 2:.4f}")
     print(f"v2_range_v = {params['integ2_gain_swing_' + str(params['integ2_gain_points'] - 1)]:.4f}")
-    print(f"ota1_noise_1f_uv = {figures['ota1_ac']['noise_1f_uv']:.3f}")
-    print(f"ota1_noise_thermal_uv = {figures['ota1_ac']['noise_thermal_uv']:.3f}")
+    print(f"ota1_noise_1f_uv = {figures['ota1_loop']['noise_1f_uv']:.3f}")
+    print(f"ota1_noise_thermal_uv = {figures['ota1_loop']['noise_thermal_uv']:.3f}")
 
 
 def calibrate(corner, params_path, words_file):
@@ -122,7 +126,7 @@ def offset_bench(corner):
     print(f"cal_error = {result.cal_error}")
     print(f"integ1_raw_offset_mv = {abs(figures['integ1_offsets']['raw_offset_mv']):.4f}")
     print(f"integ1_raw_offset_signed_mv = {figures['integ1_offsets']['raw_offset_mv']:.4f}")
-    print(f"cal_input_uv = {1e3 * figures['integ1_offsets']['cal_input_mv']:.3f}")
+    print(f"cal_input_uv = {1e3 * blocks.cal_input_mv(figures):.3f}")
 
 
 def drift_bench(corner):
@@ -130,7 +134,7 @@ def drift_bench(corner):
     runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, [reference])
     runs.update(blocks.simulate(corner, DRIFT_DECKS, corner.name, others))
     for temperature in others:
-        for deck in set(OFFSET_DECKS) - set(DRIFT_DECKS):
+        for deck in DRIFT_AT_REFERENCE:
             runs[temperature][deck] = runs[reference][deck]
     paths = {}
     for temperature, figures in runs.items():

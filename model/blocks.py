@@ -18,11 +18,12 @@ BAND_HZ = (4.0, 500.0)
 
 DECKS = {
     "mim_unit": "model/decks/mim_unit.sp",
-    "ota1_ac": "benches/ota1_ac.sp",
-    "ota2_ac": "benches/ota2_ac.sp",
-    "integ1_settle": "benches/integ1_settle.sp",
+    "ota1_loop": "model/decks/ota1_loop.sp",
+    "ota2_loop": "model/decks/ota2_loop.sp",
+    "integ1_steps": "model/decks/integ1_steps.sp",
     "integ2_settle": "benches/integ2_settle.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
+    "integ1_cal_input": "model/decks/integ1_cal_input.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
     "integ1_settled_offset": "model/decks/integ1_settled_offset.sp",
     "top_match": "model/decks/top_match.sp",
@@ -30,28 +31,28 @@ DECKS = {
 
 FIGURES = {
     "mim_unit": ["unit_ff"],
-    "ota1_ac": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
-    "ota2_ac": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
-    "integ1_settle": ["step_up_error_pct", "step_down_error_pct"],
+    "ota1_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "ota2_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "integ1_steps": ["step_up_error_pct", "step_down_error_pct"],
     "integ2_settle": ["c_step", "b_step"],
-    "integ1_offsets": ["raw_offset_mv", "cal_input_mv", "dac_step_ratio",
-                       "ota1_offset_mv", "ota2_offset_mv"],
+    "integ1_offsets": ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv"],
+    "integ1_cal_input": ["cal_offset_mv"],
     "comparator_offset": ["offset_mv"],
-    "integ1_settled_offset": ["settled_offset_mv"],
+    "integ1_settled_offset": ["settled_offset_mv", "ota1_offset_mv"],
     "top_match": ["match_samples"],
 }
 
 # gain against output swing, from each op-amp bench's unity-feedback sweep
 GAIN_CURVES = {
-    "ota1_ac": ("ota1_gain.txt", ["vod:vin"]),
-    "ota2_ac": ("ota2_gain.txt", ["vod1:vin1", "vod2:vin2"]),
+    "ota1_loop": ("ota1_gain.txt", ["vod:vin"]),
+    "ota2_loop": ("ota2_gain.txt", ["vod1:vin1", "vod2:vin2"]),
 }
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted|no such vector"
                      r"|singular matrix|doAnalyses", re.IGNORECASE)
 SPICE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/(\w+)\.spice\s*$", re.IGNORECASE)
-BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+\.spice)\s*$", re.IGNORECASE)
+BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+\.(?:spice|ctl))\s*$", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -268,8 +269,7 @@ def parameters(figures, corner, temperature=None, step="settle"):
     """Model parameters from the block figures, in volts and farads."""
     temperature = corner.temperature if temperature is None else temperature
     unit = figures["mim_unit"]["unit_ff"] * 1e-15
-    ota1 = figures["ota1_ac"]
-    offsets = figures["integ1_offsets"]
+    ota1 = figures["ota1_loop"]
 
     # capacitors of one side
     cs1 = unit * capacitor_units(corner.netlist, "integ1", [("topp", "botp"), ("topn", "botn")])
@@ -281,23 +281,27 @@ def parameters(figures, corner, temperature=None, step="settle"):
     feedback1 = ci1 / (ci1 + cs1 + c_parasitic)
     predicted = (cs1 / ci1) / 0.25 / (1.0 + 1.0 / (dc_gain1 * feedback1))
     if step == "settle":
-        settle = figures["integ1_settle"]
+        settle = figures["integ1_steps"]
         measured = 1.0 + 0.005 * (settle["step_up_error_pct"] + settle["step_down_error_pct"])
     else:
-        measured = offsets["dac_step_ratio"]
+        measured = figures["integ1_offsets"]["dac_step_ratio"]
 
-    # the offset after the common-mode loops have settled, where it was measured
-    raw_offset_mv = offsets["raw_offset_mv"]
-    if "integ1_settled_offset" in figures:
-        raw_offset_mv = figures["integ1_settled_offset"]["settled_offset_mv"]
-
+    # the raw offset and OTA1's part of it, from the run after the common-mode
+    # loops have settled where a bench makes it (model_match), else from
+    # integrations 3 to 7
+    offsets = figures.get("integ1_settled_offset")
+    if offsets:
+        raw_offset_mv = offsets["settled_offset_mv"]
+    else:
+        offsets = figures["integ1_offsets"]
+        raw_offset_mv = offsets["raw_offset_mv"]
     ota1_offset = offsets["ota1_offset_mv"] * 1e-3
+
     params = {
         "clock_hz": CLOCK_HZ,
         "reference": REFERENCE,
         "temperature": temperature,
         "integ1_switch_offset": raw_offset_mv * 1e-3 - ota1_offset,
-        "cal_input": (raw_offset_mv + offsets["cal_input_mv"]) * 1e-3 - ota1_offset,
         "integ1_c_sample": cs1,
         "integ1_c_dac": cs1,
         "integ1_c_top": cs1,
@@ -310,9 +314,12 @@ def parameters(figures, corner, temperature=None, step="settle"):
         "integ1_flicker_kf": flicker_coefficient(ota1["noise_1f_uv"], ota1["noise_thermal_uv"],
                                                  ota1["ugf_mhz"]),
     }
+    # the input with CAL high, for a bench that calibrates
+    if "integ1_cal_input" in figures:
+        params["cal_input"] = figures["integ1_cal_input"]["cal_offset_mv"] * 1e-3 - ota1_offset
     params.update(table_parameters("integ1", ota1["gain_table"]))
-    if "ota2_ac" in figures:
-        ota2 = figures["ota2_ac"]
+    if "ota2_loop" in figures:
+        ota2 = figures["ota2_loop"]
         cs2 = unit * capacitor_units(corner.netlist, "integ2", [("TOP2P", "BOT2P"), ("TOP2N", "BOT2N")])
         cs3 = unit * capacitor_units(corner.netlist, "integ2", [("TOP3P", "BOT3P"), ("TOP3N", "BOT3N")])
         ci2 = unit * capacitor_units(corner.netlist, "integ2", [("SUMP", "V2P"), ("SUMN", "V2N")])
@@ -337,13 +344,18 @@ def parameters(figures, corner, temperature=None, step="settle"):
             "integ2_c_parasitic": c_parasitic2,
             "integ2_dc_gain": dc_gain2,
             "integ2_settled_step": settled2,
-            "integ2_offset": offsets["ota2_offset_mv"] * 1e-3,
+            "integ2_offset": figures["integ1_offsets"]["ota2_offset_mv"] * 1e-3,
             "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
             "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
                                                      ota2["ugf_mhz"]),
         })
         params.update(table_parameters("integ2", ota2["gain_table"]))
     return params
+
+
+def cal_input_mv(figures):
+    """The input the first integrator sees with CAL high, less its raw offset."""
+    return figures["integ1_cal_input"]["cal_offset_mv"] - figures["integ1_offsets"]["raw_offset_mv"]
 
 
 def write_parameters(params, path, corner, note):

@@ -229,9 +229,16 @@ module sdm_model (
   real v1;
   real v2;
 
+  // The calibration input is read from the parameter file in use when a
+  // calibration first samples it, because only a bench that calibrates runs
+  // the block deck that gives it (integ1_cal_input).
+  string params_path;
+  bit cal_input_read;
+
   task automatic load_own(input string path);
+    params_path = path;
+    cal_input_read = 1'b0;
     input_switch_offset = model_param(path, "integ1_switch_offset");
-    cal_input = model_param(path, "cal_input");
     comparator_offset = model_param(path, "comparator_offset");
   endtask
 
@@ -250,7 +257,15 @@ module sdm_model (
   // Cs1 samples as P1 ends (clk falling); with CAL high its bottom plates
   // see the calibration short, which the transistors give at this corner.
   always @(negedge clk)
-    sampled = cal ? cal_input : vin + input_switch_offset;
+    if (cal) begin
+      if (!cal_input_read) begin
+        cal_input = model_param(params_path, "cal_input");
+        cal_input_read = 1'b1;
+      end
+      sampled = cal_input;
+    end else begin
+      sampled = vin + input_switch_offset;
+    end
 
   sdm_integrator #(
     .NAME("integ1"),

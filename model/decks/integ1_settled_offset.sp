@@ -1,4 +1,5 @@
-* integ1_settled_offset: first integrator's raw offset once the common-mode loops have settled
+* integ1_settled_offset: first integrator's raw offset once the common-mode loops have settled,
+* and OTA1's share of it
 
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/integ1_fixture.spice
@@ -15,13 +16,14 @@ VCAL cal 0 0
 .option klu
 .tran 10n 114e-6 0 20n
 
-.save v(v1p) v(v1n) v(p2e) v(vdda_board)
+.save v(v1p) v(v1n) v(p2e) v(vdda_board) v(xdut.sump) v(xdut.sumn)
 
 .control
 set num_threads=1
 run
 let half = v(vdda_board)[0]/2
 let d = v(v1p) - v(v1n)
+let sum1 = v(xdut.sump) - v(xdut.sumn)
 
 * eight integrations of a = 0.25
 meas tran end_a when v(p2e)=$&half fall=21
@@ -31,7 +33,12 @@ let at_b = end_b - 2e-9
 meas tran d_a find d at=$&at_a
 meas tran d_b find d at=$&at_b
 let settled_offset_mv = 1e3*(d_b - d_a)/(8*0.25)
+
+* OTA1's input at the end of the last of them
+meas tran s1 find sum1 at=$&at_b
+let ota1_offset_mv = 1e3*s1
 echo "settled_offset_mv = $&settled_offset_mv"
+echo "ota1_offset_mv = $&ota1_offset_mv"
 .endc
 
 .end
