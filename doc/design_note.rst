@@ -209,17 +209,19 @@ and mismatch sample:
    * - Cp of the first integrator
      - extracted capacitance on the summing node and Cs1's top plate
    * - A at balance, white and 1/f noise of each op-amp
-     - ota1_ac and ota2_ac (AC and .noise)
+     - model/decks/ota1_loop.sp and ota2_loop.sp: ota1_ac's and ota2_ac's circuits, differential loops and .noise, without their common-mode loops and supply current
    * - A against output swing of each op-amp
-     - ota1_ac and ota2_ac (unity-feedback DC sweep, ota1_gain.txt and ota2_gain.txt), the worse of OTA2's two configurations
+     - the same decks' unity-feedback DC sweep (ota1_gain.txt and ota2_gain.txt), the worse of OTA2's two configurations
    * - settled step of the second integrator
      - integ2_settle (steps against c and b, mean of the two) for model and model_match; model_offset and model_drift run no integ2_settle and take 1, because the second integrator's errors reach the input only through the first integrator's gain
    * - Cp of the second integrator
      - 20 fF, an estimate, not yet taken from integ2's extraction
    * - settled step k of the first integrator
-     - integ1_settle (full-scale steps from v1 near zero) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
-   * - raw offset, input with CAL high, OTA1 and OTA2 offsets
-     - model/decks/integ1_offsets.sp (two runs of the same timing), and model/decks/integ1_settled_offset.sp for model_match
+     - model/decks/integ1_steps.sp (integ1_settle's input and reading of its two full-scale steps from v1 near zero, run to cycle 12) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
+   * - raw offset, OTA1 and OTA2 offsets
+     - model/decks/integ1_offsets.sp (CAL low, integrations 3 to 7), and model/decks/integ1_settled_offset.sp (integrations 21 to 29) for model_match
+   * - input with CAL high
+     - model/decks/integ1_cal_input.sp, the same run with CAL high and +FS at the pins, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C)
    * - comparator offset
      - model/decks/comparator_offset.sp (slow ramp)
 
@@ -228,6 +230,13 @@ The raw offset settles for some tens of cycles after switch-on (at ff_hot from
 compares 64 integrations after 16, takes it from integrations 21 to 29. The
 calibration benches need only the difference between the CAL-high input and
 the raw offset, which two runs of the same timing give within a microvolt.
+The model reads the CAL-high input only when a calibration first samples it,
+so the benches that never calibrate (model, model_match, and model_drift at
+-20 and 85 C, where the offset stored at 27 C is used) do not run that deck.
+In the first integrator the sampling and top-plate capacitors are the same
+Cs1, so the model's input switch offset and OTA1's offset enter in one place,
+and only their sum, the raw offset, reaches V1; model_match takes both from
+its settled run.
 
 The calibration bench also runs once more at nominal mismatch alone, as the
 bench model_cal, and its residual is a row of our own (offset_cal_nominal,
