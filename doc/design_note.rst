@@ -221,7 +221,7 @@ and mismatch sample:
    * - raw offset, OTA1 and OTA2 offsets
      - model/decks/integ1_offsets.sp (CAL low, integrations 3 to 7), and model/decks/integ1_settled_offset.sp (integrations 21 to 29) for model_match
    * - input with CAL high
-     - model/decks/integ1_cal_input.sp, the same run with CAL high and +FS at the pins, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C)
+     - model/decks/integ1_offsets_cal.sp: integ1_offsets, then the same run with CAL high and +FS at the pins in the same ngspice start, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C)
    * - comparator offset
      - model/decks/comparator_offset.sp (slow ramp)
 
@@ -232,7 +232,8 @@ calibration benches need only the difference between the CAL-high input and
 the raw offset, which two runs of the same timing give within a microvolt.
 The model reads the CAL-high input only when a calibration first samples it,
 so the benches that never calibrate (model, model_match, and model_drift at
--20 and 85 C, where the offset stored at 27 C is used) do not run that deck.
+-20 and 85 C, where the offset stored at 27 C is used) run integ1_offsets
+alone, without the CAL-high run.
 In the first integrator the sampling and top-plate capacitors are the same
 Cs1, so the model's input switch offset and OTA1's offset enter in one place,
 and only their sum, the raw offset, reaches V1; model_match takes both from

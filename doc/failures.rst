@@ -327,3 +327,43 @@ to CLKC, and the extracted comparator had about 0.7 mV of offset at tt, close
 to the 1 mV decisions of its bench. CLKC now comes round the outside of the
 core and the straps cross once on the axis, which leaves 0.013 fF of
 difference and 0.10 to 0.20 mV of offset at the three corners.
+
+Sign-off time-outs set with too little headroom
+-----------------------------------------------
+
+The model benches' time-outs were set at about 1.3 times their runs in the CI
+that set them (model_match 12 minutes against 570 s). A clean-clone CI of
+bfb6747 on another machine of the same kind gave model_match no value at any
+corner, because each run passed its time-out (RV8). On the machine of this
+change the unchanged sign-off (``signoff run signoff/mus2sdm.toml`` of
+bfb6747 alone, with some scratch runs beside it for part of the time) took
+58 minutes 49 s and 20,087 CPU-seconds and failed: model, model_match and 8
+of the 10 model_drift samples passed their 10- and 12-minute time-outs, and
+top_dc took 1,080 s a run against 454 s in the CI of c4089a9, so this machine
+runs these decks about 2.3 times as slowly. Every command bench's time-out is
+now at least twice its longest run in the clean-clone CI named in the README,
+and the model benches run only the block decks that their parameters need.
+
+Shortened decks that moved the offsets
+--------------------------------------
+
+Two ways of making the offset decks cheaper were tried on scratch copies and
+dropped, because each moved a figure by more than the 2 uV that an offset may
+move. With a 50 ns maximum step instead of 20 ns, integ1_offsets took 10%
+fewer iterations and its raw offset moved by 3.7 uV and the calibration input
+by 11 uV (tt sample 1). With a 5 ns maximum step instead of 2 ns, cal_short
+took 28% fewer iterations and its input figure moved from 2.9 to 5.8 uV (tt).
+A comparator_offset ramp over -30 to +30 mV instead of -50 to +50 mV, with the
+decisions at the same input levels, moved one sample's offset by 40 uV,
+because a decision made with a small overdrive lands at another time. The
+decks keep their steps and ramps.
+
+The CAL-high run was also first split into a deck of its own, one ngspice
+start apart from the CAL-low run. At tt the calibration input came out within
+a nanovolt of the single start, but in the clean-clone CI of 8b23d20 it moved
+by up to 3.1 uV at ff_hot (ff_hot sample 7: -14.310 against -11.171 uV), and
+the calibrated offset by up to 3.3 uV (25.293 against 21.987 uV). Both runs
+are again made in one start (model/decks/integ1_offsets_cal.sp), which gives
+the figures of before to the last digit (model_cal at ff_hot, signoff sim:
+24.308 uV and -13.155 uV, as in the unchanged sign-off); the CAL-low run
+alone, for the benches that do not calibrate, is the same first run.

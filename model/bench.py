@@ -19,10 +19,11 @@ WARMUP = 4096
 SIGNAL_BIN = 25
 
 # Each bench runs the block decks that its model parameters need, and no
-# more: the CAL-high run (integ1_cal_input) only where the model calibrates.
+# more: the CAL-high run (integ1_offsets_cal in place of integ1_offsets) only
+# where the model calibrates.
 SNDR_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_steps", "integ2_settle", "integ1_offsets",
               "comparator_offset"]
-OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets", "integ1_cal_input", "comparator_offset"]
+OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "comparator_offset"]
 DRIFT_TEMPERATURES = [27, -20, 85]
 MATCH_DECKS = ["mim_unit", "ota1_loop", "integ1_steps", "integ1_settled_offset", "top_match"]
 
@@ -124,8 +125,9 @@ def offset_bench(corner):
     print(f"offset_cal_uv = {abs(result.cal_signed_uv):.3f}")
     print(f"offset_cal_signed_uv = {result.cal_signed_uv:.3f}")
     print(f"cal_error = {result.cal_error}")
-    print(f"integ1_raw_offset_mv = {abs(figures['integ1_offsets']['raw_offset_mv']):.4f}")
-    print(f"integ1_raw_offset_signed_mv = {figures['integ1_offsets']['raw_offset_mv']:.4f}")
+    raw_offset_mv = figures['integ1_offsets_cal']['raw_offset_mv']
+    print(f"integ1_raw_offset_mv = {abs(raw_offset_mv):.4f}")
+    print(f"integ1_raw_offset_signed_mv = {raw_offset_mv:.4f}")
     print(f"cal_input_uv = {1e3 * blocks.cal_input_mv(figures):.3f}")
 
 

@@ -23,7 +23,7 @@ DECKS = {
     "integ1_steps": "model/decks/integ1_steps.sp",
     "integ2_settle": "benches/integ2_settle.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
-    "integ1_cal_input": "model/decks/integ1_cal_input.sp",
+    "integ1_offsets_cal": "model/decks/integ1_offsets_cal.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
     "integ1_settled_offset": "model/decks/integ1_settled_offset.sp",
     "top_match": "model/decks/top_match.sp",
@@ -36,7 +36,8 @@ FIGURES = {
     "integ1_steps": ["step_up_error_pct", "step_down_error_pct"],
     "integ2_settle": ["c_step", "b_step"],
     "integ1_offsets": ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv"],
-    "integ1_cal_input": ["cal_offset_mv"],
+    "integ1_offsets_cal": ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv",
+                           "cal_input_mv"],
     "comparator_offset": ["offset_mv"],
     "integ1_settled_offset": ["settled_offset_mv", "ota1_offset_mv"],
     "top_match": ["match_samples"],
@@ -52,7 +53,8 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted|no such vector"
                      r"|singular matrix|doAnalyses", re.IGNORECASE)
 SPICE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/(\w+)\.spice\s*$", re.IGNORECASE)
-BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+\.(?:spice|ctl))\s*$", re.IGNORECASE)
+BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/((?:benches|model/decks)/\S+\.(?:spice|ctl))\s*$",
+                           re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -284,7 +286,7 @@ def parameters(figures, corner, temperature=None, step="settle"):
         settle = figures["integ1_steps"]
         measured = 1.0 + 0.005 * (settle["step_up_error_pct"] + settle["step_down_error_pct"])
     else:
-        measured = figures["integ1_offsets"]["dac_step_ratio"]
+        measured = offsets_run(figures)["dac_step_ratio"]
 
     # the raw offset and OTA1's part of it, from the run after the common-mode
     # loops have settled where a bench makes it (model_match), else from
@@ -293,7 +295,7 @@ def parameters(figures, corner, temperature=None, step="settle"):
     if offsets:
         raw_offset_mv = offsets["settled_offset_mv"]
     else:
-        offsets = figures["integ1_offsets"]
+        offsets = offsets_run(figures)
         raw_offset_mv = offsets["raw_offset_mv"]
     ota1_offset = offsets["ota1_offset_mv"] * 1e-3
 
@@ -315,8 +317,9 @@ def parameters(figures, corner, temperature=None, step="settle"):
                                                  ota1["ugf_mhz"]),
     }
     # the input with CAL high, for a bench that calibrates
-    if "integ1_cal_input" in figures:
-        params["cal_input"] = figures["integ1_cal_input"]["cal_offset_mv"] * 1e-3 - ota1_offset
+    if "integ1_offsets_cal" in figures:
+        params["cal_input"] = (offsets_run(figures)["raw_offset_mv"] + cal_input_mv(figures)) * 1e-3 \
+            - ota1_offset
     params.update(table_parameters("integ1", ota1["gain_table"]))
     if "ota2_loop" in figures:
         ota2 = figures["ota2_loop"]
@@ -344,7 +347,7 @@ def parameters(figures, corner, temperature=None, step="settle"):
             "integ2_c_parasitic": c_parasitic2,
             "integ2_dc_gain": dc_gain2,
             "integ2_settled_step": settled2,
-            "integ2_offset": figures["integ1_offsets"]["ota2_offset_mv"] * 1e-3,
+            "integ2_offset": offsets_run(figures)["ota2_offset_mv"] * 1e-3,
             "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
             "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
                                                      ota2["ugf_mhz"]),
@@ -353,9 +356,15 @@ def parameters(figures, corner, temperature=None, step="settle"):
     return params
 
 
+def offsets_run(figures):
+    """The run over integrations 3 to 7: with the CAL-high run where a bench
+    calibrates, or alone."""
+    return figures["integ1_offsets_cal"] if "integ1_offsets_cal" in figures else figures["integ1_offsets"]
+
+
 def cal_input_mv(figures):
     """The input the first integrator sees with CAL high, less its raw offset."""
-    return figures["integ1_cal_input"]["cal_offset_mv"] - figures["integ1_offsets"]["raw_offset_mv"]
+    return figures["integ1_offsets_cal"]["cal_input_mv"]
 
 
 def write_parameters(params, path, corner, note):

@@ -51,10 +51,12 @@ def test_no_calibration_input_without_the_cal_high_run():
     assert "cal_input" not in blocks.parameters(figures(), FixedCorner())
 
 
-def test_calibration_input_is_the_cal_high_run_less_the_op_amp_offset():
-    found = figures(integ1_cal_input={"cal_offset_mv": 0.78})
+def test_calibration_input_from_the_run_with_cal_high():
+    found = figures()
+    found["integ1_offsets_cal"] = dict(found.pop("integ1_offsets"), cal_input_mv=-0.02)
     params = blocks.parameters(found, FixedCorner())
     assert params["cal_input"] == pytest.approx(0.78e-3 - 0.3e-3)
+    assert params["integ1_switch_offset"] == pytest.approx(0.5e-3)
     assert blocks.cal_input_mv(found) == pytest.approx(-0.02)
 
 
