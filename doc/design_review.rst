@@ -9,7 +9,8 @@ first circuit. A second reading later added SR1, and a review of the first
 transistor-level cut added CR1 to CR4. A review of the built modulator added
 RV1 to RV7, and a review of the plan beyond the specification (the CHOP and PD
 modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7 and BR1
-to BR4 belong to the two modes and are open until they are built. Severity
+to BR4 belong to the two modes and are open until they are built. A reading of
+a clean-clone CI added RV8 and RV9, and one of the current budget RV10. Severity
 says what the fault would have done if left in. The last column gives where
 each stands now, with both integrators, their op-amps and the comparator
 extracted from their layout and bias, clockgen and daclogic on their
@@ -213,6 +214,44 @@ a run is named.
      - data_valid low for three words after reset and after a restart.
      - decim_bench and decim_reset
      - open, for the CHOP mode's work
+   * - RV8
+     - CI failed on a clean clone of bfb6747: model_match gave no value at
+       any corner, its runs past a 12-minute time-out set with 26% of
+       headroom. CI took 1,962 s there and about 11,200 CPU-seconds.
+     - CI fails; misses its 30-minute aim
+     - Every time-out at least twice the bench's longest run in a full
+       clean-clone CI; each model bench runs only the block decks that its
+       parameters need; the longest own benches queued first; ci_time back
+       on the pending list.
+     - .ci/run's stage times and CPU, and the README's CPU table
+     - in part: the clean-clone CI of 7c60bae passed with SIGNOFF PASS on
+       every configuration, every time-out at least twice its bench's
+       longest run there (README); it took 3,550 s and 24,516 CPU-seconds on
+       a machine that ran the unchanged sign-off 2.3 times as slowly as the
+       one of c4089a9's CI, so the 26-minute and 7,500 CPU-second aims stay
+       on the pending list (ci_time, ci_cpu)
+   * - RV9
+     - .ci/run lost the long configuration's time exactly when it failed:
+       errexit ended the background subshell at the failing signoff run.
+     - a figure missing when it is needed
+     - errexit off in that subshell, so the time is written whatever the
+       verdict; CI also prints each stage's CPU and the total.
+     - the subshell's form run with a failing command in place of signoff
+     - met: the old form printed "took ? s" and the new one the time; the
+       CI of 7c60bae printed every stage's time and CPU
+   * - RV10
+     - OTA2 draws about 26 uA of the 56.7 uA and settles in 0.34 us of its
+       1.9 us phase at ss_cold; OTA1's reference, bias, cascode-bias and
+       replica branches (about 13 uA) are never switched, so switching saves
+       about a third of OTA1's current, not the half that the README stated.
+       Both splits are read from the schematics' branch currents.
+     - spends current the specification does not need (FOM 158.4 dB at tt)
+     - OTA2 at the current its settling needs with margin, OTA1's always-on
+       branches trimmed, every bias voltage kept (PR1), and the saving
+       restated from a measured split.
+     - top_dc's supply current split by block in a make target
+     - open: later work, after the PD mode, because it changes the bias
+       block's outputs
    * - BR1
      - The output chopper swaps OTA1's outputs with their CMFB caps while the
        summing nodes float, so an input chopper switched after it would carry

@@ -6,7 +6,9 @@ battery-management chip, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It
 samples at 256 kHz with OSR 256 (a 500 Hz band) against a 0.9 V differential
 reference, so full scale is +/-0.9 V differential. The first integrator uses a
 switched op-amp, biased only from the end of sampling to the end of
-integration, which roughly halves its current. A sinc3 decimator with
+integration; its reference, bias and replica branches stay on, so this saves
+about a third of its current, as read from the schematics' branch currents
+(RV10 in doc/design_review.rst, not yet measured). A sinc3 decimator with
 zero-scale calibration in SystemVerilog (rtl/decim.sv) turns the bitstream into
 1 kS/s words, and a real-number SystemVerilog model of the loop
 (model/sdm_model.sv) carries the blocks' figures into the long records.
@@ -34,7 +36,12 @@ clean in the kit's KLayout deck and in Magic's full rules and LVS matched
 every bench simulates them from their capacitance extraction. Bias, clockgen
 and daclogic are simulated from their schematics. Every figure below is from
 the CI run of `signoff run` on a clean clone (commit c4089a9), with ngspice
-and, for the model, Icarus.
+and, for the model, Icarus. The clean-clone CI of 7c60bae, after the model
+benches' decks were cut, gave every row's value at every corner and sample
+equal to that of the unchanged sign-off of bfb6747 (run on the same machine)
+to the digits that signoff records, for every row that run finished; the
+model's SNDR, model_match and the drift, which it did not finish, equal this
+table's figures. No figure moved.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
 real-number model, with its parameters from block runs (integ1 and ota1
@@ -132,33 +139,79 @@ than 74 dB.
 
 ### CPU time
 
-top_dc runs at reltol=1e-3 with a 20 ns maximum step and KLU (see
-doc/failures.rst for why the step is capped). At ss_cold with the five drawn
-cells extracted it took 298 s alone beside one other run (signoff sim, commit
-5477b0d), under its 6-minute ceiling. Each model bench runs its block decks
-one ngspice start a deck, then the model in Icarus. The longest run of each
-bench in the CI run of commit c4089a9, with every bench side by side on 8
-cores:
+signoff queues every run of a configuration in the order of its [[spec]]
+rows (the locked rows first, then the included files in their order, then the
+configuration's own), each row's corners and samples together, and its eight
+workers (one a core) take them in that order; the planted faults run after
+them, two at a time. This was read from signoff's scheduling code, and the
+run folders' start times agree with it. The locked order puts model_offset's
+30 runs and model_drift's 10 before model_match's three, so model_match, the
+longest bench but top_dc, cannot start first; the longest benches of our own
+(cal_short and model_cal) are in signoff/include/long_runs.toml, included
+before the blocks' rows, so that they start before the short ones.
 
-| Bench | Longest run | Runs | Ceiling in the plan |
-|---|---|---|---|
-| top_dc | 454 s (ff_hot) | 3 | 6 min, exceeded in CI beside the other runs |
-| model | 329 s | 3 | 3 min, exceeded |
-| model_cal | 91 s | 3 | |
-| model_match | 570 s | 3 | 2.5 min, exceeded |
-| model_offset | 104 s | 30 | 40 s, exceeded |
-| model_drift | 232 s | 10 | 40 s, exceeded |
-| integ1_settle | 127 s | 3 | 1 min, exceeded |
-| ota2_ac | 37 s | 3 | 1 min |
-| cal_short | 172 s | 3 | |
-| decim_flow | 249 s | 1 | 8 min |
+Each model bench runs only the block decks that its parameters need. The
+CAL-high run of the first integrator's offsets is made only where the model
+calibrates (model_offset, model_cal, and model_drift at 27 C), in the same
+ngspice start as the CAL-low run; model and model_match read integ1's two
+full-scale steps from a run that ends after cycle 12 (model/decks/
+integ1_steps.sp, the same input and reading as integ1_settle); model_match
+takes its offsets from its settled-offset run alone; the op-amp decks of the
+model leave out the common-mode loops and the supply current, which the model
+does not take. Every deck that a bench kept reads as before to the last digit
+(checked at tt by signoff sim, and across all corners and samples by the CI
+run below against the unchanged sign-off). Shorter steps and ramps that were
+tried and dropped are in doc/failures.rst.
 
-model_match spends most of its run on the transistors at reltol=1e-4, which
-the comparison needs (doc/failures.rst). integ1_settle runs 20.5 periods since
-it also starts from v1 walked to its peak swing. In that CI run the three
-configurations of the drawn cells took 27, 105 and 59 s beside the
-whole-circuit sign-off, which took 1680 s (spec 1490 s, planted faults 189 s),
-and CI as a whole took 1695 s. Every configuration ended at SIGNOFF PASS.
+Read with `rusage all`: top_match at tt takes 54,515 accepted and 16,224
+rejected time points and 294,836 iterations (839 s of CPU beside the
+unchanged sign-off), the CAL-low run of the offset decks 4,381 and 1,279 time
+points and 23,251 iterations, and under signoff's HSPICE compatibility mode
+each of the 57 points of OTA2's gain sweep takes a gmin stepping (33 of the
+39 s of ota2_loop). The 20 ns maximum steps bind little: the clock edges set
+the steps.
+
+Longest run of each bench, from its run folder's first and last file times,
+in two clean-clone CIs on 8 cores with every bench side by side, against its
+time-out:
+
+| Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Time-out |
+|---|---|---|---|---|
+| top_dc | 3 | 454 s | 1,231 s | 45 min |
+| model_match | 3 | 570 s | 1,212 s | 45 min |
+| model | 3 | 329 s | 670 s | 30 min |
+| decim_flow | 1 | 249 s | 505 s | 20 min |
+| model_drift | 10 | 232 s | 463 s | 30 min |
+| cal_short | 3 | 172 s | 457 s | 30 min (deck default) |
+| integ1_settle | 3 | 127 s | 301 s | 30 min (deck default) |
+| model_offset | 30 | 104 s | 268 s | 15 min |
+| model_cal | 3 | 91 s | 230 s | 15 min |
+| bias_startup | 3 |  | 159 s | 30 min (deck default) |
+| ota2_ac | 3 | 37 s | 69 s | 30 min (deck default) |
+| comparator | 3 |  | 33 s | 30 min (deck default) |
+| decim_bench | 1 |  | 24 s | 30 min (default) |
+| clockgen | 3 |  | 24 s | 30 min (deck default) |
+| ota1_ac | 6 |  | 23 s | 30 min (deck default) |
+| decim_reset | 1 |  | 2 s | 30 min (default) |
+
+The CI of 7c60bae ran on a machine that runs these decks about 2.3 times as
+slowly as the one of c4089a9's CI: the unchanged sign-off of bfb6747
+(`signoff run signoff/mus2sdm.toml` alone, with scratch runs beside it for
+part of the time) took 58 min 49 s and 20,087 CPU-seconds there, and failed,
+with model, model_match and 8 of the 10 model_drift runs past their 10- and
+12-minute time-outs and top_dc at 1,080 s a run. The CI of 7c60bae took 3,550 s and 24,516 CPU-seconds (user plus sys, as
+.ci/run prints them): the whole-circuit sign-off 3,530 s of it (spec 3,270 s,
+planted faults 259 s) and 23,511 CPU-seconds, and the configurations of the
+drawn cells 32, 268 and 186 s beside it. A CI of 8b23d20 on the same machine
+an hour before it, the same work but for the CAL-high run in a start of its
+own, took 3,122 s and 21,351 CPU-seconds, so runs here differ by 15% between
+them. Over the runs of the unchanged sign-off that finished, the benches whose
+decks were cut took less: model_drift up to 463 s a run against 684 to 718 s
+(8 of those runs cut at 720 s), model_match 1,212 s against no finished run,
+model 670 s against 600 s cut short. On this machine the sign-off stays over
+the 26 minutes and 7,500 CPU-seconds aimed at (ci_time and ci_cpu in
+signoff/pending): its cost is in transients whose figures may not move
+(model_offset's 30 samples, top_dc, top_match, model_drift).
 
 ## Blocks
 
@@ -222,7 +275,13 @@ VDDA current:
 
     make top
 
-The tests of the measurement code:
+On a new clone this draws the five cells, extracts them and runs top_dc at tt,
+@MAKETOP@ It ends with a line of top_dc's figures, the rows dc_quarter_tt,
+dc_quarter, supply_current and ota1_output_cm with their values against their
+limits, and a last line saying that this is not a sign-off and which cells
+were simulated from their schematics (bias, clockgen and daclogic).
+
+The tests of the measurement and model code, in a few seconds:
 
     make test
 
