@@ -276,7 +276,9 @@ VDDA current:
     make top
 
 On a new clone this draws the five cells, extracts them and runs top_dc at tt,
-@MAKETOP@ It ends with a line of top_dc's figures, the rows dc_quarter_tt,
+which took 8 min 5 s (484 s of CPU) on the machine of the CI run of 7c60bae
+with nothing else running (a clone of 7c60bae, `time make top`). It ends
+with a line of top_dc's figures, the rows dc_quarter_tt,
 dc_quarter, supply_current and ota1_output_cm with their values against their
 limits, and a last line saying that this is not a sign-off and which cells
 were simulated from their schematics (bias, clockgen and daclogic).
