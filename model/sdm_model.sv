@@ -231,7 +231,7 @@ module sdm_model (
 
   // The calibration input is read from the parameter file in use when a
   // calibration first samples it, because only a bench that calibrates runs
-  // the block deck that gives it (integ1_cal_input).
+  // the block deck that gives it (integ1_offsets_cal).
   string params_path;
   bit cal_input_read;
 

@@ -10,8 +10,6 @@ VINN vinn_board 0 0.9
 RINN vinn_board vinn 1k
 VCAL cal 0 0
 
-* The two runs share their timing, so their difference comes out within a
-* microvolt of a run at reltol=1e-5.
 .option klu
 .tran 10n 26e-6 0 20n
 

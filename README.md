@@ -173,14 +173,16 @@ the steps.
 
 Longest run of each bench, from its run folder's first and last file times,
 in two clean-clone CIs on 8 cores with every bench side by side, against its
-time-out:
+time-out. top_dc, model_match and decim_flow ran within half their time-outs
+there by 9 to 16% only, so their time-outs were raised after that run, for
+machines 15% slower or more; no CI has run with the raised ones yet:
 
 | Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Time-out |
 |---|---|---|---|---|
-| top_dc | 3 | 454 s | 1,231 s | 45 min |
-| model_match | 3 | 570 s | 1,212 s | 45 min |
+| top_dc | 3 | 454 s | 1,231 s | 60 min (45 in that run) |
+| model_match | 3 | 570 s | 1,212 s | 60 min (45 in that run) |
 | model | 3 | 329 s | 670 s | 30 min |
-| decim_flow | 1 | 249 s | 505 s | 20 min |
+| decim_flow | 1 | 249 s | 505 s | 30 min (20 in that run) |
 | model_drift | 10 | 232 s | 463 s | 30 min |
 | cal_short | 3 | 172 s | 457 s | 30 min (deck default) |
 | integ1_settle | 3 | 127 s | 301 s | 30 min (deck default) |
