@@ -367,3 +367,38 @@ are again made in one start (model/decks/integ1_offsets_cal.sp), which gives
 the figures of before to the last digit (model_cal at ff_hot, signoff sim:
 24.308 uV and -13.155 uV, as in the unchanged sign-off); the CAL-low run
 alone, for the benches that do not calibrate, is the same first run.
+
+Op-amp gain sweeps that start cold at every point
+-------------------------------------------------
+
+The op-amp decks' gain-against-swing sweeps are one ``dc`` analysis each, but
+under the simulator's HSPICE compatibility mode, which the sign-off sets, ngspice
+solves every point of a DC sweep as a new operating point from its junction
+start values (in ngspice's DC transfer-curve code the compatibility flag calls
+the whole operating-point search at each point instead of a Newton solve from
+the last point). The op-amps in unity feedback do not converge from that start,
+so every point takes a dynamic gmin stepping: 57 of them in OTA2's sweep, 117
+notes in OTA1's log of 113 points, about 550 Newton iterations a point. The
+sweep is 17 of OTA1's 18 s and 21 of OTA2's 24 s on an idle core, and the
+op-amp decks took about 4,000 of the 24,516 CPU-seconds of the CI of 7c60bae
+(summed from its run folders' file times), so the sweeps about 3,500.
+
+Tried on OTA2's loaded deck at tt sample 3 (model_offset's copy from that CI),
+with the same initialisation file as the sign-off, counting the gmin steppings
+and the analysis time of an operating point and the sweep (28 s as it stands):
+
+- node sets from the operating point on every node: 26 steppings, 20 s; on
+  the op-amps' and bias block's inner nodes only: 45, 39 s; on the bias block
+  alone: 55, 30 s. Node sets that hold at one corner and sample would also
+  be wrong at the others.
+- ``itl1`` of 400 or 1,000: 56 and 49 steppings, 54 and 79 s.
+- ``gminsteps`` of 0, 5 or 10 (source stepping, or the older gmin stepping):
+  no dynamic stepping, 47 to 84 s.
+- ``gminfactor`` of 3, 100 or 1,000: every point stepped, 22 to 28 s.
+- the common-mode feedback source and the bias block each replaced by a
+  fixed source, and the 1 Gohm DC feedback by 1 Mohm: every point stepped.
+
+None removes the stepping, and none was kept. Fewer points would move the
+gain tables that the model reads (central differences on 25 and 50 mV steps),
+so the sweeps keep their steps. Without the compatibility mode the same sweep
+takes 0.8 s, but the sign-off's mode is not the decks' to change.

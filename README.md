@@ -215,6 +215,35 @@ the 26 minutes and 7,500 CPU-seconds aimed at (ci_time and ci_cpu in
 signoff/pending): its cost is in transients whose figures may not move
 (model_offset's 30 samples, top_dc, top_match, model_drift).
 
+CPU of the whole-circuit sign-off by deck in the CI of 7c60bae, summed over
+every bench, corner and sample from each deck's file times in the run folders
+(22,451 s of the 23,511 CPU-seconds; the rest is the model's Icarus runs,
+Python and the planted faults):
+
+| Deck | Runs | CPU-s | Kind |
+|---|---|---|---|
+| integ1_offsets_cal (CAL low and high) | 43 | 5,527 | transient |
+| top_dc | 3 | 3,561 | transient |
+| integ1_offsets (CAL low), at 27 C (model), -20 and 85 C | 23 | 1,659 | transient |
+| ota2_loop and ota2_ac | 49 | 2,315 | 85% DC sweep |
+| top_match | 3 | 2,030 | transient |
+| integ1_steps and integ1_settle | 9 | 1,828 | transient |
+| ota1_loop and ota1_ac | 75 | 1,710 | 93% DC sweep |
+| cal_short | 3 | 1,314 | transient |
+| integ1_settled_offset | 3 | 924 | transient |
+| comparator_offset and comparator | 49 | 758 | transient |
+| bias_startup, integ2_settle, clockgen, mim_unit | 78 | 821 | transient, AC |
+
+About 82% is in transients whose figures may move by no more than the
+tolerances above, and the shorter steps and ramps that were tried moved them
+(doc/failures.rst, "Shortened decks that moved the offsets"). The op-amps'
+gain sweeps, about 3,500 CPU-seconds, solve every point from a cold start
+under the sign-off's HSPICE compatibility mode, and nothing tried in the decks
+removed that (doc/failures.rst, "Op-amp gain sweeps that start cold at every
+point"). Even with the op-amp decks gone, the sign-off would stay over the
+CPU aim scaled to this machine by the two CIs' CPU (7,500 times 24,516 over
+about 11,200: about 16,400).
+
 ## Blocks
 
 | Block | File | Contents | Drawn | Size |
