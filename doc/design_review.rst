@@ -229,7 +229,10 @@ a run is named.
        longest run there (README); it took 3,550 s and 24,516 CPU-seconds on
        a machine that ran the unchanged sign-off 2.3 times as slowly as the
        one of c4089a9's CI, so the 26-minute and 7,500 CPU-second aims stay
-       on the pending list (ci_time, ci_cpu); 82% of its CPU is in
+       on the pending list (ci_time, ci_cpu); the CI of 65fc22a, with the
+       raised time-outs, passed the same way in 3,486 s and 23,955
+       CPU-seconds, every time-out at least twice its bench's longest run
+       there too; 82% of the CPU is in
        transients whose figures may not move, and the shorter decks and the
        op-amp sweeps' cold starts that were tried are in doc/failures.rst
    * - RV9

@@ -172,29 +172,30 @@ each of the 57 points of OTA2's gain sweep takes a gmin stepping (33 of the
 the steps.
 
 Longest run of each bench, from its run folder's first and last file times,
-in two clean-clone CIs on 8 cores with every bench side by side, against its
+in three clean-clone CIs on 8 cores with every bench side by side, against its
 time-out. top_dc, model_match and decim_flow ran within half their time-outs
-there by 9 to 16% only, so their time-outs were raised after that run, for
-machines 15% slower or more; no CI has run with the raised ones yet:
+in the CI of 7c60bae by 9 to 16% only, so their time-outs were raised after
+it; the CI of 65fc22a ran with the raised ones, and every bench's time-out is
+at least twice its longest run in both:
 
-| Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Time-out |
-|---|---|---|---|---|
-| top_dc | 3 | 454 s | 1,231 s | 60 min (45 in that run) |
-| model_match | 3 | 570 s | 1,212 s | 60 min (45 in that run) |
-| model | 3 | 329 s | 670 s | 30 min |
-| decim_flow | 1 | 249 s | 505 s | 30 min (20 in that run) |
-| model_drift | 10 | 232 s | 463 s | 30 min |
-| cal_short | 3 | 172 s | 457 s | 30 min (deck default) |
-| integ1_settle | 3 | 127 s | 301 s | 30 min (deck default) |
-| model_offset | 30 | 104 s | 268 s | 15 min |
-| model_cal | 3 | 91 s | 230 s | 15 min |
-| bias_startup | 3 |  | 159 s | 30 min (deck default) |
-| ota2_ac | 3 | 37 s | 69 s | 30 min (deck default) |
-| comparator | 3 |  | 33 s | 30 min (deck default) |
-| decim_bench | 1 |  | 24 s | 30 min (default) |
-| clockgen | 3 |  | 24 s | 30 min (deck default) |
-| ota1_ac | 6 |  | 23 s | 30 min (deck default) |
-| decim_reset | 1 |  | 2 s | 30 min (default) |
+| Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Longest, CI of 65fc22a | Time-out |
+|---|---|---|---|---|---|
+| top_dc | 3 | 454 s | 1,231 s | 1,390 s | 60 min |
+| model_match | 3 | 570 s | 1,212 s | 1,004 s | 60 min |
+| model | 3 | 329 s | 670 s | 735 s | 30 min |
+| decim_flow | 1 | 249 s | 505 s | 419 s | 30 min |
+| integ1_settle | 3 | 127 s | 301 s | 393 s | 30 min (deck default) |
+| model_drift | 10 | 232 s | 463 s | 369 s | 30 min |
+| cal_short | 3 | 172 s | 457 s | 359 s | 30 min (deck default) |
+| model_offset | 30 | 104 s | 268 s | 307 s | 15 min |
+| bias_startup | 3 |  | 159 s | 188 s | 30 min (deck default) |
+| model_cal | 3 | 91 s | 230 s | 184 s | 15 min |
+| ota2_ac | 3 | 37 s | 69 s | 103 s | 30 min (deck default) |
+| ota1_ac | 6 |  | 23 s | 50 s | 30 min (deck default) |
+| comparator | 3 |  | 33 s | 40 s | 30 min (deck default) |
+| clockgen | 3 |  | 24 s | 32 s | 30 min (deck default) |
+| decim_bench | 1 |  | 24 s | 19 s | 30 min (default) |
+| decim_reset | 1 |  | 2 s | 2 s | 30 min (default) |
 
 The CI of 7c60bae ran on a machine that runs these decks about 2.3 times as
 slowly as the one of c4089a9's CI: the unchanged sign-off of bfb6747
@@ -207,7 +208,10 @@ planted faults 259 s) and 23,511 CPU-seconds, and the configurations of the
 drawn cells 32, 268 and 186 s beside it. A CI of 8b23d20 on the same machine
 an hour before it, the same work but for the CAL-high run in a start of its
 own, took 3,122 s and 21,351 CPU-seconds, so runs here differ by 15% between
-them. Over the runs of the unchanged sign-off that finished, the benches whose
+them. The CI of 65fc22a, the same sign-off but for the raised time-outs,
+took 3,486 s and 23,955 CPU-seconds there (whole-circuit sign-off 3,463 s, of
+it spec 3,203 s and planted faults 259 s), with every row's value at every
+corner and sample equal to that of the CI of 7c60bae. Over the runs of the unchanged sign-off that finished, the benches whose
 decks were cut took less: model_drift up to 463 s a run against 684 to 718 s
 (8 of those runs cut at 720 s), model_match 1,212 s against no finished run,
 model 670 s against 600 s cut short. On this machine the sign-off stays over
