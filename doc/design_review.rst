@@ -224,17 +224,16 @@ a run is named.
        parameters need; the longest own benches queued first; ci_time back
        on the pending list.
      - .ci/run's stage times and CPU, and the README's CPU table
-     - in part: the clean-clone CI of 7c60bae passed with SIGNOFF PASS on
-       every configuration, every time-out at least twice its bench's
-       longest run there (README); it took 3,550 s and 24,516 CPU-seconds on
-       a machine that ran the unchanged sign-off 2.3 times as slowly as the
-       one of c4089a9's CI, so the 26-minute and 7,500 CPU-second aims stay
-       on the pending list (ci_time, ci_cpu); the CI of 65fc22a, with the
-       raised time-outs, passed the same way in 3,486 s and 23,955
-       CPU-seconds, every time-out at least twice its bench's longest run
-       there too; 82% of the CPU is in
-       transients whose figures may not move, and the shorter decks and the
-       op-amp sweeps' cold starts that were tried are in doc/failures.rst
+     - in part: the clean-clone CIs of 7c60bae and of 65fc22a (with the
+       raised time-outs) passed with SIGNOFF PASS on every configuration,
+       and every time-out now set is at least twice its bench's longest run
+       in both (README). They
+       took 3,550 and 3,486 s and 24,516 and 23,955 CPU-seconds on a machine
+       that ran the unchanged sign-off 2.3 times as slowly as the one of
+       c4089a9's CI; 82% of that CPU is in transients whose figures may not
+       move, and the shorter decks and the op-amp sweeps' cold starts that
+       were tried are in doc/failures.rst, so the 26-minute and 7,500
+       CPU-second aims stay on the pending list (ci_time, ci_cpu)
    * - RV9
      - .ci/run lost the long configuration's time exactly when it failed:
        errexit ended the background subshell at the failing signoff run.

@@ -41,7 +41,8 @@ benches' decks were cut, gave every row's value at every corner and sample
 equal to that of the unchanged sign-off of bfb6747 (run on the same machine)
 to the digits that signoff records, for every row that run finished; the
 model's SNDR, model_match and the drift, which it did not finish, equal this
-table's figures. No figure moved.
+table's figures; the CI of 65fc22a gave the same values again. No figure
+moved.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
 real-number model, with its parameters from block runs (integ1 and ota1
@@ -166,10 +167,8 @@ tried and dropped are in doc/failures.rst.
 Read with `rusage all`: top_match at tt takes 54,515 accepted and 16,224
 rejected time points and 294,836 iterations (839 s of CPU beside the
 unchanged sign-off), the CAL-low run of the offset decks 4,381 and 1,279 time
-points and 23,251 iterations, and under signoff's HSPICE compatibility mode
-each of the 57 points of OTA2's gain sweep takes a gmin stepping (33 of the
-39 s of ota2_loop). The 20 ns maximum steps bind little: the clock edges set
-the steps.
+points and 23,251 iterations. The 20 ns maximum steps bind little: the clock
+edges set the steps.
 
 Longest run of each bench, from its run folder's first and last file times,
 in three clean-clone CIs on 8 cores with every bench side by side, against its
@@ -202,22 +201,21 @@ slowly as the one of c4089a9's CI: the unchanged sign-off of bfb6747
 (`signoff run signoff/mus2sdm.toml` alone, with scratch runs beside it for
 part of the time) took 58 min 49 s and 20,087 CPU-seconds there, and failed,
 with model, model_match and 8 of the 10 model_drift runs past their 10- and
-12-minute time-outs and top_dc at 1,080 s a run. The CI of 7c60bae took 3,550 s and 24,516 CPU-seconds (user plus sys, as
-.ci/run prints them): the whole-circuit sign-off 3,530 s of it (spec 3,270 s,
-planted faults 259 s) and 23,511 CPU-seconds, and the configurations of the
-drawn cells 32, 268 and 186 s beside it. A CI of 8b23d20 on the same machine
-an hour before it, the same work but for the CAL-high run in a start of its
-own, took 3,122 s and 21,351 CPU-seconds, so runs here differ by 15% between
-them. The CI of 65fc22a, the same sign-off but for the raised time-outs,
-took 3,486 s and 23,955 CPU-seconds there (whole-circuit sign-off 3,463 s, of
-it spec 3,203 s and planted faults 259 s), with every row's value at every
-corner and sample equal to that of the CI of 7c60bae. Over the runs of the unchanged sign-off that finished, the benches whose
-decks were cut took less: model_drift up to 463 s a run against 684 to 718 s
-(8 of those runs cut at 720 s), model_match 1,212 s against no finished run,
-model 670 s against 600 s cut short. On this machine the sign-off stays over
-the 26 minutes and 7,500 CPU-seconds aimed at (ci_time and ci_cpu in
-signoff/pending): its cost is in transients whose figures may not move
-(model_offset's 30 samples, top_dc, top_match, model_drift).
+12-minute time-outs and top_dc at 1,080 s a run. The clean-clone CIs on that
+machine (time and CPU as .ci/run prints them, CPU as user plus sys):
+
+| CI of | What it ran | Whole CI | CPU-s | Whole-circuit sign-off (spec, faults) |
+|---|---|---|---|---|
+| 8b23d20 | CAL-high run in a start of its own | 3,122 s | 21,351 | |
+| 7c60bae | CAL-high run back in the CAL-low run's start | 3,550 s | 24,516 | 3,530 s (3,270 s, 259 s) |
+| 65fc22a | 7c60bae with the raised time-outs | 3,486 s | 23,955 | 3,463 s (3,203 s, 259 s) |
+
+So runs of the same work differ by about 15% there. The two later CIs gave
+every row's value at every corner and sample equal to the digit. Over the
+runs of the unchanged sign-off that finished, the benches whose decks were cut
+took less: model_drift up to 463 s a run against 684 to 718 s (8 of those
+runs cut at 720 s), model_match 1,212 s against no finished run, model 670 s
+against 600 s cut short.
 
 CPU of the whole-circuit sign-off by deck in the CI of 7c60bae, summed over
 every bench, corner and sample from each deck's file times in the run folders
@@ -238,7 +236,9 @@ Python and the planted faults):
 | comparator_offset and comparator | 49 | 758 | transient |
 | bias_startup, integ2_settle, clockgen, mim_unit | 78 | 821 | transient, AC |
 
-About 82% is in transients whose figures may move by no more than the
+On this machine the sign-off stays over the 26 minutes and 7,500
+CPU-seconds aimed at (ci_time and ci_cpu in signoff/pending). About 82% of
+its CPU is in transients whose figures may move by no more than the
 tolerances above, and the shorter steps and ramps that were tried moved them
 (doc/failures.rst, "Shortened decks that moved the offsets"). The op-amps'
 gain sweeps, about 3,500 CPU-seconds, solve every point from a cold start
