@@ -13,7 +13,7 @@ XBIASF vddf 0 ibf ib2f bias
 VSENSEF ibf d1f 0
 VLCMF lcmf 0 PWL(0 0 {rfast} 0.9)
 VONF onf 0 PWL(0 0 {rfast} {vdd})
-XLOAD1F supf 0 lcmf lcmf o1pf o1nf lcmf d1f onf 0 0 onf onf 0 cm1f cm1f ota1
+XLOAD1F supf 0 lcmf lcmf o1pf o1nf o1pf o1nf lcmf d1f onf 0 0 onf onf 0 cm1f cm1f ota1
 XLOAD2F supf 0 lcmf lcmf o2pf o2nf lcmf ib2f 0 onf onf 0 cm2f cm2f ota2
 
 VSUPM supm 0 PWL(0 0 {rmid} {vdd})
@@ -23,7 +23,7 @@ XBIASM vddm 0 ibm ib2m bias
 VSENSEM ibm d1m 0
 VLCMM lcmm 0 PWL(0 0 {rmid} 0.9)
 VONM onm 0 PWL(0 0 {rmid} {vdd})
-XLOAD1M supm 0 lcmm lcmm o1pm o1nm lcmm d1m onm 0 0 onm onm 0 cm1m cm1m ota1
+XLOAD1M supm 0 lcmm lcmm o1pm o1nm o1pm o1nm lcmm d1m onm 0 0 onm onm 0 cm1m cm1m ota1
 XLOAD2M supm 0 lcmm lcmm o2pm o2nm lcmm ib2m 0 onm onm 0 cm2m cm2m ota2
 
 VSUPS sups 0 PWL(0 0 {rslow} {vdd})
@@ -33,7 +33,7 @@ XBIASS vdds 0 ibs ib2s bias
 VSENSES ibs d1s 0
 VLCMS lcms 0 PWL(0 0 {rslow} 0.9)
 VONS ons 0 PWL(0 0 {rslow} {vdd})
-XLOAD1S sups 0 lcms lcms o1ps o1ns lcms d1s ons 0 0 ons ons 0 cm1s cm1s ota1
+XLOAD1S sups 0 lcms lcms o1ps o1ns o1ps o1ns lcms d1s ons 0 0 ons ons 0 cm1s cm1s ota1
 XLOAD2S sups 0 lcms lcms o2ps o2ns lcms ib2s 0 ons ons 0 cm2s cm2s ota2
 
 * Gear integration, because trapezoidal ringing on the sense current reached 5% at ss_cold

@@ -11,6 +11,7 @@ RINP vinp_board vinp 1k
 VINN vinn_board 0 0.45
 RINN vinn_board vinn 1k
 VCAL cal 0 {vdd}
+VCHOP chop 0 0
 
 * The two runs differ by tens of microvolts, below what reltol=1e-4 resolves.
 .option reltol=1e-5 abstol=1e-14 vntol=1e-7 klu

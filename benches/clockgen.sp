@@ -11,10 +11,11 @@ Cvdd vddd 0 100n
 Vhalf half 0 {vdd/2}
 
 * CLK through 50 ohm, 2 ns edges
+Vchop chop 0 {vdd}
 Vclk clk_source 0 PULSE(0 {vdd} 1u 2n 2n {tclk/2-2n} {tclk})
 Rclk clk_source clk 50
 
-Xdut vddd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc clockgen
+Xdut vddd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc chi chib cho chob clockgen
 
 * Loads: the gates that each line drives in sdm_top, counted from the block
 * schematics (integ1, integ2, the op-amps' CMFB switches, daclogic and the
@@ -51,12 +52,24 @@ CWEN1B en1b 0 20f
 XLCLKCN mid clkc mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLCLKCP mid clkc mid vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWCLKC clkc 0 20f
+XLCHIN mid chi mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLCHIP mid chi mid vddd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWCHI chi 0 20f
+XLCHIBN mid chib mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLCHIBP mid chib mid vddd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWCHIB chib 0 20f
+XLCHON mid cho mid 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLCHOP mid cho mid vddd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWCHO cho 0 20f
+XLCHOBN mid chob mid 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLCHOBP mid chob mid vddd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWCHOB chob 0 20f
 
 .tran 0.1n 13.7u 0 0.5n
 
 .control
 set num_threads=1
-save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(clkc) v(half) i(vvdd)
+save v(chi) v(chib) v(cho) v(chob) v(en1) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(clkc) v(half) i(vvdd)
 run
 
 let half_level = v(half)[0]
@@ -115,6 +128,47 @@ foreach name rise_p1 fall_p1 rise_p1b fall_p1b rise_p1e fall_p1e rise_p1eb fall_
   end
 end
 
+* chop phases, CHOP high from the start: the input chopper moves after EN1
+* falls, the output one after it and before P1 ends, and both toggle at every
+* P1 from the first. The divider may leave the operating point undecided and
+* settle to either state in the first 0.5 us, before the first P1.
+meas tran en1_fall when v(en1)=$&half_level fall=3
+meas tran chi_move when v(chi)=$&half_level cross=3 from=0.5u
+meas tran chib_move when v(chib)=$&half_level cross=3 from=0.5u
+meas tran cho_move when v(cho)=$&half_level cross=3 from=0.5u
+meas tran chob_move when v(chob)=$&half_level cross=3 from=0.5u
+meas tran p1_end when v(p1)=$&half_level fall=3
+let chop_in_delay_ns = (chi_move - en1_fall) * 1e9
+if chib_move - en1_fall < chi_move - en1_fall
+  let chop_in_delay_ns = (chib_move - en1_fall) * 1e9
+end
+let in_done = chi_move
+if chib_move > in_done
+  let in_done = chib_move
+end
+let out_start = cho_move
+if chob_move < out_start
+  let out_start = chob_move
+end
+let chop_order_ns = (out_start - in_done) * 1e9
+let out_done = cho_move
+if chob_move > out_done
+  let out_done = chob_move
+end
+let chop_out_margin_ns = (p1_end - out_done) * 1e9
+let en1_low = v(en1) lt v(half)
+let chi_high = v(chi) gt v(half)
+let cho_high = v(cho) gt v(half)
+let points = length(time)
+let counted = time[1,points-1] gt 0.5e-6
+let en1_steps = en1_low[1,points-1] - en1_low[0,points-2]
+let chi_steps = chi_high[1,points-1] - chi_high[0,points-2]
+let cho_steps = cho_high[1,points-1] - cho_high[0,points-2]
+let en1_falls = mean(en1_steps gt 0.5) * (points - 1)
+let chi_moves = mean(counted * abs(chi_steps)) * (points - 1)
+let cho_moves = mean(counted * abs(cho_steps)) * (points - 1)
+let chop_missed = abs(en1_falls - chi_moves) + abs(en1_falls - cho_moves)
+
 let restore_gap_ns = restore_gap * 1e9
 let p2_gap_ns = p2_gap * 1e9
 let p1_lead_ns = p1_lead * 1e9
@@ -135,6 +189,11 @@ echo "clkc_window_ns = $&clkc_window_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "edge_ns = $&edge_ns"
 echo "idd_ua = $&idd_ua"
+echo "chop_in_delay_ns = $&chop_in_delay_ns"
+echo "chop_order_ns = $&chop_order_ns"
+echo "chop_out_margin_ns = $&chop_out_margin_ns"
+echo "en1_falls = $&en1_falls"
+echo "chop_missed = $&chop_missed"
 .endc
 
 .end

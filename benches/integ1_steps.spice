@@ -15,3 +15,4 @@ VINN vinn_board 0 PWL(0 0.9 {10.5*period+40n} 0.9 {10.5*period+42n} 1.35 {11.5*p
 + {18.5*period+42n} 1.35 {19.5*period+40n} 1.35 {19.5*period+42n} 0.45)
 RINN vinn_board vinn 1k
 VCAL cal 0 0
+VCHOP chop 0 0

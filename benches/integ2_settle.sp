@@ -9,9 +9,10 @@
 .include $ROOT/spice/comparator.spice
 
 XBIAS vdda 0 ib1 ib2 bias
-XCLK vddd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc clockgen
+XCLK vddd 0 clk chop p1 p1b p1e p1eb p2 p2b p2e p2eb en1 en1b clkc chi chib cho chob clockgen
 XDAC vddd 0 y yb p2 cal dp dpb dn dnb cali calib daclogic
 VCAL cal 0 0
+VCHOP chop 0 0
 
 XDUT vdda 0 v1p v1n vcm refp refn v2p v2n ib2 dp dpb dn dnb
 + p1 p1b p1e p1eb p2 p2b p2e p2eb integ2

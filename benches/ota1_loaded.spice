@@ -18,7 +18,7 @@ Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
 
-xdut vdda 0 gp gn outp outn vcm ib en enb p1 p1b p2 p2b cms cmg ota1
+xdut vdda 0 gp gn outp outn outp outn vcm ib en enb p1 p1b p2 p2b cms cmg ota1
 
 * Cs1, bottom plates on the references
 XCSP sp refn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4

@@ -10,8 +10,9 @@ VINN vinn_board 0 0.7875
 RINN vinn_board vinn 1k
 
 VCAL cal 0 0
+VCHOP chop 0 0
 
-X1 vdda vddd 0 clk vinp vinn vcm refp refn cal y sdm_top
+X1 vdda vddd 0 clk vinp vinn vcm refp refn cal chop y sdm_top
 
 * decimator input
 CY y 0 10f

@@ -1,7 +1,7 @@
 * integ1: first integrator, switched op-amp, a = Cs1/Ci1 = 0.25
 
 .subckt integ1 VDDA VSS VINP VINN VCM REFP REFN V1P V1N IB CAL CALB DP DPB DN DNB
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB EN1 EN1B
++ P1 P1B P1E P1EB P2 P2B P2E P2EB EN1 EN1B CHI CHIB CHO CHOB
 
 * Mid-rail switches are LVT transmission gates. Standard-Vt gates reach 50 kohm at
 * 0.9 V in ss at 1.62 V and -20 C, where these stay under 2 kohm.
@@ -94,7 +94,33 @@ XCIN14 SUMN V1N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIN15 SUMN V1N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIN16 SUMN V1N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* op-amp: P-side charge enters INN, so V1P rises with VINP
-XOTA VDDA VSS SUMN SUMP V1P V1N VCM IB EN1 EN1B P1 P1B P2 P2B CMFB CMFB ota1
+* input chopper, straight when CHI is low
+* It swaps the op-amp's gates between the summing nodes right after EN1
+* falls, while both nodes still sit at the virtual ground, so the gate charge
+* that moves with them is the same on both sides. Sized as the sampling gates:
+* the gate sees no DC current and 2 kohm adds little noise.
+XMCIS1 OTAINP CHIB SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCIS1P OTAINP CHI SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCIS2 OTAINN CHIB SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCIS2P OTAINN CHI SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCIX1 OTAINP CHI SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCIX1P OTAINP CHIB SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCIX2 OTAINN CHI SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCIX2P OTAINN CHIB SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output chopper, straight when CHO is low
+* In the integrating loop like the top-plate gates, so as wide as they are.
+XMCOS1 V1P CHOB OTAOUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCOS1P V1P CHO OTAOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCOS2 V1N CHOB OTAOUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCOS2P V1N CHO OTAOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCOX1 V1N CHO OTAOUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCOX1P V1N CHOB OTAOUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCOX2 V1P CHO OTAOUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCOX2P V1P CHOB OTAOUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* op-amp: P-side charge enters INN when straight, so V1P rises with VINP
+* The CMFB caps sense V1P and V1N, outside the chopper.
+XOTA VDDA VSS OTAINP OTAINN OTAOUTP OTAOUTN V1P V1N VCM IB EN1 EN1B P1 P1B P2 P2B CMFB CMFB ota1
 
 .ends integ1

@@ -1,5 +1,5 @@
 * ota1: switched folded-cascode op-amp of the first integrator
-.subckt ota1 VDDA VSS INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE
+.subckt ota1 VDDA VSS INP INN OUTP OUTN SENSEP SENSEN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE
 
 * reference diode, 4 uA from the bias block
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,8 +78,10 @@ XMR9e replica_stack4 vref replica_stack5 VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad
 XMR9f replica_stack5 vref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CMFB sense caps
-XCCP OUTP CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XCCN OUTN CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* They sense at SENSEP and SENSEN, on the integrator's side of the output
+* chopper, so that the chopper swaps no more than the drains of the output stack.
+XCCP SENSEP CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XCCN SENSEN CMSENSE sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * CMFB refresh caps, to VCM and vref in P1, across the sense caps in P2
 XCRP refresh_topp refresh_bottomp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
@@ -94,12 +96,12 @@ XS3P refresh_topn P1B VCM VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XS4N refresh_bottomn P1 vref VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4P refresh_bottomn P1B vref VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XS5N refresh_topp P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS5P refresh_topp P2B OUTP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5N refresh_topp P2 SENSEP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS5P refresh_topp P2B SENSEP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS6N refresh_bottomp P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS6P refresh_bottomp P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS7N refresh_topn P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS7P refresh_topn P2B OUTN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7N refresh_topn P2 SENSEN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS7P refresh_topn P2B SENSEN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8N refresh_bottomn P2 CMSENSE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS8P refresh_bottomn P2B CMSENSE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

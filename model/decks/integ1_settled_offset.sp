@@ -12,6 +12,7 @@ RINP vinp_board vinp 1k
 VINN vinn_board 0 0.9
 RINN vinn_board vinn 1k
 VCAL cal 0 0
+VCHOP chop 0 0
 
 .option klu
 .tran 10n 114e-6 0 20n

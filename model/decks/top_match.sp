@@ -10,8 +10,9 @@ VINN vinn_board 0 0.72
 RINN vinn_board vinn 1k
 
 VCAL cal 0 0
+VCHOP chop 0 0
 
-X1 vdda vddd 0 clk vinp vinn vcm refp refn cal y sdm_top
+X1 vdda vddd 0 clk vinp vinn vcm refp refn cal chop y sdm_top
 CY y 0 10f
 
 .ic v(x1.v1p)=0.9 v(x1.v1n)=0.9 v(x1.v2p)=0.9 v(x1.v2n)=0.9
