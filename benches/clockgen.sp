@@ -11,7 +11,8 @@ Cvdd vddd 0 100n
 Vhalf half 0 {vdd/2}
 
 * CLK through 50 ohm, 2 ns edges
-Vchop chop 0 {vdd}
+* CHOP high from the start, low after the third P1
+Vchop chop 0 PWL(0 {vdd} 9.5u {vdd} 9.502u 0)
 Vclk clk_source 0 PULSE(0 {vdd} 1u 2n 2n {tclk/2-2n} {tclk})
 Rclk clk_source clk 50
 
@@ -64,6 +65,11 @@ CWCHO cho 0 20f
 XLCHOBN mid chob mid 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLCHOBP mid chob mid vddd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWCHOB chob 0 20f
+
+* The divider's latches start at mid-rail, an operating point that
+* ngspice can leave them in, to show that the chop phases still toggle from
+* the first P1.
+.ic v(xdut.master)={vdd/2} v(xdut.slave)={vdd/2}
 
 .tran 0.1n 13.7u 0 0.5n
 
@@ -128,10 +134,11 @@ foreach name rise_p1 fall_p1 rise_p1b fall_p1b rise_p1e fall_p1e rise_p1eb fall_
   end
 end
 
-* chop phases, CHOP high from the start: the input chopper moves after EN1
-* falls, the output one after it and before P1 ends, and both toggle at every
-* P1 from the first. The divider may leave the operating point undecided and
-* settle to either state in the first 0.5 us, before the first P1.
+* chop phases: with CHOP high the input chopper moves after EN1 falls, the
+* output one after it and before P1 ends, and both toggle at every P1 from the
+* first; with CHOP low both are straight from the next P1 on. The divider may
+* leave the operating point undecided and settle to either state in the first
+* 0.5 us, before the first P1.
 meas tran en1_fall when v(en1)=$&half_level fall=3
 meas tran chi_move when v(chi)=$&half_level cross=3 from=0.5u
 meas tran chib_move when v(chib)=$&half_level cross=3 from=0.5u
@@ -160,14 +167,15 @@ let en1_low = v(en1) lt v(half)
 let chi_high = v(chi) gt v(half)
 let cho_high = v(cho) gt v(half)
 let points = length(time)
-let counted = time[1,points-1] gt 0.5e-6
+let counted = (time[1,points-1] gt 0.5e-6) and (time[1,points-1] lt 9.5e-6)
 let en1_steps = en1_low[1,points-1] - en1_low[0,points-2]
 let chi_steps = chi_high[1,points-1] - chi_high[0,points-2]
 let cho_steps = cho_high[1,points-1] - cho_high[0,points-2]
-let en1_falls = mean(en1_steps gt 0.5) * (points - 1)
+let en1_falls = mean(counted * (en1_steps gt 0.5)) * (points - 1)
 let chi_moves = mean(counted * abs(chi_steps)) * (points - 1)
 let cho_moves = mean(counted * abs(cho_steps)) * (points - 1)
 let chop_missed = abs(en1_falls - chi_moves) + abs(en1_falls - cho_moves)
+let chop_low_swapped = chi_high[points-1] + cho_high[points-1]
 
 let restore_gap_ns = restore_gap * 1e9
 let p2_gap_ns = p2_gap * 1e9
@@ -194,6 +202,7 @@ echo "chop_order_ns = $&chop_order_ns"
 echo "chop_out_margin_ns = $&chop_out_margin_ns"
 echo "en1_falls = $&en1_falls"
 echo "chop_missed = $&chop_missed"
+echo "chop_low_swapped = $&chop_low_swapped"
 .endc
 
 .end
