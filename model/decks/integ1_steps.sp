@@ -6,6 +6,7 @@
 * integ1_settle's input, its steps read as there; the run ends with cycle 12,
 * before the walk to the peak swing, which the model does not read
 .include $ROOT/benches/integ1_steps.spice
+VCHOP chop 0 0
 
 .option klu
 .tran 1n {12.5*period+200n} 0 10n
