@@ -14,10 +14,15 @@ module decim_bench;
     localparam longint OFFSET_LIMIT    = 83886;
     localparam int     SETTLE_WORDS    = 3;
     localparam int     AVERAGE_WORDS   = 16;
+    localparam int     FILL_WORDS      = 3;
 
     // A word delivered after rising edge k holds the bits registered up to the
     // falling edge before rising edge k - 4 (input register, integrators, comb, output).
     localparam int     NEWEST_BIT_LAG  = 4;
+
+    // A CHOP change restarts the filter on the third rising edge that samples it (two
+    // synchroniser flops, then the restart), and the filter then starts as after reset.
+    localparam int     RESTART_EDGES   = 3;
 
     localparam int     HISTORY_LENGTH  = 1 << 17;
     localparam int     CYCLE_LIMIT     = 100000;
@@ -32,6 +37,7 @@ module decim_bench;
     logic use_model = 1'b1;
     logic forced_bit = 1'b0;
     logic cal_pin_open = 1'b0;
+    logic chop = 1'b0;
 
     logic model_y;
     logic model_cal;
@@ -41,6 +47,8 @@ module decim_bench;
     logic data_valid;
     logic cal_busy;
     logic cal_error;
+    logic cal_aborted;
+    logic offset_stale;
 
     // With cal_pin_open set, the model keeps sampling vin while cal_short is high,
     // so a small vin stands in for an offset of the modulator.
@@ -57,23 +65,33 @@ module decim_bench;
     );
 
     decim dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .bit_in     (bit_in),
-        .cal_start  (cal_start),
-        .cal_short  (cal_short),
-        .data       (data),
-        .data_valid (data_valid),
-        .cal_busy   (cal_busy),
-        .cal_error  (cal_error)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .bit_in       (bit_in),
+        .cal_start    (cal_start),
+        .chop         (chop),
+        .cal_short    (cal_short),
+        .data         (data),
+        .data_valid   (data_valid),
+        .cal_busy     (cal_busy),
+        .cal_error    (cal_error),
+        .cal_aborted  (cal_aborted),
+        .offset_stale (offset_stale)
     );
 
     // Reference state
     longint           weight [TAPS];
     bit               history [HISTORY_LENGTH];
+    bit               chop_history [HISTORY_LENGTH];
     bit               checking = 1'b0;
     int               edge_count;
     bit               start_sampled;
+    bit               chop_sampled;
+    int               filter_base;
+    int               held_words;
+    bit               reference_chop;
+    bit               offset_measured;
+    bit               offset_chop;
     reference_state_t reference_state;
     int               reference_words;
     longint           reference_sum;
@@ -83,6 +101,8 @@ module decim_bench;
     bit               expected_short;
     bit               expected_busy;
     bit               expected_error;
+    bit               expected_aborted;
+    bit               expected_stale;
     longint           expected_data;
     longint           last_word;
     int               starts_on_word_edge = 0;
@@ -93,6 +113,7 @@ module decim_bench;
     int     failures = 0;
     int     checked_words = 0;
     int     cycles = 0;
+    int     delivered_words = 0;
 
     // Sinc3 weights
     // The impulse response of three 256-tap boxcars in cascade, built by convolution.
@@ -122,9 +143,10 @@ module decim_bench;
             $fatal(1, "decim_bench: sinc3 weights sum to %0d, not 2^24", total);
     endtask
 
+    // The filter holds no bit from before its last reset or restart.
     function automatic longint reference_word(int newest);
         longint sum = 0;
-        for (int t = 0; t < TAPS && t <= newest; t++)
+        for (int t = 0; t < TAPS && newest - t >= filter_base; t++)
             sum += weight[t] * history[newest - t];
         return sum;
     endfunction
@@ -147,6 +169,12 @@ module decim_bench;
     task automatic reset_reference();
         edge_count       = 0;
         start_sampled    = 1'b0;
+        chop_sampled     = 1'b0;
+        filter_base      = 0;
+        held_words       = 0;
+        reference_chop   = 1'b0;
+        offset_measured  = 1'b0;
+        offset_chop      = 1'b0;
         reference_state  = REF_IDLE;
         reference_words  = 0;
         reference_sum    = 0;
@@ -155,29 +183,57 @@ module decim_bench;
         expected_short   = 1'b0;
         expected_busy    = 1'b0;
         expected_error   = 1'b0;
+        expected_aborted = 1'b0;
+        expected_stale   = 1'b1;
+    endtask
+
+    task automatic start_reference_calibration(int edge_index);
+        if (edge_index - filter_base >= DECIMATION && (edge_index - filter_base) % DECIMATION == 0)
+            starts_on_word_edge++;
+        reference_state  = REF_SHORTED;
+        reference_words  = 0;
+        reference_sum    = 0;
+        expected_short   = 1'b1;
+        expected_busy    = 1'b1;
+        expected_error   = 1'b0;
+        expected_aborted = 1'b0;
     endtask
 
     // Reference of one rising edge
     task automatic reference_step(int edge_index);
         longint word;
+        int     since;
+        bit     restart;
 
         expected_valid = 1'b0;
-        if (reference_state == REF_IDLE && start_sampled) begin
-            if (edge_index >= DECIMATION && edge_index % DECIMATION == 0)
-                starts_on_word_edge++;
-            reference_state = REF_SHORTED;
-            reference_words = 0;
-            reference_sum   = 0;
-            expected_short  = 1'b1;
-            expected_busy   = 1'b1;
-            expected_error  = 1'b0;
-        end else if (edge_index >= DECIMATION && edge_index % DECIMATION == 0) begin
+        chop_history[edge_index] = chop_sampled;
+        restart = edge_index >= RESTART_EDGES &&
+                  chop_history[edge_index - RESTART_EDGES + 1] != chop_history[edge_index - RESTART_EDGES];
+        since = edge_index - filter_base;
+
+        if (restart) begin
+            filter_base = edge_index + 1;
+            held_words  = 0;
+            if (reference_state != REF_IDLE) begin
+                reference_state  = REF_IDLE;
+                expected_short   = 1'b0;
+                expected_busy    = 1'b0;
+                expected_aborted = 1'b1;
+            end else if (start_sampled) begin
+                start_reference_calibration(edge_index);
+            end
+        end else if (reference_state == REF_IDLE && start_sampled) begin
+            start_reference_calibration(edge_index);
+        end else if (since >= DECIMATION && since % DECIMATION == 0) begin
             word = reference_word(edge_index - NEWEST_BIT_LAG) - MID_SCALE;
             case (reference_state)
-                REF_IDLE: begin
-                    expected_valid = 1'b1;
-                    expected_data  = clip(word - reference_offset);
-                end
+                REF_IDLE:
+                    if (since / DECIMATION > FILL_WORDS) begin
+                        expected_valid = 1'b1;
+                        expected_data  = clip(word - reference_offset);
+                    end else begin
+                        held_words++;
+                    end
 
                 REF_SHORTED: begin
                     reference_words++;
@@ -192,10 +248,13 @@ module decim_bench;
                     reference_words++;
                     if (reference_words == AVERAGE_WORDS) begin
                         candidate_offset = floor_divide(reference_sum, AVERAGE_WORDS);
-                        if (candidate_offset <= OFFSET_LIMIT && candidate_offset >= -OFFSET_LIMIT)
+                        if (candidate_offset <= OFFSET_LIMIT && candidate_offset >= -OFFSET_LIMIT) begin
                             reference_offset = candidate_offset;
-                        else
+                            offset_measured  = 1'b1;
+                            offset_chop      = reference_chop;
+                        end else begin
                             expected_error = 1'b1;
+                        end
                         expected_short  = 1'b0;
                         reference_state = REF_OPEN;
                         reference_words = 0;
@@ -211,6 +270,12 @@ module decim_bench;
                 end
             endcase
         end
+
+        // The mode in use is the one that the last restart saw, or the first
+        // synchronised sample after reset.
+        if (edge_index >= RESTART_EDGES - 1)
+            reference_chop = chop_history[edge_index - RESTART_EDGES + 1];
+        expected_stale = !offset_measured || offset_chop != reference_chop;
     endtask
 
     task automatic fail_bit(string signal, logic value, bit expected);
@@ -242,10 +307,14 @@ module decim_bench;
             fail_bit("cal_busy", cal_busy, expected_busy);
         if (cal_error !== expected_error)
             fail_bit("cal_error", cal_error, expected_error);
+        if (cal_aborted !== expected_aborted)
+            fail_bit("cal_aborted", cal_aborted, expected_aborted);
+        if (offset_stale !== expected_stale)
+            fail_bit("offset_stale", offset_stale, expected_stale);
     endtask
 
     // Checker
-    // The device registers bit_in on this edge, and cal_start on the next rising one.
+    // The device registers bit_in on this edge, and cal_start and chop on the next rising one.
     always @(negedge clk)
         if (checking) begin
             if (edge_count >= HISTORY_LENGTH)
@@ -255,8 +324,14 @@ module decim_bench;
                 reference_step(edge_count - 1);
             compare_outputs();
             start_sampled = cal_start;
+            chop_sampled  = chop;
             edge_count++;
         end
+
+    // Words that the device delivers, counted apart from the reference
+    always @(negedge clk)
+        if (checking && data_valid === 1'b1)
+            delivered_words++;
 
     always @(posedge clk) begin
         cycles++;
@@ -321,6 +396,20 @@ module decim_bench;
         finish_calibration();
     endtask
 
+    // Clock cycles from now to the next word from the device, counting the edge that
+    // delivers it; the checker has seen that word on return.
+    task automatic cycles_to_word(output int count);
+        count = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            count++;
+            if (count > (FILL_WORDS + 2) * DECIMATION + RESTART_EDGES)
+                $fatal(1, "decim_bench: %s saw no word in %0d cycles", case_name, count);
+        end while (data_valid !== 1'b1);
+        next_cycle();
+    endtask
+
     // Case checks on the reference
     // These hold the stimulus and the reference to known answers, so that a bench
     // fault cannot hide behind an exact match.
@@ -350,6 +439,8 @@ module decim_bench;
 
     longint model_offset;
     longint kept_offset;
+    int     cycles_waited;
+    int     words_before;
 
     initial begin
         if (!$value$plusargs("params=%s", params_file))
@@ -360,10 +451,18 @@ module decim_bench;
         $fclose(params_fd);
         build_weights();
 
-        // DC through the model
-        case_name = "dc";
+        // First word after reset, once the filter holds a full impulse response
+        case_name = "fill";
         vin = 0.3;
         apply_reset();
+        cycles_to_word(cycles_waited);
+        expect_equal("cycles from reset to the first word", cycles_waited,
+                     (FILL_WORDS + 1) * DECIMATION + 1);
+        expect_equal("words held back", held_words, FILL_WORDS);
+        expect_near("first word", last_word, volts_to_lsb(0.3), volts_to_lsb(0.0045));
+
+        // DC through the model
+        case_name = "dc";
         run_words(16);
         expect_near("last word", last_word, volts_to_lsb(0.3), volts_to_lsb(0.0045));
 
@@ -460,7 +559,65 @@ module decim_bench;
         expect_near("stored offset", reference_offset, model_offset, 3000);
         run_words(6);
 
-        // Reset in the middle of a calibration
+        // CHOP raised after a calibration
+        case_name   = "chop_raised";
+        kept_offset = reference_offset;
+        expect_equal("offset_stale before the change", expected_stale, 0);
+        repeat (100)
+            next_cycle();
+        chop = 1'b1;
+        cycles_to_word(cycles_waited);
+        expect_equal("cycles from the change to the next word", cycles_waited,
+                     RESTART_EDGES + (FILL_WORDS + 1) * DECIMATION + 1);
+        expect_equal("words held back", held_words, FILL_WORDS);
+        expect_equal("offset_stale", expected_stale, 1);
+        expect_equal("cal_aborted", expected_aborted, 0);
+        expect_equal("stored offset", reference_offset, kept_offset);
+        expect_near("first word", last_word, volts_to_lsb(0.1), volts_to_lsb(0.0045));
+        run_words(4);
+
+        // CHOP lowered again, back in the mode of the stored offset
+        case_name = "chop_lowered";
+        repeat (30)
+            next_cycle();
+        chop = 1'b0;
+        cycles_to_word(cycles_waited);
+        expect_equal("cycles from the change to the next word", cycles_waited,
+                     RESTART_EDGES + (FILL_WORDS + 1) * DECIMATION + 1);
+        expect_equal("offset_stale", expected_stale, 0);
+        run_words(2);
+
+        // CHOP raised in the third settling word of a calibration
+        case_name    = "chop_in_cal";
+        kept_offset  = reference_offset;
+        words_before = delivered_words;
+        pulse_cal_start();
+        while (!(reference_state == REF_SHORTED && reference_words == SETTLE_WORDS - 1))
+            next_cycle();
+        repeat (DECIMATION / 2)
+            next_cycle();
+        chop = 1'b1;
+        cycles_to_word(cycles_waited);
+        expect_equal("cycles from the change to the next word", cycles_waited,
+                     RESTART_EDGES + (FILL_WORDS + 1) * DECIMATION + 1);
+        expect_equal("words delivered since the start", delivered_words - words_before, 1);
+        expect_equal("cal_aborted", expected_aborted, 1);
+        expect_equal("cal_busy", expected_busy, 0);
+        expect_equal("cal_short", expected_short, 0);
+        expect_equal("offset_stale", expected_stale, 1);
+        expect_equal("stored offset", reference_offset, kept_offset);
+        expect_near("first word", last_word, volts_to_lsb(0.1), volts_to_lsb(0.0045));
+        run_words(4);
+
+        // A calibration in the new mode clears both flags
+        case_name = "cal_chopped";
+        calibrate();
+        expect_equal("cal_aborted", expected_aborted, 0);
+        expect_equal("offset_stale", expected_stale, 0);
+        expect_near("stored offset", reference_offset, model_offset, 3000);
+        run_words(6);
+
+        // Reset in the middle of a calibration, with CHOP held high through it
         case_name = "cal_reset";
         pulse_cal_start();
         repeat (8 * DECIMATION)

@@ -5,7 +5,7 @@
 module decim_reset;
 
     localparam real CLOCK_PERIOD_NS = 3906.25;
-    localparam int  OUTPUT_BITS     = 29;
+    localparam int  OUTPUT_BITS     = 31;
     localparam int  CALIBRATION_CYCLES = 6500;
 
     typedef enum {HELD_LOW, HELD_HIGH, ALTERNATING} bit_pattern_t;
@@ -14,6 +14,7 @@ module decim_reset;
     logic rst_n = 1'b1;
     logic bit_in = 1'b0;
     logic cal_start = 1'b0;
+    logic chop = 1'b0;
     bit_pattern_t pattern = HELD_LOW;
 
     logic cal_short;
@@ -21,6 +22,8 @@ module decim_reset;
     logic data_valid;
     logic cal_busy;
     logic cal_error;
+    logic cal_aborted;
+    logic offset_stale;
 
     logic [OUTPUT_BITS-1:0] outputs;
 
@@ -30,20 +33,23 @@ module decim_reset;
     bit checking = 1'b0;
     string scenario = "start";
 
-    assign outputs = {cal_short, data, data_valid, cal_busy, cal_error};
+    assign outputs = {cal_short, data, data_valid, cal_busy, cal_error, cal_aborted, offset_stale};
 
     always #(CLOCK_PERIOD_NS / 2) clk = ~clk;
 
     decim dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .bit_in     (bit_in),
-        .cal_start  (cal_start),
-        .cal_short  (cal_short),
-        .data       (data),
-        .data_valid (data_valid),
-        .cal_busy   (cal_busy),
-        .cal_error  (cal_error)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .bit_in       (bit_in),
+        .cal_start    (cal_start),
+        .chop         (chop),
+        .cal_short    (cal_short),
+        .data         (data),
+        .data_valid   (data_valid),
+        .cal_busy     (cal_busy),
+        .cal_error    (cal_error),
+        .cal_aborted  (cal_aborted),
+        .offset_stale (offset_stale)
     );
 
     // Bit source
@@ -145,7 +151,16 @@ module decim_reset;
         pulse_cal_start();
         run_cycles(CALIBRATION_CYCLES);
 
-        scenario = "cal_start high through reset";
+        scenario = "CHOP raised during calibration";
+        pattern = ALTERNATING;
+        apply_reset();
+        run_cycles(10);
+        pulse_cal_start();
+        run_cycles(1000);
+        chop = 1'b1;
+        run_cycles(2000);
+
+        scenario = "cal_start high through reset, CHOP high";
         pattern = ALTERNATING;
         cal_start = 1'b1;
         apply_reset();

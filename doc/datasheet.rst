@@ -283,6 +283,34 @@ every word. A mean above 1% of full scale (83,886 steps) is refused, the old
 offset is kept and cal_error stays high until the next calibration. No word is
 delivered while cal_busy is high, and a calibration takes 21 to 22 ms.
 
+The filter holds a full impulse response (766 bits) only after three words, so
+data_valid stays low for the first three words after reset and the first word
+comes with the 1,025th rising edge of clk after reset is released. Without this
+hold, the first two words of a bitstream of density 0.5 + 0.3 sin would read
+-0.84 and -0.15 of full scale.
+
+CHOP selects whether the first op-amp is chopped. The host holds it static, and
+the decimator takes it through two flops because it is asynchronous to clk. A
+change either way restarts the filter from zero on the third rising edge that
+samples it, and the words then start as after reset, the first one 1,028
+cycles after the change. The modulator's offset is not the same in the two
+modes, so a host calibrates in the mode it converts in. The decimator keeps the
+mode in which the stored offset was measured and raises offset_stale while that
+mode is not the one in use, and also from reset until a calibration is
+accepted. A refused calibration leaves offset_stale as it was.
+
+A CHOP change during a calibration aborts it. cal_short and cal_busy fall on the
+restart edge, the stored offset is left as it was and cal_aborted stays high
+until the next cal_start. Without the abort, a change in the third settling
+word would put the second word after the restart into the average with 15 full
+words. That word holds 83% of the impulse response and reads about -1/6 of full
+scale at zero input, so the stored offset would move by about -1% of full scale
+(-9.6 mV), which the refusal limit lets through. A change after the 16 words
+are in, while cal_busy is still high, aborts as well, but the new offset is
+already stored and offset_stale marks it. A reset during a calibration also
+ends it, but it clears the stored offset and every flag, so cal_aborted stays
+low and offset_stale is high after it.
+
 .. list-table::
    :header-rows: 1
 
@@ -306,6 +334,11 @@ delivered while cal_busy is high, and a calibration takes 21 to 22 ms.
      - input
      - 1
      - high at a rising edge while idle starts a calibration
+   * - chop
+     - input
+     - 1
+     - CHOP, high while the first op-amp is chopped; static, asynchronous to
+       clk, and a change restarts the filter
    * - cal_short
      - output
      - 1
@@ -317,7 +350,8 @@ delivered while cal_busy is high, and a calibration takes 21 to 22 ms.
    * - data_valid
      - output
      - 1
-     - high for one clk with each word; low while cal_busy is high
+     - high for one clk with each word; low while cal_busy is high and for
+       three words after reset or a CHOP change
    * - cal_busy
      - output
      - 1
@@ -326,9 +360,19 @@ delivered while cal_busy is high, and a calibration takes 21 to 22 ms.
      - output
      - 1
      - the last mean was refused and the old offset kept
+   * - cal_aborted
+     - output
+     - 1
+     - the last calibration was aborted by a CHOP change and the old offset
+       kept; cleared by the next start
+   * - offset_stale
+     - output
+     - 1
+     - the stored offset was not measured in the CHOP mode in use, or no
+       calibration has been accepted since reset
 
-Every output is 0 after reset and the stored offset is 0. The first three
-words after reset are partial while the filter fills.
+Every output but offset_stale is 0 after reset, offset_stale is 1 and the
+stored offset is 0.
 
 Limitations
 -----------

@@ -213,7 +213,9 @@ a run is named.
      - a wrong word marked valid
      - data_valid low for three words after reset and after a restart.
      - decim_bench and decim_reset
-     - open, for the CHOP mode's work
+     - met in the decimator: the first word comes 1,025 cycles after reset and
+       1,028 after a CHOP change, and a change during a calibration aborts it
+       (decim_bench, 102 words, no failure)
    * - RV8
      - CI failed on a clean clone of bfb6747: model_match gave no value at
        any corner, its runs past a 12-minute time-out set with 26% of
@@ -277,7 +279,8 @@ a run is named.
      - a wrong stored offset accepted
      - CHOP and PD are inputs of the decimator.
      - decim_bench cases
-     - open, for the two modes
+     - in part: CHOP is an input, offset_stale marks an offset measured in the
+       other mode (decim_bench); PD is open
    * - BR4
      - The modes and the rest of the core add 7,000 to 9,000 CPU-seconds.
      - misses CI's 30-minute aim

@@ -6,7 +6,7 @@ module offset_tb;
   localparam real PERIOD_NS = 3906.25;
   localparam real LSB_UV = 0.9e6 / 8388608.0;
   localparam integer WORD_CLOCKS = 256;
-  localparam integer FILL_WORDS = 3;
+  localparam integer FILL_WORDS = 0;
   localparam integer LOGGED_WORDS = 20;
   localparam integer LATER_SETTLE_WORDS = 3;
   localparam integer TIMEOUT_CLOCKS = 200 * WORD_CLOCKS;
@@ -28,6 +28,7 @@ module offset_tb;
     .rst_n(rst_n),
     .bit_in(y),
     .cal_start(cal_start),
+    .chop(1'b0),
     .cal_short(cal_short),
     .data(data),
     .data_valid(data_valid),

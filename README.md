@@ -106,9 +106,9 @@ capacitors give the loop no DC path in an AC run. The integrator offset is the
 raw offset that the calibration takes out, read over integrations 3 to 7 of
 the model bench's transistor run.
 
-The decimator's testbench on the model compared 82 words with no failure, its
+The decimator's testbench on the model compared 102 words with no failure, its
 reset test found no unknown output, and the stock OpenROAD flow routed it on
-sky130hd with no violation, 1170.7 ns of setup and 0.208 ns of hold slack at
+sky130hd with no violation, 1170.5 ns of setup and 0.147 ns of hold slack at
 the slow and fast corners with a 5% derate (decim_bench, decim_reset and
 decim_flow, no corner). The offset drift is a stretch row and is not met (doc/failures.rst).
 
