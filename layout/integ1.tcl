@@ -9,7 +9,7 @@ source layout/draw.tcl
 # ota1 comes from its own script
 source layout/ota1.tcl
 ota1::draw
-read_ota ota1 {VSS VDDA INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE}
+read_ota ota1 {VSS VDDA INP INN OUTP OUTN SENSEP SENSEN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE}
 
 load integ1
 
@@ -160,7 +160,7 @@ array set node_height {
     REFP 7.60 REFN 6.60 VDDA 4.545 VSS 3.13
     XINP 1.50 XINN 1.50 VINP 0.50 VINN 0.50
 }
-set n_gate_buses {CALB CAL P1 DP DN P1E P2E}
+set n_gate_buses {CALB CAL P1 DP DN P1E P2E CHIB CHI CHOB CHO}
 set p_gate_buses {CAL CALB P1B DPB DNB P1EB P2EB}
 
 set switch_pitch 4.20
@@ -179,29 +179,174 @@ switch_bank $switches
 set edge_left -12.60
 set edge_right [expr {2 * $axis - $edge_left}]
 
-# node lines and gate buses
-node_lines {VINP VCM REFP REFN VDDA VSS} VINN
-gate_buses
-
 # op-amp
 place_ota ota1
 
-# summing nodes on metal4 and outputs on metal3, in from the trunks
-foreach side {left right} sum {SUMP SUMN} input {INN INP} output {V1P V1N} pin_output {OUTP OUTN} {
-    set edge_x [expr {$side eq "left" ? $ota_x : $ota_x + $ota_width}]
-    set step [expr {$side eq "left" ? -1 : 1}]
-    set stack_x [expr {$edge_x + $step * 1.6}]
-    set y [ota_pin_y $input]
-    hline metal4 $trunk_x($side,$sum) $stack_x $y 0.4
-    stacked_via $stack_x $y
-    hline metal2 $stack_x [ota_pin_x $input] $y 0.4
-    lappend trunk_tracks($side,$sum) $y
-    set y [ota_pin_y $pin_output]
-    via via3 $trunk_x($side,$output) $y
-    hline metal3 $trunk_x($side,$output) $stack_x $y 0.4
-    via via2 $stack_x $y
-    hline metal2 $stack_x [ota_pin_x $pin_output] $y 0.4
+# Choppers beside the op-amp, a half on each side, the N half the mirror
+# image of the P half. Each half holds the two gates on its own summing node
+# and the two on its own output, so the op-amp nets of the far side cross
+# over the op-amp on metal4. The output gates are two columns in parallel.
+#   outer net, inner net, NMOS gate, PMOS gate, outer column first
+set chopper_columns {
+    {v1  out_near CHOB CHO}
+    {v1  out_near CHOB CHO}
+    {v1  out_far  CHO  CHOB}
+    {v1  out_far  CHO  CHOB}
+    {sum in_far   CHI  CHIB}
+    {sum in_near  CHIB CHI}
 }
+set chopper_nets(1) {sum SUMP v1 V1P in_near OTAINN in_far OTAINP out_near OTAOUTP out_far OTAOUTN}
+set chopper_nets(-1) {sum SUMN v1 V1N in_near OTAINP in_far OTAINN out_near OTAOUTN out_far OTAOUTP}
+
+# Line heights above the chopper's NMOS centre. The near lines and v1 are
+# level with the op-amp's pins (INN, OUTP and SENSEP on the P side).
+array set chopper_height {sum 1.0 in_far 1.8 in_near 3.4 out_near 5.4 out_far 7.0 v1 7.8}
+set chopper_nmos_y [expr {[ota_pin_y INN] - $chopper_height(in_near)}]
+set chopper_x 7.0
+set chopper_local_buses {CHIB CHI CHOB CHO}
+
+proc mirror_x {side x} {
+    global axis
+    return [expr {$side > 0 ? $x : 2 * $axis - $x}]
+}
+
+proc chopper_half {side} {
+    global chopper_columns chopper_nets chopper_height chopper_nmos_y chopper_x chopper_local_buses
+    global switch_pitch drain_offset drain_width bus_pitch bus_width axis ota_x ota_width
+    global trunk_x trunk_tracks node_taps bus_taps
+    set nets $chopper_nets($side)
+    set trunk_side [expr {$side > 0 ? "left" : "right"}]
+    set nmos_y $chopper_nmos_y
+    set pmos_y [expr {$nmos_y + 10.2}]
+    set nmos_def [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 1 topc 0 viagt 100]
+    set pmos_def [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 1 botc 0 viagb 100]
+    foreach role [dict keys $nets] {
+        set taps($role) {}
+    }
+
+    # columns, drains out to metal2 verticals and onto the role lines
+    set index 0
+    foreach column $chopper_columns {
+        lassign $column outer inner n_gate p_gate
+        set x [mirror_x $side [expr {$chopper_x + $index * $switch_pitch}]]
+        lappend xs $x
+        place $nmos_def $x $nmos_y
+        place $pmos_def $x $pmos_y
+        foreach role [list $outer $inner] direction {-1 1} {
+            set step [expr {$side * $direction}]
+            set drain_x [expr {$x + $step * $drain_offset}]
+            set node_y [expr {$nmos_y + $chopper_height($role)}]
+            hline metal1 $drain_x [expr {$x + $step * 0.105}] [expr {$nmos_y + 0.15}] 0.32
+            hline metal1 $drain_x [expr {$x + $step * 0.205}] [expr {$pmos_y - 0.18}] 0.32
+            via via1 $drain_x [expr {$nmos_y + 0.15}]
+            via via1 $drain_x [expr {$pmos_y - 0.18}]
+            vline metal2 $drain_x [expr {$nmos_y - 0.07}] [expr {$pmos_y + 0.04}] $drain_width
+            via via2 $drain_x $node_y
+            lappend taps($role) $drain_x
+        }
+
+        # NMOS gates down to the local buses, PMOS gates up to the global ones
+        set local_y [expr {$nmos_y - 4.0 - [lsearch $chopper_local_buses $n_gate] * $bus_pitch}]
+        vline metal1 $x [expr {$local_y - 0.16}] [expr {$nmos_y - 2.6}] 0.32
+        via via1 $x $local_y
+        lappend local_taps($n_gate) $x
+        set bus [n_bus_y $p_gate]
+        vline metal1 $x [expr {$pmos_y + 5.1}] [expr {$bus + 0.16}] 0.32
+        via via1 $x $bus
+        lappend bus_taps(n,$p_gate) $x
+        incr index
+    }
+
+    # well and rails
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    rect nwell [expr {$x1 - 1.155}] [expr {$pmos_y - 5.92}] [expr {$x2 + 1.155}] [expr {$pmos_y + 5.92}]
+    set outer_x [mirror_x $side $chopper_x]
+    set vss_x [expr {$outer_x - $side * 2.4}]
+    set vdda_x [expr {$outer_x - $side * 3.2}]
+    hline metal1 $vss_x [expr {$outer_x + $side * ($x2 - $x1 + 0.765)}] [expr {$nmos_y + 3.13}] 0.23
+    hline metal1 $vdda_x [expr {$outer_x + $side * ($x2 - $x1 + 0.865)}] [expr {$pmos_y - 5.655}] 0.23
+
+    # supplies on metal4, up to the switch rows' lines
+    foreach net {VSS VDDA} x [list $vss_x $vdda_x] y [list [expr {$nmos_y + 3.13}] [expr {$pmos_y - 5.655}]] {
+        via via1 $x $y
+        stacked_via $x $y
+        vline metal4 $x [expr {$y - 0.2}] [expr {[node_line_y $net] + 0.2}] 0.4
+        via via3 $x [node_line_y $net]
+        lappend node_taps($net) $x
+    }
+
+    # local gate buses, fed from the global ones on metal1 beyond the supplies
+    set index 0
+    foreach net $chopper_local_buses {
+        set local_y [expr {$nmos_y - 4.0 - $index * $bus_pitch}]
+        set drop_x [expr {$outer_x - $side * (4.0 + $index * 0.8)}]
+        set bus [n_bus_y $net]
+        set ends [list {*}$local_taps($net) $drop_x]
+        hline metal2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $local_y $bus_width extended
+        vline metal1 $drop_x [expr {$local_y - 0.16}] [expr {$bus + 0.16}] 0.32
+        via via1 $drop_x $local_y
+        via via1 $drop_x $bus
+        lappend bus_taps(n,$net) $drop_x
+        incr index
+    }
+
+    # summing node and output in from their trunks
+    foreach role {sum v1} {
+        set net [dict get $nets $role]
+        set y [expr {$nmos_y + $chopper_height($role)}]
+        via via3 $trunk_x($trunk_side,$net) $y
+        lappend trunk_tracks($trunk_side,$net) $y
+        lappend taps($role) $trunk_x($trunk_side,$net)
+    }
+
+    # near lines into the op-amp pins, through via2 off its edge
+    set edge_x [expr {$side > 0 ? $ota_x : $ota_x + $ota_width}]
+    set stack_x [expr {$edge_x - $side * 1.6}]
+    foreach role {in_near out_near v1} pin [expr {$side > 0 ? {INN OUTP SENSEP} : {INP OUTN SENSEN}}] {
+        set y [expr {$nmos_y + $chopper_height($role)}]
+        if {abs([ota_pin_y $pin] - $y) > 0.001} {
+            error "ota1 pin $pin is not level with the chopper's $role line"
+        }
+        lappend taps($role) $stack_x
+        via via2 $stack_x $y
+        hline metal2 $stack_x [ota_pin_x $pin] $y 0.4
+    }
+
+    # Far lines go up to metal4 and over the op-amp to the near line of the
+    # same net on the other side. The lines from the left cross further from
+    # the near lines than those from the right, so that both have the same
+    # length and neither crosses the other.
+    set jog_x [expr {[lindex $xs end] + $side * ($drain_offset + 1.5)}]
+    set drop_x [expr {$jog_x + $side * 2.4}]
+    set far_x [expr {2 * $axis - $drop_x}]
+    set offset [expr {$side > 0 ? 1.2 : 0.4}]
+    foreach far {in_far out_far} near {in_near out_near} {
+        set far_y [expr {$nmos_y + $chopper_height($far)}]
+        set near_y [expr {$nmos_y + $chopper_height($near)}]
+        set cross_y [expr {$near_y + ($far_y > $near_y ? $offset : -$offset)}]
+        lappend taps($far) $jog_x
+        via via3 $jog_x $far_y
+        vline metal4 $jog_x $far_y $cross_y 0.4 extended
+        hline metal4 $jog_x $far_x $cross_y 0.4 extended
+        via via3 $far_x $cross_y
+        vline metal3 $far_x $cross_y $near_y 0.4 extended
+    }
+
+    # role lines
+    foreach role [dict keys $nets] {
+        set y [expr {$nmos_y + $chopper_height($role)}]
+        hline metal3 [expr {[tcl::mathfunc::min {*}$taps($role)] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$taps($role)] + 0.2}] $y 0.4
+    }
+}
+
+chopper_half 1
+chopper_half -1
+
+# node lines and gate buses
+node_lines {VINP VCM REFP REFN VDDA VSS} VINN
+gate_buses
 
 # VDDA strap on the top rail, fed from the VDDA node line on metal4
 set strap_y [expr {$ota_y + $ota_height}]
@@ -239,7 +384,7 @@ trunks {V1P V1N}
 
 # ports in the order of the schematic
 set port_order {VDDA VSS VINP VINN VCM REFP REFN V1P V1N IB CAL CALB DP DPB DN DNB
-    P1 P1B P1E P1EB P2 P2B P2E P2EB EN1 EN1B}
+    P1 P1B P1E P1EB P2 P2B P2E P2EB EN1 EN1B CHI CHIB CHO CHOB}
 label_ports $port_order
 
 # output

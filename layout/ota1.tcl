@@ -19,7 +19,7 @@ proc ota1::draw {} {
     risers
     columns $x0
     edges $x0
-    label_ports {VDDA VSS INP INN OUTP OUTN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE}
+    label_ports {VDDA VSS INP INN OUTP OUTN SENSEP SENSEN VCM IB EN ENB P1 P1B P2 P2B CMSENSE CMGATE}
     return ota1
 }
 
@@ -465,8 +465,8 @@ proc ota1::columns {x0} {
         hline metal4 $xs [expr {abs($m - 13.1)}] 35.7 0.4 extended
         set xo [expr {abs($m - 17.6)}]
         set xv [expr {abs($m - 9.0)}]
-        vline metal3 $xo 8.6 48.0 0.3 extended
-        via via2 $xo 48.0 x
+        vline metal3 $xo 8.6 50.4 0.3 extended
+        via via2 $xo 50.4 x
         via via3 $xo 41.55 x
         hline metal4 $xo $xv 41.55 0.4 extended
         vline metal4 $xv 39.5 41.55 0.4 extended
@@ -514,7 +514,7 @@ proc ota1::edges {x0} {
     set w [expr {2 * $x0}]
     supply_rails $w 80.0
 
-    # INP and OUTN on the left, INN and OUTP on the right
+    # INP, OUTN and SENSEN on the left, INN, OUTP and SENSEP on the right
     vline metal3 24.2 42.01 46.0 0.3 extended
     via via2 24.2 46.0 x
     hline metal2 0.2 24.2 46.0 0.3 extended
@@ -531,4 +531,8 @@ proc ota1::edges {x0} {
     via via2 56.33 48.0 x
     hline metal2 56.33 [expr {$w - 0.2}] 48.0 0.3 extended
     pin OUTP metal2 [expr {$w - 1.0}] 47.8 $w 48.2
+    hline metal2 0.2 17.6 50.4 0.3 extended
+    pin SENSEN metal2 0 50.2 1.0 50.6
+    hline metal2 72.4 [expr {$w - 0.2}] 50.4 0.3 extended
+    pin SENSEP metal2 [expr {$w - 1.0}] 50.2 $w 50.6
 }
