@@ -71,7 +71,7 @@ CWCHOB chob 0 20f
 * the first P1.
 .ic v(xdut.master)={vdd/2} v(xdut.slave)={vdd/2}
 
-.tran 0.1n 13.7u 0 0.5n
+.tran 0.1n 15u 0 0.5n
 
 .control
 set num_threads=1
@@ -134,21 +134,28 @@ foreach name rise_p1 fall_p1 rise_p1b fall_p1b rise_p1e fall_p1e rise_p1eb fall_
   end
 end
 
-* chop phases: with CHOP high the input chopper moves after EN1 falls, the
-* output one after it and before P1 ends, and both toggle at every P1 from the
-* first; with CHOP low both are straight from the next P1 on. The divider may
-* leave the operating point undecided and settle to either state in the first
-* 0.5 us, before the first P1.
-meas tran en1_fall when v(en1)=$&half_level fall=3
-meas tran chi_move when v(chi)=$&half_level cross=3 from=0.5u
-meas tran chib_move when v(chib)=$&half_level cross=3 from=0.5u
-meas tran cho_move when v(cho)=$&half_level cross=3 from=0.5u
-meas tran chob_move when v(chob)=$&half_level cross=3 from=0.5u
-meas tran p1_end when v(p1)=$&half_level fall=3
-let chop_in_delay_ns = (chi_move - en1_fall) * 1e9
-if chib_move - en1_fall < chi_move - en1_fall
-  let chop_in_delay_ns = (chib_move - en1_fall) * 1e9
+* chop phases: with CHOP high both choppers move together in the restore gap,
+* after EN1 rises and before P2E does, at every P1 from the first; with CHOP
+* low both are straight after the next P1. The divider may leave the
+* operating point undecided and settle to either state in the first 0.5 us.
+meas tran en1_rise when v(en1)=$&half_level rise=2
+meas tran chi_move when v(chi)=$&half_level cross=2 from=0.5u
+meas tran chib_move when v(chib)=$&half_level cross=2 from=0.5u
+meas tran cho_move when v(cho)=$&half_level cross=2 from=0.5u
+meas tran chob_move when v(chob)=$&half_level cross=2 from=0.5u
+meas tran p2e_rise when v(p2e)=$&half_level rise=1 from=$&en1_rise
+let first_move = chi_move
+let last_move = chi_move
+foreach name chib_move cho_move chob_move
+  if $name < first_move
+    let first_move = $name
+  end
+  if $name > last_move
+    let last_move = $name
+  end
 end
+let chop_after_on_ns = (first_move - en1_rise) * 1e9
+let chop_before_p2e_ns = (p2e_rise - last_move) * 1e9
 let in_done = chi_move
 if chib_move > in_done
   let in_done = chib_move
@@ -158,23 +165,19 @@ if chob_move < out_start
   let out_start = chob_move
 end
 let chop_order_ns = (out_start - in_done) * 1e9
-let out_done = cho_move
-if chob_move > out_done
-  let out_done = chob_move
-end
-let chop_out_margin_ns = (p1_end - out_done) * 1e9
-let en1_low = v(en1) lt v(half)
+let chop_skew_ns = (last_move - first_move) * 1e9
+let en1_high = v(en1) gt v(half)
 let chi_high = v(chi) gt v(half)
 let cho_high = v(cho) gt v(half)
 let points = length(time)
 let counted = (time[1,points-1] gt 0.5e-6) and (time[1,points-1] lt 9.5e-6)
-let en1_steps = en1_low[1,points-1] - en1_low[0,points-2]
+let en1_steps = en1_high[1,points-1] - en1_high[0,points-2]
 let chi_steps = chi_high[1,points-1] - chi_high[0,points-2]
 let cho_steps = cho_high[1,points-1] - cho_high[0,points-2]
-let en1_falls = mean(counted * (en1_steps gt 0.5)) * (points - 1)
+let en1_rises = mean(counted * (en1_steps gt 0.5)) * (points - 1)
 let chi_moves = mean(counted * abs(chi_steps)) * (points - 1)
 let cho_moves = mean(counted * abs(cho_steps)) * (points - 1)
-let chop_missed = abs(en1_falls - chi_moves) + abs(en1_falls - cho_moves)
+let chop_missed = abs(en1_rises - chi_moves) + abs(en1_rises - cho_moves)
 let chop_low_swapped = chi_high[points-1] + cho_high[points-1]
 
 let restore_gap_ns = restore_gap * 1e9
@@ -197,10 +200,11 @@ echo "clkc_window_ns = $&clkc_window_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "edge_ns = $&edge_ns"
 echo "idd_ua = $&idd_ua"
-echo "chop_in_delay_ns = $&chop_in_delay_ns"
+echo "chop_after_on_ns = $&chop_after_on_ns"
+echo "chop_before_p2e_ns = $&chop_before_p2e_ns"
+echo "chop_skew_ns = $&chop_skew_ns"
 echo "chop_order_ns = $&chop_order_ns"
-echo "chop_out_margin_ns = $&chop_out_margin_ns"
-echo "en1_falls = $&en1_falls"
+echo "en1_rises = $&en1_rises"
 echo "chop_missed = $&chop_missed"
 echo "chop_low_swapped = $&chop_low_swapped"
 .endc

@@ -150,12 +150,11 @@ let chop_errors[1] = abs(chop_up_straight_error_pct)
 let chop_errors[2] = abs(chop_down_straight_error_pct)
 let chop_errors[3] = abs(chop_up_swapped_error_pct)
 let step_chopped_error_pct = vecmax(chop_errors)
-let errors = vector(5)
+let errors = vector(4)
 let errors[0] = abs(step_up_error_pct)
 let errors[1] = abs(step_down_error_pct)
 let errors[2] = abs(step_walked_down_error_pct)
 let errors[3] = abs(step_walked_up_error_pct)
-let errors[4] = step_chopped_error_pct
 let step_error_pct = vecmax(errors)
 let v1_walked_v = start4/2
 * waveform for the datasheet's settling plot
