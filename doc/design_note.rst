@@ -126,6 +126,58 @@ The published design shows the common-mode feedback only as a block; we want
 its loop margin measured like the differential one, and an AC bench can only
 break the loop at a node that it reaches on both sides.
 
+Chopping the first op-amp (CHOP)
+--------------------------------
+
+With CHOP high, two choppers of LVT transmission gates inside integ1 swap
+OTA1's inputs at the summing nodes and its outputs at V1P and V1N on every
+other cycle, so OTA1's offset and 1/f noise reach the bitstream at fs/2, where
+the sinc3 has a null whatever its phase. The input chopper's gates are sized
+as the sampling gates (5/10 um), because they carry no DC current; the output
+chopper's as the top-plate gates (10/20 um), because it sits inside the
+integrating loop. The CMFB sense caps and the refresh caps' output side
+connect to V1P and V1N, outside the chopper (ota1's SENSEP and SENSEN ports),
+so the output chopper swaps no more than the drains of OTA1's output stack
+and its own junctions. The CMFB only sees the common mode, which the swap
+leaves alone, and Cs2 tracks v1 in P2, after the swap, so neither sees the
+chopper.
+
+The chop divider in clockgen is a master-slave flip-flop clocked by P1 and
+P1E. Its master is open while both are high and its slave while both are
+low, and P1 is P1E delayed by 9 to 16 ns on both edges, so the two latches are
+never open together. Its next state is CHOP AND NOT state, so with CHOP low
+it clears and both choppers are straight after the next P1, and with CHOP
+high it toggles every cycle from the first, also when the operating point
+leaves it undecided (the clock bench starts it from mid-rail). Both chop
+phases move together 40 to 70 ns after P1 falls (37 ns at ff_hot, 59 ns at
+ss_cold on the clock bench), inside the restore gap, with the input chopper
+0.4 to 0.5 ns ahead of the output one.
+
+This is later than the plan, which swapped the input chopper right after EN1
+falls and the output chopper after it, while OTA1 is off. On the extracted
+integ1 that leaked charge between the summing nodes at every swap: OTA1's own
+switch-off moves its floating summing nodes apart by about 8% of v1 at
+ff_hot (51 mV at v1 = 0.67 V) before any chopper moves, so the two gates that
+trade places hold different charge wherever in P1 they swap. In the restore
+gap OTA1 is back on and has pulled both summing nodes to the virtual ground,
+so the gates hold the same charge. The input chopper swaps first, and the loop
+is then positive only until the output chopper follows half a nanosecond
+later; the summing nodes stay isolated throughout, so the excursion costs no
+charge, and OTA1 settles it before P2E rises (85 to 134 ns later). The
+attempts on the way are in doc/failures.rst ("A chopper that leaked v1").
+
+What chopping leaves is the offset of the gates outside the chopper (the
+sampling and top-plate gates and the calibration mux), and the charge that the
+input chopper's own gates inject into the summing nodes at each swap. The
+latter shows as a step error only in an integration that follows a swap:
+integ1_settle makes each of its two steps from the walked state in both chop
+states, and the worst of them is 0.509% at tt, 0.439% at ss_cold and 0.525% at
+ff_hot (integ1_settle, extracted integ1, schematic clockgen), against 0.01 to
+0.02% for the unchopped steps. That is just over the 0.5% of integ1_step, so
+the chopped steps have a row of their own (integ1_step_chop), which stays on
+signoff/pending. The chopper also costs integ1_settle 11 ns at ss_cold
+(0.7146 to 0.7254 us), from its gates' load on the loop.
+
 Layout of the first integrator
 ------------------------------
 

@@ -264,9 +264,18 @@ a run is named.
        a signal-dependent charge every cycle.
      - the chopped mode loses its noise shaping
      - Two chop phases from P1, input chopper first; OTA1's side of the output
-       chopper kept light.
-     - integ1_settle in both chop states, model_match with CHOP high
-     - open, for the CHOP mode
+       chopper kept light. Built with the CMFB caps on V1P and V1N, but the
+       plan's timing (both swaps in P1) still leaked 0.57 to 1.36% of a step
+       on the extracted integ1, because OTA1's switch-off itself moves the
+       summing nodes apart by about 8% of v1; both choppers now swap in the
+       restore gap, the input chopper 0.4 to 0.5 ns first (design note,
+       "Chopping the first op-amp").
+     - integ1_settle in both chop states (integ1_step_chop, integ1_chop_states),
+       the clock bench's chop rows, top_chop, model_match_chop
+     - in part: the chopped steps miss 0.5% by up to 0.03 points (0.509% tt,
+       0.439% ss_cold, 0.525% ff_hot, signoff sim of integ1_settle), so
+       integ1_step_chop stays on signoff/pending; the chopped whole circuit
+       converts at every corner (top_chop)
    * - BR2
      - A wake-up from an operating point shows none of a real sleep's drifted
        nodes, and clockgen would fire P2 at once on release.

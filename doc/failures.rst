@@ -402,3 +402,85 @@ None removes the stepping, and none was kept. Fewer points would move the
 gain tables that the model reads (central differences on 25 and 50 mV steps),
 so the sweeps keep their steps. Without the compatibility mode the same sweep
 takes 0.8 s, but the sign-off's mode is not the decks' to change.
+
+A chop divider that toggled twice a cycle
+-----------------------------------------
+
+The first chop divider was a transmission-gate master-slave flip-flop clocked
+by a local inverter from EN1. EN1 has slow edges under OTA1's switches, and
+while the clock crossed mid-rail both latches were partly open, so the new
+state raced through to the output: at EN1's rise the input chopper swapped
+back, in the middle of a cycle and after the output chopper had moved the
+floating summing nodes apart. integ1_settle's chopped steps lost about 2.5%
+of v1 at each swap (schematic, tt). Two long-channel inverters in the
+feedback did not stop it on the extracted integ1, because the race runs
+through the master and slave gates alone. The divider is now clocked by P1
+and P1E, its master open while both are high and its slave while both are
+low, and P1 trails P1E by 9 to 16 ns on both edges, so the latches are never
+open together. The row integ1_chop_states checks the chop state of each
+chopped step, and the clock bench counts the chop phase's moves against EN1.
+
+A latch that ngspice settled in its other state
+-----------------------------------------------
+
+With keepers of l = 0.5 um, the divider's slave latch flipped at ss_cold in
+integ1_settle about 10 ns after it closed, with nothing driving it: the
+integration step had grown to the deck's 10 ns, and ngspice settled the
+closed latch in its other stable state. The keepers are now full-strength
+inverters behind gates that open only while their latch is closed, and no
+flip has been seen since at any corner.
+
+A chopper that leaked v1
+------------------------
+
+With the input chopper swapping just after EN1 falls and the output chopper
+after it, as planned, the extracted integ1 lost charge between its summing
+nodes at every swap, and an integration that followed a swap made its step
+with an error that followed v1. Looking at the waveforms at ff_hot showed why:
+OTA1's own switch-off moves its floating summing nodes apart by about 8% of
+v1 (51 mV at v1 = 0.67 V) within a nanosecond of EN1 falling, before any
+chopper moves, so the two gates that trade places hold different charge
+wherever in P1 they swap. Each try below was run as integ1_settle at the three
+corners (extracted integ1, schematic clockgen), and the figure is the worst
+chopped step against a(x - y):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chop phases
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input 0.3 to 0.8 ns after EN1 falls, output 8 to 14 ns later
+     - 0.78%
+     - 0.57%
+     - 1.36%
+   * - output latched as P1E falls, at the end of P1
+     - 0.34%
+     - 0.21%
+     - 1.19%
+   * - as above, input 9 to 16 ns after EN1 falls
+     -
+     - 0.38%
+     - 1.16%
+   * - both in the restore gap, from one phase (the output often first)
+     - 3.91%
+     - 4.26%
+     - 3.33%
+   * - both in the restore gap, input 0.4 to 0.5 ns first (kept)
+     - 0.51%
+     - 0.44%
+     - 0.53%
+   * - both in the restore gap, input 4.5 to 8 ns first
+     - 0.50%
+     - 0.53%
+     - 0.52%
+
+In the restore gap OTA1 is on and holds both summing nodes at the virtual
+ground, so the gates swap with equal charge, provided the input chopper
+finishes first; when the output chopper led, the positive loop pulled the
+nodes apart before the input swap. What is left, about 0.5%, does not depend
+on how long the loop is positive, and is most likely the input chopper's own
+charge injection. It misses integ1_step_chop's 0.5% by 0.03 points at ff_hot,
+and the row stays on signoff/pending. Smaller input chopper gates are the next
+thing to try; they need integ1 drawn again.

@@ -292,7 +292,19 @@ loads, because their extraction gives them.
 | VCM | input | 0.9 V common mode |
 | REFP, REFN | input | 1.35 V and 0.45 V references |
 | CAL | input | high shorts the modulator input to VCM for zero-scale calibration |
+| CHOP | input | high chops the first op-amp (see Modes); static, set before a conversion |
 | Y | output | bitstream, 1 for y = +1; changes just after CLK rises, register it on CLK's falling edge |
+
+## Modes
+
+CHOP is a static input of sdm_top and of the decimator. Calibrate in the mode
+you convert in: a CHOP change restarts the decimator's filter, holds
+data_valid low for three words, marks the stored offset stale
+(offset_stale), and aborts a calibration in progress (cal_aborted).
+
+| Pin | Low (default) | High | Figures |
+|---|---|---|---|
+| CHOP | OTA1 unchopped; every row of the specification as signed off | choppers in integ1 swap OTA1's inputs and outputs every cycle, both in the restore gap after P1, so OTA1's offset and 1/f noise land at fs/2, a null of the sinc3 | top_chop at every corner (dc_quarter_chop); integ1_step_chop, just missed (signoff/pending); the model's figures with CHOP high in doc/datasheet.rst |
 
 ## Running it
 
