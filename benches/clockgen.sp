@@ -69,7 +69,7 @@ CWCHOB chob 0 20f
 * The divider's latches start at mid-rail, an operating point that
 * ngspice can leave them in, to show that the chop phases still toggle from
 * the first P1.
-.ic v(xdut.master)={vdd/2} v(xdut.slave)={vdd/2}
+.ic v(xdut.master)={vdd/2} v(xdut.master_b)={vdd/2} v(xdut.slave)={vdd/2} v(xdut.chop_state)={vdd/2}
 
 .tran 0.1n 15u 0 0.5n
 

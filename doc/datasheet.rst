@@ -266,9 +266,41 @@ Pins
    * - CAL
      - input
      - high shorts the input to VCM for the zero-scale calibration
+   * - CHOP
+     - input
+     - high chops the first op-amp; static, set before a conversion
    * - Y
      - output
      - bitstream, 1 for y = +1; changes just after CLK rises
+
+Modes
+-----
+
+With CHOP high, two choppers inside the first integrator swap its op-amp's
+inputs and outputs on every other cycle, so the op-amp's offset and 1/f noise
+land at fs/2, where the sinc3 has a null. Both swap inside the restore gap,
+40 to 70 ns after sampling ends, with the op-amp back on. With CHOP low the
+choppers stay straight from the next cycle on and every figure above holds.
+Calibrate in the mode you convert in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - What changes
+     - Figure
+     - Value
+     - Run
+   * - CHOP
+     - the first op-amp chopped
+     - whole circuit at +0.25 FS, triangular mean of 64 cycles after 16, distance from 0.25 (0.02 max, ours)
+     - see the CI table in README.md
+     - top_chop, transistors, every corner
+   * - CHOP
+     -
+     - settled full-scale steps from v1 at 0.34 V a side, each in both chop states (0.5% max, ours)
+     - 0.509% tt, 0.439% ss_cold, 0.525% ff_hot, unmet (signoff/pending)
+     - integ1_settle, extracted integ1
 
 Decimator
 ---------

@@ -142,16 +142,17 @@ and its own junctions. The CMFB only sees the common mode, which the swap
 leaves alone, and Cs2 tracks v1 in P2, after the swap, so neither sees the
 chopper.
 
-The chop divider in clockgen is a master-slave flip-flop clocked by P1 and
-P1E. Its master is open while both are high and its slave while both are
-low, and P1 is P1E delayed by 9 to 16 ns on both edges, so the two latches are
-never open together. Its next state is CHOP AND NOT state, so with CHOP low
+The chop divider in clockgen is a master-slave flip-flop clocked by P1E and
+by P1 delayed 40 to 70 ns through an RC. Its master is open while both are
+high and its slave while both are low, so the two latches are never open
+within 50 ns of each other, and the state moves as the slave opens, 40 to 70
+ns after P1 falls. Its next state is CHOP AND NOT state, so with CHOP low
 it clears and both choppers are straight after the next P1, and with CHOP
 high it toggles every cycle from the first, also when the operating point
 leaves it undecided (the clock bench starts it from mid-rail). Both chop
-phases move together 40 to 70 ns after P1 falls (37 ns at ff_hot, 59 ns at
-ss_cold on the clock bench), inside the restore gap, with the input chopper
-0.4 to 0.5 ns ahead of the output one.
+phases move together 36 to 57 ns after EN1 rises (ff_hot and ss_cold on the
+clock bench), inside the restore gap and 90 to 136 ns before P2E rises, with
+the input chopper 0.3 to 0.5 ns ahead of the output one.
 
 This is later than the plan, which swapped the input chopper right after EN1
 falls and the output chopper after it, while OTA1 is off. On the extracted

@@ -414,10 +414,14 @@ back, in the middle of a cycle and after the output chopper had moved the
 floating summing nodes apart. integ1_settle's chopped steps lost about 2.5%
 of v1 at each swap (schematic, tt). Two long-channel inverters in the
 feedback did not stop it on the extracted integ1, because the race runs
-through the master and slave gates alone. The divider is now clocked by P1
+through the master and slave gates alone. The divider was then clocked by P1
 and P1E, its master open while both are high and its slave while both are
-low, and P1 trails P1E by 9 to 16 ns on both edges, so the latches are never
-open together. The row integ1_chop_states checks the chop state of each
+low, with P1 trailing P1E by 9 to 16 ns on both edges. That held in
+integ1_settle, but top_chop, whose time steps reach 20 ns at reltol 1e-3,
+took both edges in one step twice in 80 cycles at ss_cold and toggled the
+divider in the middle of a cycle (66 moves of the chop phase where 64 were
+due). P1 now reaches the divider through a 40 to 70 ns RC, so the latches are
+never open within 50 ns of each other. The row integ1_chop_states checks the chop state of each
 chopped step, and the clock bench counts the chop phase's moves against EN1.
 
 A latch that ngspice settled in its other state

@@ -129,10 +129,10 @@ def test_missing_column_fails():
         read_table(CASES / "no_output_column.txt", ["time", "v(clk)", "v(y)"])
 
 
-def run_post(folder):
+def run_post(folder, arguments=()):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, "-m", "measure.top_dc"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "measure.top_dc", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
 
 
 def test_post_script_prints_figures(tmp_path):
@@ -147,5 +147,26 @@ def test_post_script_prints_figures(tmp_path):
 
 def test_post_script_fails_without_its_file(tmp_path):
     result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "mean_error" not in result.stdout
+
+
+def test_short_run_reads_its_own_table_and_window(tmp_path):
+    # 16 settling bits of +1, then 64 bits of mean +0.25: a post that kept the
+    # default window or table would fail or read the settling bits
+    pattern = [1, 1, 1, -1, 1, 1, -1, -1]
+    time, clock, level = waveform([1] * 16 + pattern * 8 + [-1] * 8)
+    write_table(tmp_path / "top_chop.txt", time, clock, level)
+    result = run_post(tmp_path, ["top_chop.txt", "16", "64"])
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["mean_error"]) < 2e-3
+    shifted = run_post(tmp_path, ["top_chop.txt", "8", "64"])
+    figures = dict(line.split(" = ") for line in shifted.stdout.splitlines())
+    assert float(figures["mean_error"]) > 0.02
+
+
+def test_short_run_with_a_partial_window_argument_fails(tmp_path):
+    result = run_post(tmp_path, ["top_chop.txt", "16"])
     assert result.returncode != 0
     assert "mean_error" not in result.stdout
