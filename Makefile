@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mus2sdm.toml
 CORNER ?= tt
 
-.PHONY: top test layout bench model decim flow signoff crossings plots datasheet lock clean
+.PHONY: top test layout bench model drift_default decim flow signoff crossings plots datasheet lock clean
 
 # whole modulator at the typical corner: bitstream mean and VDDA current
 top: layout
@@ -51,6 +51,12 @@ model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	signoff sim $(CONFIG) model_offset --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) model_match --corner $(CORNER)
+	signoff sim $(CONFIG) model_match_chop --corner tt
+
+# the calibrated drift with CHOP low, which no row judges (model_drift judges
+# it with CHOP high), at nominal mismatch
+drift_default: layout
+	signoff sim $(CONFIG) model_drift_default --corner $(CORNER)
 
 # decimator testbench and reset test in Icarus
 decim:

@@ -1,5 +1,7 @@
 """The model's first integrator against the transistors' V1, integration by integration."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from measure.bitstream import MeasurementError, crossings, read_table
@@ -12,10 +14,17 @@ END_LEAD = 2e-9
 Y_LEAD = 1e-6
 
 COLUMNS = ["time", "v(y)", "v(x1.p2e)", "v(x1.v1p)", "v(x1.v1n)"]
+CHOP_COLUMN = "v(x1.chi)"
 
 
-def integrations(table, vdd):
-    """V1 (differential) at the end of each integration and the Y that drove its DAC."""
+@dataclass
+class Run:
+    v1: np.ndarray
+    y: np.ndarray
+    crossed: np.ndarray = None
+
+
+def integration_ends(table, vdd):
     time = table["time"]
     ends = crossings(time, table["v(x1.p2e)"], vdd / 2, "fall")
     # the first P2E fall ends the half period before the comparator's first decision
@@ -23,15 +32,43 @@ def integrations(table, vdd):
     if len(ends) < SETTLING_CYCLES + COMPARED_CYCLES + 1:
         raise MeasurementError(f"{len(ends)} integrations in the run, "
                                f"{SETTLING_CYCLES + COMPARED_CYCLES + 1} needed")
-    v1 = np.interp(ends - END_LEAD, time, table["v(x1.v1p)"] - table["v(x1.v1n)"])
-    y = np.interp(ends - Y_LEAD, time, table["v(y)"])
-    if np.any(np.abs(y - vdd / 2) < 0.4 * vdd):
-        raise MeasurementError("Y is between levels inside an integration")
-    return v1, y > vdd / 2
+    return ends
 
 
-def read_run(path, vdd):
-    return integrations(read_table(path, COLUMNS), vdd)
+def levels(table, column, ends, vdd):
+    """A logic signal in the middle of each integration, high or low."""
+    values = np.interp(ends - Y_LEAD, table["time"], table[column])
+    if np.any(np.abs(values - vdd / 2) < 0.4 * vdd):
+        raise MeasurementError(f"{column} is between levels inside an integration")
+    return values > vdd / 2
+
+
+def integrations(table, vdd):
+    """V1 (differential) at the end of each integration and the Y that drove its DAC."""
+    ends = integration_ends(table, vdd)
+    v1 = np.interp(ends - END_LEAD, table["time"], table["v(x1.v1p)"] - table["v(x1.v1n)"])
+    return v1, levels(table, "v(y)", ends, vdd)
+
+
+def chop_states(table, vdd):
+    """Whether the input chopper is crossed (CHI high) in each integration;
+    with CHOP high it must change every integration."""
+    crossed = levels(table, CHOP_COLUMN, integration_ends(table, vdd), vdd)
+    if np.any(crossed[1:] == crossed[:-1]):
+        first = int(np.nonzero(crossed[1:] == crossed[:-1])[0][0]) + 1
+        raise MeasurementError(f"the chopper holds its state from integration {first} to {first + 1}")
+    return crossed
+
+
+def read_run(path, vdd, chopped=False):
+    table = read_table(path, COLUMNS + ([CHOP_COLUMN] if chopped else []))
+    v1, y = integrations(table, vdd)
+    return Run(v1, y, chop_states(table, vdd) if chopped else None)
+
+
+def first_compared(crossed):
+    """The chop state of the first compared integration."""
+    return bool(crossed[SETTLING_CYCLES + 1])
 
 
 def compared(v1, y):

@@ -1,5 +1,6 @@
 """Command benches of the model: block simulations at the corner, the model in
-Icarus, and the measurements. python3 -m model.bench sndr|offset|drift|match"""
+Icarus, and the measurements.
+python3 -m model.bench sndr|offset|drift|drift_default|match|match_chop"""
 
 import os
 import subprocess
@@ -18,20 +19,26 @@ RECORD = 65536
 WARMUP = 4096
 SIGNAL_BIN = 25
 
-# Each bench runs the block decks that its model parameters need, and no
-# more: the CAL-high run (integ1_offsets_cal in place of integ1_offsets) only
-# where the model calibrates.
-SNDR_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_steps", "integ2_settle", "integ1_offsets",
-              "comparator_offset"]
-OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "comparator_offset"]
-DRIFT_TEMPERATURES = [27, -20, 85]
-MATCH_DECKS = ["mim_unit", "ota1_loop", "integ1_steps", "integ1_settled_offset", "top_match"]
+# with CHOP high, the sweep's points from two below its peak to one above
+CHOP_POINTS_BELOW = 2
+CHOP_POINTS_ABOVE = 1
 
-# OTA2 and the comparator reach the input offset through the first
-# integrator's gain alone, so model_drift takes their figures at 27 C; the
-# calibration runs at 27 C, so the CAL-high run is made there alone
-DRIFT_DECKS = ["mim_unit", "ota1_loop", "integ1_offsets"]
-DRIFT_AT_REFERENCE = ["ota2_loop", "comparator_offset"]
+# Each bench runs the block decks that its model parameters need, and no
+# more: the CAL-high run (integ1_offsets_cal) only where the model
+# calibrates, and the CHOP-high runs only where the model chops.
+SNDR_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_steps", "integ1_steps_chop", "integ2_settle",
+              "integ1_offsets_chop", "comparator_offset"]
+OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "comparator_offset"]
+MATCH_DECKS = ["mim_unit", "ota1_loop", "integ1_steps", "integ1_offsets", "top_match"]
+MATCH_CHOP_DECKS = ["mim_unit", "ota1_loop", "integ1_steps_chop", "integ1_chopped_offset", "top_match_chop"]
+
+# The calibration runs at 27 C, so the CAL-high run is made there alone; cold
+# and hot, every other block deck runs again.
+DRIFT_TEMPERATURES = [27, -20, 85]
+DRIFT_DECKS = {
+    True: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_chopped_offset", "comparator_offset"],
+    False: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_chop", "comparator_offset"],
+}
 
 # the DC input of top_match, +0.4 FS
 MATCH_INPUT_V = 0.36
@@ -61,6 +68,41 @@ def run_model(executable, plusargs, folder):
     return text.splitlines()
 
 
+def mode_plusargs(chopped):
+    return ["chop"] if chopped else []
+
+
+def sweep(corner, executable, path, amplitudes, chopped):
+    """SNDR and integrator peaks at each amplitude; the peak's record."""
+    suffix = "_chop" if chopped else ""
+    pairs = []
+    records = []
+    peaks = []
+    for amplitude in amplitudes:
+        bits = os.path.join(corner.folder, f"bits{suffix}_{amplitude:+.1f}dBFS.txt")
+        lines = run_model(executable, [f"params={path}", f"amplitude_dbfs={amplitude}",
+                                       f"record={RECORD}", f"warmup={WARMUP}",
+                                       f"signal_bin={SIGNAL_BIN}", f"out={bits}"] + mode_plusargs(chopped),
+                          corner.folder)
+        peaks.append(integrator_peaks(lines))
+        record = sndr_measure.read_bitstream(bits)
+        records.append(record)
+        pairs.append((amplitude, sndr_measure.sndr_db(record.samples, record.fs_hz, record.signal_hz)))
+
+    index = sndr_measure.peak_index(pairs)
+    sndr_measure.write_spectrum(os.path.join(corner.folder, f"spectrum_peak{suffix}.csv"), records[index])
+    with open(os.path.join(corner.folder, f"sndr_sweep{suffix}.csv"), "w") as handle:
+        handle.write(f"# SNDR against input amplitude, model{', CHOP high' if chopped else ''}, "
+                     f"written by model.bench\n")
+        handle.write("amplitude_dbfs,sndr_db,v1_peak_v,v2_peak_v\n")
+        for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
+            handle.write(f"{amplitude:g},{sndr:.3f},{v1:.5f},{v2:.5f}\n")
+    for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
+        print(f"{'CHOP high, ' if chopped else ''}amplitude {amplitude:+.1f} dBFS: "
+              f"SNDR {sndr:.2f} dB, v1 {v1:.3f} V, v2 {v2:.3f} V")
+    return pairs, peaks, index
+
+
 def sndr_bench(corner):
     figures = blocks.simulate(corner, SNDR_DECKS, corner.name)
     params = blocks.parameters(figures, corner)
@@ -68,28 +110,9 @@ def sndr_bench(corner):
                                    "from the block runs of this folder")
     executable = compile_model(corner.folder, "sndr_tb", ["model/sdm_model.sv", "model/sndr_tb.sv"])
 
-    pairs = []
-    records = []
-    peaks = []
-    for amplitude in AMPLITUDES_DBFS:
-        bits = os.path.join(corner.folder, f"bits_{amplitude:+.1f}dBFS.txt")
-        lines = run_model(executable, [f"params={path}", f"amplitude_dbfs={amplitude}",
-                                       f"record={RECORD}", f"warmup={WARMUP}",
-                                       f"signal_bin={SIGNAL_BIN}", f"out={bits}"], corner.folder)
-        peaks.append(integrator_peaks(lines))
-        record = sndr_measure.read_bitstream(bits)
-        records.append(record)
-        pairs.append((amplitude, sndr_measure.sndr_db(record.samples, record.fs_hz, record.signal_hz)))
-
-    index = sndr_measure.peak_index(pairs)
-    sndr_measure.write_spectrum(os.path.join(corner.folder, "spectrum_peak.csv"), records[index])
-    with open(os.path.join(corner.folder, "sndr_sweep.csv"), "w") as handle:
-        handle.write("# SNDR against input amplitude, model, written by model.bench\n")
-        handle.write("amplitude_dbfs,sndr_db,v1_peak_v,v2_peak_v\n")
-        for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
-            handle.write(f"{amplitude:g},{sndr:.3f},{v1:.5f},{v2:.5f}\n")
-    for (amplitude, sndr), (v1, v2) in zip(pairs, peaks):
-        print(f"amplitude {amplitude:+.1f} dBFS: SNDR {sndr:.2f} dB, v1 {v1:.3f} V, v2 {v2:.3f} V")
+    pairs, peaks, index = sweep(corner, executable, path, AMPLITUDES_DBFS, chopped=False)
+    around = AMPLITUDES_DBFS[max(0, index - CHOP_POINTS_BELOW):index + CHOP_POINTS_ABOVE + 1]
+    chop_pairs, _, chop_index = sweep(corner, executable, path, around, chopped=True)
 
     # per side about VCM, against each op-amp's output range
     amplitude, sndr = pairs[index]
@@ -102,14 +125,17 @@ def sndr_bench(corner):
     print(f"v2_range_v = {params['integ2_gain_swing_' + str(params['integ2_gain_points'] - 1)]:.4f}")
     print(f"ota1_noise_1f_uv = {figures['ota1_loop']['noise_1f_uv']:.3f}")
     print(f"ota1_noise_thermal_uv = {figures['ota1_loop']['noise_thermal_uv']:.3f}")
+    amplitude, sndr = chop_pairs[chop_index]
+    print(f"sndr_peak_chop_db = {sndr:.2f}")
+    print(f"peak_amplitude_chop_dbfs = {amplitude:.1f}")
 
 
-def calibrate(corner, params_path, words_file):
+def calibrate(corner, params_path, words_file, chopped):
     """The calibration cycle on the model, then the offsets before and after."""
     executable = compile_model(corner.folder, "offset_tb",
                                ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
     words = os.path.join(corner.folder, words_file)
-    run_model(executable, [f"params={params_path}", f"words={words}"], corner.folder)
+    run_model(executable, [f"params={params_path}", f"words={words}"] + mode_plusargs(chopped), corner.folder)
     return offset_measure.offsets(offset_measure.read_words(words))
 
 
@@ -118,26 +144,26 @@ def offset_bench(corner):
     params = blocks.parameters(figures, corner, step="dac")
     path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
                                    "from the block runs of this folder")
-    result = calibrate(corner, path, "words.txt")
+    deck = figures["integ1_offsets_cal"]
+    for chopped, suffix in ((False, ""), (True, "_chop")):
+        result = calibrate(corner, path, f"words{suffix}.txt", chopped)
+        print(f"offset_raw{suffix}_uv = {abs(result.raw_signed_uv):.3f}")
+        print(f"offset_raw{suffix}_signed_uv = {result.raw_signed_uv:.3f}")
+        print(f"offset_cal{suffix}_uv = {abs(result.cal_signed_uv):.3f}")
+        print(f"offset_cal{suffix}_signed_uv = {result.cal_signed_uv:.3f}")
+        print(f"cal_error{suffix} = {result.cal_error}")
+        raw_offset_mv = deck["chopped_offset_mv" if chopped else "raw_offset_mv"]
+        print(f"integ1_raw_offset{suffix}_mv = {abs(raw_offset_mv):.4f}")
+        print(f"integ1_raw_offset{suffix}_signed_mv = {raw_offset_mv:.4f}")
+    print(f"cal_input_uv = {1e3 * deck['cal_input_mv']:.3f}")
 
-    print(f"offset_raw_uv = {abs(result.raw_signed_uv):.3f}")
-    print(f"offset_raw_signed_uv = {result.raw_signed_uv:.3f}")
-    print(f"offset_cal_uv = {abs(result.cal_signed_uv):.3f}")
-    print(f"offset_cal_signed_uv = {result.cal_signed_uv:.3f}")
-    print(f"cal_error = {result.cal_error}")
-    raw_offset_mv = figures['integ1_offsets_cal']['raw_offset_mv']
-    print(f"integ1_raw_offset_mv = {abs(raw_offset_mv):.4f}")
-    print(f"integ1_raw_offset_signed_mv = {raw_offset_mv:.4f}")
-    print(f"cal_input_uv = {1e3 * blocks.cal_input_mv(figures):.3f}")
 
-
-def drift_bench(corner):
+def drift(corner, chopped):
+    """Calibrated at the reference temperature, then run cold and hot with
+    the stored offset, every block deck at its own temperature."""
     reference, *others = DRIFT_TEMPERATURES
     runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, [reference])
-    runs.update(blocks.simulate(corner, DRIFT_DECKS, corner.name, others))
-    for temperature in others:
-        for deck in DRIFT_AT_REFERENCE:
-            runs[temperature][deck] = runs[reference][deck]
+    runs.update(blocks.simulate(corner, DRIFT_DECKS[chopped], corner.name, others))
     paths = {}
     for temperature, figures in runs.items():
         params = blocks.parameters(figures, corner, temperature=temperature, step="dac")
@@ -147,11 +173,10 @@ def drift_bench(corner):
     executable = compile_model(corner.folder, "offset_tb",
                                ["model/sdm_model.sv", "rtl/decim.sv", "model/offset_tb.sv"])
 
-    # calibrated at the reference, then run cold and hot with the stored offset
     names = {others[0]: "cold", others[1]: "hot"}
     logs = {temperature: os.path.join(corner.folder, f"words_{temperature:g}C.txt")
             for temperature in DRIFT_TEMPERATURES}
-    plusargs = [f"params={paths[reference]}", f"words={logs[reference]}"]
+    plusargs = [f"params={paths[reference]}", f"words={logs[reference]}"] + mode_plusargs(chopped)
     for temperature, name in names.items():
         plusargs += [f"params_{name}={paths[temperature]}", f"words_{name}={logs[temperature]}"]
     run_model(executable, plusargs, corner.folder)
@@ -159,6 +184,7 @@ def drift_bench(corner):
     calibrated = offset_measure.offsets(offset_measure.read_words(logs[reference]))
     later = [(temperature, offset_measure.calibrated_mean_uv(offset_measure.read_words(logs[temperature])))
              for temperature in names]
+    print(f"CHOP {'high' if chopped else 'low'}")
     for temperature, offset_uv in [(reference, calibrated.cal_signed_uv)] + later:
         print(f"calibrated offset at {temperature:g} C: {offset_uv:.3f} uV")
     print(f"drift_uv_per_c = "
@@ -166,32 +192,54 @@ def drift_bench(corner):
     print(f"cal_error = {calibrated.cal_error}")
 
 
-def match_bench(corner):
-    figures = blocks.simulate(corner, MATCH_DECKS, corner.name)
+def drift_bench(corner):
+    drift(corner, chopped=True)
+
+
+def drift_default_bench(corner):
+    drift(corner, chopped=False)
+
+
+def match(corner, chopped):
+    decks = MATCH_CHOP_DECKS if chopped else MATCH_DECKS
+    run_file = "top_match_chop.txt" if chopped else "top_match.txt"
+    figures = blocks.simulate(corner, decks, corner.name)
     params = blocks.parameters(figures, corner)
     path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
                                    "from the block runs of this folder")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    v1, y = match_measure.read_run(os.path.join(corner.folder, "top_match.txt"), vdd)
-    start, selects, transistor = match_measure.compared(v1, y)
+    run = match_measure.read_run(os.path.join(corner.folder, run_file), vdd, chopped)
+    start, selects, transistor = match_measure.compared(run.v1, run.y)
 
     stream = os.path.join(corner.folder, "match_stream.txt")
     with open(stream, "w") as handle:
         handle.write("".join(f"{int(select)}\n" for select in selects))
     executable = compile_model(corner.folder, "match_tb", ["model/sdm_model.sv", "model/match_tb.sv"])
     modelled = os.path.join(corner.folder, "match_model.txt")
-    run_model(executable, [f"params={path}", f"stream={stream}", f"out={modelled}",
-                           f"vin={MATCH_INPUT_V}", f"start={start}", "noiseless"], corner.folder)
+    plusargs = [f"params={path}", f"stream={stream}", f"out={modelled}", f"vin={MATCH_INPUT_V}",
+                f"start={start}", "noiseless"]
+    if chopped:
+        plusargs += ["chop", f"crossed_first={int(match_measure.first_compared(run.crossed))}"]
+    run_model(executable, plusargs, corner.folder)
     with open(modelled) as handle:
         model_v1 = [float(line) for line in handle]
 
     with open(os.path.join(corner.folder, "match.csv"), "w") as handle:
-        handle.write("# V1 at the end of each integration, written by model.bench\n")
+        handle.write(f"# V1 at the end of each integration{', CHOP high' if chopped else ''}, "
+                     f"written by model.bench\n")
         handle.write("integration,y,transistor_v,model_v\n")
         for number, (select, measured, modelled_v1) in enumerate(zip(selects, transistor, model_v1)):
             handle.write(f"{number + 1},{int(select)},{measured:.7f},{modelled_v1:.7f}\n")
     print(f"error_mv = {match_measure.error_mv(model_v1, transistor):.4f}")
     print(f"final_error_mv = {1e3 * abs(model_v1[-1] - transistor[-1]):.4f}")
+
+
+def match_bench(corner):
+    match(corner, chopped=False)
+
+
+def match_chop_bench(corner):
+    match(corner, chopped=True)
 
 
 def integrator_peaks(lines):
@@ -205,14 +253,23 @@ def integrator_peaks(lines):
     return peaks["v1_peak"], peaks["v2_peak"]
 
 
+BENCHES = {
+    "sndr": sndr_bench,
+    "offset": offset_bench,
+    "drift": drift_bench,
+    "drift_default": drift_default_bench,
+    "match": match_bench,
+    "match_chop": match_chop_bench,
+}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"sndr": sndr_bench, "offset": offset_bench, "drift": drift_bench, "match": match_bench}
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: python3 -m model.bench {'|'.join(benches)}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m model.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        benches[argv[0]](blocks.Corner())
+        BENCHES[argv[0]](blocks.Corner())
     except (SimulationError, BenchError, MeasurementError, OSError) as error:
         print(f"model.bench {argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 
 from measure import gain_curve
@@ -22,25 +23,36 @@ DECKS = {
     "ota2_loop": "model/decks/ota2_loop.sp",
     "integ1_steps": "model/decks/integ1_steps.sp",
     "integ2_settle": "benches/integ2_settle.sp",
+    "integ1_steps_chop": "model/decks/integ1_steps_chop.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
+    "integ1_offsets_chop": "model/decks/integ1_offsets_chop.sp",
     "integ1_offsets_cal": "model/decks/integ1_offsets_cal.sp",
+    "integ1_chopped_offset": "model/decks/integ1_chopped_offset.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
-    "integ1_settled_offset": "model/decks/integ1_settled_offset.sp",
     "top_match": "model/decks/top_match.sp",
+    "top_match_chop": "model/decks/top_match_chop.sp",
 }
+
+# the decks that give the first integrator's offsets, one of which a bench runs
+OFFSET_RUNS = ["integ1_offsets", "integ1_offsets_chop", "integ1_offsets_cal", "integ1_chopped_offset"]
+
+CHOP_LOW = ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv"]
+CHOP_HIGH = ["chopped_offset_mv", "dac_step_straight", "dac_step_crossed", "integ2_c_step", "integ2_b_step"]
 
 FIGURES = {
     "mim_unit": ["unit_ff"],
-    "ota1_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
-    "ota2_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz"],
+    "ota1_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz", "input_ff"],
+    "ota2_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz", "input_ff"],
     "integ1_steps": ["step_up_error_pct", "step_down_error_pct"],
+    "integ1_steps_chop": ["step_straight_error_pct", "step_crossed_error_pct"],
     "integ2_settle": ["c_step", "b_step"],
-    "integ1_offsets": ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv"],
-    "integ1_offsets_cal": ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv",
-                           "cal_input_mv"],
+    "integ1_offsets": CHOP_LOW,
+    "integ1_offsets_chop": CHOP_LOW + CHOP_HIGH,
+    "integ1_offsets_cal": CHOP_LOW + CHOP_HIGH + ["cal_input_mv"],
+    "integ1_chopped_offset": CHOP_HIGH + ["ota1_offset_mv", "ota2_offset_mv"],
     "comparator_offset": ["offset_mv"],
-    "integ1_settled_offset": ["settled_offset_mv", "ota1_offset_mv"],
     "top_match": ["match_samples"],
+    "top_match_chop": ["match_samples"],
 }
 
 # gain against output swing, from each op-amp bench's unity-feedback sweep
@@ -151,9 +163,12 @@ def simulate(corner, names, tag, temperatures=None):
         for name in names:
             deck = prepare(DECKS[name], corner.folder, header, corner.netlist, suffix)
             log = os.path.splitext(deck)[0] + ".log"
+            before = children_cpu()
             with open(log, "w") as output:
                 result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder, stdout=output,
                                         stderr=subprocess.STDOUT)
+            with open(os.path.join(corner.folder, "deck_cpu.csv"), "a") as handle:
+                handle.write(f"{name},{suffix},{children_cpu() - before:.1f}\n")
             if result.returncode != 0:
                 raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
             with open(log) as handle:
@@ -162,6 +177,11 @@ def simulate(corner, names, tag, temperatures=None):
                 figures[name]["gain_table"] = gain_table(corner.folder, *GAIN_CURVES[name])
         results[temperature] = check_figures(figures, names, suffix)
     return results[None] if temperatures is None else results
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_figures(lines, log):
@@ -244,18 +264,65 @@ def capacitor_units(netlist, cell, plates):
     return sum(counts) / len(counts)
 
 
-def summing_node_parasitic(netlist):
-    """Extracted capacitance on integ1's summing node and Cs1 top plate, per side."""
-    totals = {"sump": 0.0, "sumn": 0.0, "topp": 0.0, "topn": 0.0}
-    capacitors = [fields for fields in subcircuit(netlist, "integ1")
-                  if fields[0][0] in "Cc" and len(fields) >= 4]
-    if not capacitors:
-        raise SimulationError(f"{netlist} holds no extracted capacitance for integ1")
-    for fields in capacitors:
-        for node in fields[1:3]:
-            if node.lower() in totals:
-                totals[node.lower()] += float(fields[3])
-    return 0.5 * sum(totals.values())
+class Side:
+    """Nets of one side of an integrator: the summing node, the output, and
+    the top and bottom plates of each sampling capacitor."""
+
+    def __init__(self, summing, output, plates):
+        self.summing = summing.lower()
+        self.output = output.lower()
+        self.plates = [(top.lower(), bottom.lower()) for top, bottom in plates]
+
+
+def extracted_capacitors(netlist, cell):
+    return [(fields[1].lower(), fields[2].lower(), float(fields[3]))
+            for fields in subcircuit(netlist, cell) if fields[0][0] in "Cc" and len(fields) >= 4]
+
+
+def summing_node(netlist, cell, sides, phases):
+    """Extracted capacitance at an integrator's summing node, per side:
+    (parasitic, fringe of the integrating capacitor, [fringe of each
+    sampling capacitor]).
+
+    sides holds the P and N Side; phases lists, for each integrating phase,
+    the nets joined to the P and to the N summing node. A capacitor between
+    the two plates of one capacitor is part of it. One to the other side's far
+    plate takes as much from that capacitor and, like one to the other
+    summing node, counts twice at the node, because the far end moves
+    opposite. One within the joined nets is not seen, and every other one is
+    parasitic. A schematic holds none."""
+    capacitors = extracted_capacitors(netlist, cell)
+
+    def between(first, second):
+        return sum(value for a, b, value in capacitors if {a, b} == {first, second})
+
+    integrating = []
+    sampling = []
+    for side, other in (sides, sides[::-1]):
+        integrating.append(between(side.summing, side.output) - between(side.summing, other.output))
+        sampling.append([between(top, bottom) - between(top, far_bottom)
+                         for (top, bottom), (_, far_bottom) in zip(side.plates, other.plates)])
+
+    parasitic = []
+    for joined in phases:
+        for (side, other), own, opposite in (((sides[0], sides[1]), joined[0], joined[1]),
+                                             ((sides[1], sides[0]), joined[1], joined[0])):
+            own = {net.lower() for net in own}
+            opposite = {net.lower() for net in opposite}
+            plates = {(side.summing, side.output)} | set(side.plates)
+            crossing = {(side.summing, other.output)} | \
+                {(top, far_bottom) for (top, _), (_, far_bottom) in zip(side.plates, other.plates)}
+            total = 0.0
+            for a, b, value in capacitors:
+                if (a in own) == (b in own):
+                    continue
+                near, far = (a, b) if a in own else (b, a)
+                if (near, far) in plates:
+                    continue
+                total += 2 * value if far in opposite or (near, far) in crossing else value
+            parasitic.append(total)
+    return (sum(parasitic) / len(parasitic), sum(integrating) / 2,
+            [sum(values) / 2 for values in zip(*sampling)])
 
 
 def flicker_coefficient(noise_1f_uv, noise_thermal_uv, ugf_mhz):
@@ -267,104 +334,139 @@ def flicker_coefficient(noise_1f_uv, noise_thermal_uv, ugf_mhz):
     return flicker_power / math.log(BAND_HZ[1] / BAND_HZ[0])
 
 
+# each side of the integrators, and the nets joined to each summing node while
+# it integrates: integ1's chopper joins the op-amp's inputs to one side or the
+# other, and integ2 integrates through Cs2 in P1 and through Cs3 in P2
+INTEG1_SIDES = (Side("sump", "V1P", [("topp", "botp")]), Side("sumn", "V1N", [("topn", "botn")]))
+INTEG1_PHASES = [(["sump", "topp", "otainn"], ["sumn", "topn", "otainp"]),
+                 (["sump", "topp", "otainp"], ["sumn", "topn", "otainn"])]
+INTEG2_SIDES = (Side("sump", "V2P", [("top2p", "bot2p"), ("top3p", "bot3p")]),
+                Side("sumn", "V2N", [("top2n", "bot2n"), ("top3n", "bot3n")]))
+INTEG2_PHASES = [(["sump", "top2p"], ["sumn", "top2n"]), (["sump", "top3p"], ["sumn", "top3n"])]
+
+
 def parameters(figures, corner, temperature=None, step="settle"):
-    """Model parameters from the block figures, in volts and farads."""
+    """Model parameters from the block figures, in volts and farads. The
+    first integrator's offsets and steps are given for each mode whose runs
+    the bench made: CHOP low (settled step, switch offset, calibration input)
+    and CHOP high (a step for each chop state, the offset left by chopping,
+    and its calibration input)."""
     temperature = corner.temperature if temperature is None else temperature
     unit = figures["mim_unit"]["unit_ff"] * 1e-15
     ota1 = figures["ota1_loop"]
+    offsets = offsets_run(figures)
 
-    # capacitors of one side
-    cs1 = unit * capacitor_units(corner.netlist, "integ1", [("topp", "botp"), ("topn", "botn")])
-    ci1 = unit * capacitor_units(corner.netlist, "integ1", [("sump", "V1P"), ("sumn", "V1N")])
-    c_parasitic = summing_node_parasitic(corner.netlist)
+    # capacitors of one side, with the fringe between their plates
+    c_parasitic, integrating_fringe, (sampling_fringe,) = summing_node(
+        corner.netlist, "integ1", INTEG1_SIDES, INTEG1_PHASES)
+    cs1 = unit * capacitor_units(corner.netlist, "integ1", [("topp", "botp"), ("topn", "botn")]) \
+        + sampling_fringe
+    ci1 = unit * capacitor_units(corner.netlist, "integ1", [("sump", "V1P"), ("sumn", "V1N")]) \
+        + integrating_fringe
+    c_input = ota1["input_ff"] * 1e-15
 
-    # settled step of the first integrator against what ratio and gain predict
+    # steps of the first integrator against what ratio and gain predict
     dc_gain1 = 10 ** (ota1["gain_db"] / 20)
-    feedback1 = ci1 / (ci1 + cs1 + c_parasitic)
+    feedback1 = ci1 / (ci1 + cs1 + c_parasitic + c_input)
     predicted = (cs1 / ci1) / 0.25 / (1.0 + 1.0 / (dc_gain1 * feedback1))
-    if step == "settle":
-        settle = figures["integ1_steps"]
-        measured = 1.0 + 0.005 * (settle["step_up_error_pct"] + settle["step_down_error_pct"])
-    else:
-        measured = offsets_run(figures)["dac_step_ratio"]
-
-    # the raw offset and OTA1's part of it, from the run after the common-mode
-    # loops have settled where a bench makes it (model_match), else from
-    # integrations 3 to 7
-    offsets = figures.get("integ1_settled_offset")
-    if offsets:
-        raw_offset_mv = offsets["settled_offset_mv"]
-    else:
-        offsets = offsets_run(figures)
-        raw_offset_mv = offsets["raw_offset_mv"]
     ota1_offset = offsets["ota1_offset_mv"] * 1e-3
 
     params = {
         "clock_hz": CLOCK_HZ,
         "reference": REFERENCE,
         "temperature": temperature,
-        "integ1_switch_offset": raw_offset_mv * 1e-3 - ota1_offset,
         "integ1_c_sample": cs1,
         "integ1_c_dac": cs1,
         "integ1_c_top": cs1,
         "integ1_c_integrate": ci1,
         "integ1_c_parasitic": c_parasitic,
+        "integ1_c_input": c_input,
         "integ1_dc_gain": dc_gain1,
-        "integ1_settled_step": measured / predicted,
         "integ1_offset": ota1_offset,
         "integ1_white_sigma": ota1["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
         "integ1_flicker_kf": flicker_coefficient(ota1["noise_1f_uv"], ota1["noise_thermal_uv"],
                                                  ota1["ugf_mhz"]),
     }
-    # the input with CAL high, for a bench that calibrates
-    if "integ1_offsets_cal" in figures:
-        params["cal_input"] = (offsets_run(figures)["raw_offset_mv"] + cal_input_mv(figures)) * 1e-3 \
-            - ota1_offset
+
+    # CHOP low: Cs1 both samples and takes OTA1's offset, so the input
+    # switches' offset is the raw offset less OTA1's
+    if "raw_offset_mv" in offsets:
+        if step == "settle":
+            steps = figures["integ1_steps"]
+            measured = 1.0 + 0.005 * (steps["step_up_error_pct"] + steps["step_down_error_pct"])
+        else:
+            measured = offsets["dac_step_ratio"]
+        params["integ1_settled_step"] = measured / predicted
+        params["integ1_switch_offset"] = offsets["raw_offset_mv"] * 1e-3 - ota1_offset
+        if "cal_input_mv" in offsets:
+            params["cal_input"] = (offsets["raw_offset_mv"] + offsets["cal_input_mv"]) * 1e-3 - ota1_offset
+
+    # CHOP high: OTA1's offset cancels over the two chop states, and what is
+    # left is the input's; the CAL-high input moves it as with CHOP low
+    if "chopped_offset_mv" in offsets:
+        if step == "settle":
+            steps = figures["integ1_steps_chop"]
+            straight = 1.0 + 0.01 * steps["step_straight_error_pct"]
+            crossed = 1.0 + 0.01 * steps["step_crossed_error_pct"]
+        else:
+            straight = offsets["dac_step_straight"]
+            crossed = offsets["dac_step_crossed"]
+        params["integ1_settled_step_straight"] = straight / predicted
+        params["integ1_settled_step_crossed"] = crossed / predicted
+        params["integ1_chopped_offset"] = offsets["chopped_offset_mv"] * 1e-3
+        if "cal_input_mv" in offsets:
+            params["cal_input_chopped"] = (offsets["chopped_offset_mv"] + offsets["cal_input_mv"]) * 1e-3
+
     params.update(table_parameters("integ1", ota1["gain_table"]))
     if "ota2_loop" in figures:
-        ota2 = figures["ota2_loop"]
-        cs2 = unit * capacitor_units(corner.netlist, "integ2", [("TOP2P", "BOT2P"), ("TOP2N", "BOT2N")])
-        cs3 = unit * capacitor_units(corner.netlist, "integ2", [("TOP3P", "BOT3P"), ("TOP3N", "BOT3N")])
-        ci2 = unit * capacitor_units(corner.netlist, "integ2", [("SUMP", "V2P"), ("SUMN", "V2N")])
-        c_parasitic2 = 20e-15
-        dc_gain2 = 10 ** (ota2["gain_db"] / 20)
+        params.update(integ2_parameters(figures, corner, unit, offsets))
+    return params
 
-        # settled steps against c and b over what ratio and gain predict; the
-        # offset benches run no integ2_settle, and take the prediction itself
-        settled2 = 1.0
-        if "integ2_settle" in figures:
-            feedback2 = ci2 / (ci2 + cs2 + cs3 + c_parasitic2)
-            gain_error = 1.0 + 1.0 / (dc_gain2 * feedback2)
-            steps = figures["integ2_settle"]
-            settled2 = 0.5 * (steps["c_step"] / (cs2 / ci2) + steps["b_step"] / (cs3 / ci2)) * gain_error
-        params.update({
-            "comparator_offset": figures["comparator_offset"]["offset_mv"] * 1e-3,
-            "integ2_c_sample": cs2,
-            "integ2_c_dac": cs3,
-            "integ2_c_top": cs2 + cs3,
-            "integ2_c_integrate": ci2,
-            # an estimate; integ2's extracted summing-node capacitance is not read yet
-            "integ2_c_parasitic": c_parasitic2,
-            "integ2_dc_gain": dc_gain2,
-            "integ2_settled_step": settled2,
-            "integ2_offset": offsets_run(figures)["ota2_offset_mv"] * 1e-3,
-            "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
-            "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
-                                                     ota2["ugf_mhz"]),
-        })
-        params.update(table_parameters("integ2", ota2["gain_table"]))
+
+def integ2_parameters(figures, corner, unit, offsets):
+    ota2 = figures["ota2_loop"]
+    c_parasitic2, integrating_fringe, (c_fringe, b_fringe) = summing_node(
+        corner.netlist, "integ2", INTEG2_SIDES, INTEG2_PHASES)
+    cs2 = unit * capacitor_units(corner.netlist, "integ2", [("TOP2P", "BOT2P"), ("TOP2N", "BOT2N")]) + c_fringe
+    cs3 = unit * capacitor_units(corner.netlist, "integ2", [("TOP3P", "BOT3P"), ("TOP3N", "BOT3N")]) + b_fringe
+    ci2 = unit * capacitor_units(corner.netlist, "integ2", [("SUMP", "V2P"), ("SUMN", "V2N")]) \
+        + integrating_fringe
+    c_input2 = ota2["input_ff"] * 1e-15
+    dc_gain2 = 10 ** (ota2["gain_db"] / 20)
+
+    # settled steps against c and b over what ratio and gain predict, from
+    # integ2_settle where the bench runs it, else from the offset deck's
+    # CHOP-high run
+    steps = figures.get("integ2_settle")
+    c_step, b_step = (steps["c_step"], steps["b_step"]) if steps else \
+        (offsets["integ2_c_step"], offsets["integ2_b_step"])
+    feedback2 = ci2 / (ci2 + cs2 + cs3 + c_parasitic2 + c_input2)
+    gain_error = 1.0 + 1.0 / (dc_gain2 * feedback2)
+    params = {
+        "comparator_offset": figures["comparator_offset"]["offset_mv"] * 1e-3,
+        "integ2_c_sample": cs2,
+        "integ2_c_dac": cs3,
+        "integ2_c_top": cs2 + cs3,
+        "integ2_c_integrate": ci2,
+        "integ2_c_parasitic": c_parasitic2,
+        "integ2_c_input": c_input2,
+        "integ2_dc_gain": dc_gain2,
+        "integ2_settled_step": 0.5 * (c_step / (cs2 / ci2) + b_step / (cs3 / ci2)) * gain_error,
+        "integ2_offset": offsets["ota2_offset_mv"] * 1e-3,
+        "integ2_white_sigma": ota2["noise_thermal_uv"] * 1e-6 * math.sqrt(OSR),
+        "integ2_flicker_kf": flicker_coefficient(ota2["noise_1f_uv"], ota2["noise_thermal_uv"],
+                                                 ota2["ugf_mhz"]),
+    }
+    params.update(table_parameters("integ2", ota2["gain_table"]))
     return params
 
 
 def offsets_run(figures):
-    """The run over integrations 3 to 7: with the CAL-high run where a bench
-    calibrates, or alone."""
-    return figures["integ1_offsets_cal"] if "integ1_offsets_cal" in figures else figures["integ1_offsets"]
-
-
-def cal_input_mv(figures):
-    """The input the first integrator sees with CAL high, less its raw offset."""
-    return figures["integ1_offsets_cal"]["cal_input_mv"]
+    """The figures of whichever offset deck the bench ran."""
+    found = [name for name in OFFSET_RUNS if name in figures]
+    if len(found) != 1:
+        raise SimulationError(f"expected one offset deck among the block runs, found {found or 'none'}")
+    return figures[found[0]]
 
 
 def write_parameters(params, path, corner, note):

@@ -8,6 +8,11 @@
 // named by +params=FILE, one "name value" pair a line, in volts and farads. A
 // testbench can load another file with load(), for a change of temperature.
 //
+// With +chop the first integrator runs as with the CHOP pin high: the
+// chopper swaps OTA1's inputs and outputs every cycle, so OTA1's offset and
+// noise reach the summing nodes with alternating sign. +chop_start=1 starts
+// it crossed (the circuit's divider may start in either state).
+//
 // ngspice has no periodic noise analysis and its devices are silent in
 // transient, so the op-amp noise here is an estimate from .noise: a seeded
 // white sequence at the folded in-band density, and a 1/f sequence shaped to
@@ -20,6 +25,10 @@ function automatic string parameter_file();
   if (!$value$plusargs("params=%s", path))
     $fatal(1, "sdm_model: no +params=FILE");
   return path;
+endfunction
+
+function automatic bit chop_mode();
+  return $test$plusargs("chop");
 endfunction
 
 function automatic real model_param(input string path, input string name);
@@ -51,6 +60,7 @@ endfunction
 // y the DAC select of the phase.
 module sdm_integrator #(
   parameter string NAME = "integ1",
+  parameter bit CHOPPER = 1'b0,
   parameter integer SEED_SAMPLING = 1,
   parameter integer SEED_WHITE = 2,
   parameter integer SEED_FLICKER = 3
@@ -68,16 +78,19 @@ module sdm_integrator #(
 
   // capacitors of one side, from the schematic and the extraction: the one
   // that samples x, the one that takes the DAC charge, all that switch onto the
-  // summing node (Cs1 is both for the first integrator), and the top-plate
-  // parasitic of the summing node
+  // summing node (Cs1 is both for the first integrator), the wiring at the
+  // summing node, and the op-amp's input, which the chopper moves with it
   real c_sample;
   real c_dac;
   real c_top;
   real c_integrate;
   real c_parasitic;
+  real c_input;
 
-  // op-amp and block figures at the corner
+  // op-amp and block figures at the corner; chopped, the step of each chop state
   real settled_step;
+  real settled_step_straight;
+  real settled_step_crossed;
   real offset;
   real white_sigma;
   real flicker_kf;
@@ -111,7 +124,19 @@ module sdm_integrator #(
   integer seed_flicker = SEED_FLICKER;
   bit noiseless;
 
+  // chopper: the sign with which the op-amp's own error reaches the summing
+  // nodes, now and in the previous integration
+  bit chopped;
+  bit crossed;
+  real sign;
+  real sign_before;
+  real error_before;
+  real summing_before;
+  real step_now;
+  real carried;
+
   real opamp_error;
+  real summing_error;
   real sampling_error;
   real flicker;
   real next;
@@ -137,7 +162,13 @@ module sdm_integrator #(
     c_top = model_param(path, {NAME, "_c_top"});
     c_integrate = model_param(path, {NAME, "_c_integrate"});
     c_parasitic = model_param(path, {NAME, "_c_parasitic"});
-    settled_step = model_param(path, {NAME, "_settled_step"});
+    c_input = model_param(path, {NAME, "_c_input"});
+    if (chopped) begin
+      settled_step_straight = model_param(path, {NAME, "_settled_step_straight"});
+      settled_step_crossed = model_param(path, {NAME, "_settled_step_crossed"});
+    end else begin
+      settled_step = model_param(path, {NAME, "_settled_step"});
+    end
     offset = model_param(path, {NAME, "_offset"});
     white_sigma = model_param(path, {NAME, "_white_sigma"});
     flicker_kf = model_param(path, {NAME, "_flicker_kf"});
@@ -152,7 +183,7 @@ module sdm_integrator #(
     reference = model_param(path, "reference");
     temperature = model_param(path, "temperature");
 
-    feedback = c_integrate / (c_integrate + c_top + c_parasitic);
+    feedback = c_integrate / (c_integrate + c_top + c_parasitic + c_input);
 
     // kT/C of both phases on both sides of every switched capacitor, as
     // charge, referred to the input through c_sample
@@ -167,12 +198,26 @@ module sdm_integrator #(
     end
   endtask
 
+  // The integrator at a given output, with the chopper in the given state
+  // for the next integration, and the op-amp at its offset before it.
+  task automatic start_at(input real level, input bit crossed_next);
+    v = level;
+    crossed = chopped && crossed_next;
+    sign_before = chopped && !crossed ? -1.0 : 1.0;
+    error_before = offset;
+    summing_before = sign_before * offset;
+  endtask
+
   initial begin
+    integer start_crossed;
     noiseless = $test$plusargs("noiseless");
+    chopped = CHOPPER && chop_mode();
     load(parameter_file());
     for (k = 0; k < SECTIONS; k++)
       flicker_state[k] = $sqrt(flicker_kf * $ln(10.0) / 2.0) * $dist_normal(seed_flicker, 0, SCALE) / 1.0e6;
-    v = 0.0;
+    if (!$value$plusargs("chop_start=%d", start_crossed))
+      start_crossed = 0;
+    start_at(0.0, start_crossed != 0);
   end
 
   always @(posedge clk) begin
@@ -235,10 +280,12 @@ module sdm_model (
   string params_path;
   bit cal_input_read;
 
+  // Chopped, the input carries the offset that chopping leaves in place of
+  // the input switches' own.
   task automatic load_own(input string path);
     params_path = path;
     cal_input_read = 1'b0;
-    input_switch_offset = model_param(path, "integ1_switch_offset");
+    input_switch_offset = model_param(path, chop_mode() ? "integ1_chopped_offset" : "integ1_switch_offset");
     comparator_offset = model_param(path, "comparator_offset");
   endtask
 
@@ -259,7 +306,7 @@ module sdm_model (
   always @(negedge clk)
     if (cal) begin
       if (!cal_input_read) begin
-        cal_input = model_param(params_path, "cal_input");
+        cal_input = model_param(params_path, chop_mode() ? "cal_input_chopped" : "cal_input");
         cal_input_read = 1'b1;
       end
       sampled = cal_input;
@@ -269,6 +316,7 @@ module sdm_model (
 
   sdm_integrator #(
     .NAME("integ1"),
+    .CHOPPER(1'b1),
     .SEED_SAMPLING(11),
     .SEED_WHITE(12),
     .SEED_FLICKER(13)

@@ -53,3 +53,41 @@ def test_wrong_length_or_not_finite_fails():
     values[3] = np.nan
     with pytest.raises(MeasurementError):
         match.error_mv(values, np.zeros(match.COMPARED_CYCLES))
+
+
+def chopped_table(cycles, first_crossed):
+    table = run_table(cycles, [0.001] * (cycles + 1))
+    phase_count = np.floor((table["time"] + 0.5 * PERIOD) / PERIOD).astype(int)
+    crossed = (phase_count % 2 == 1) != first_crossed
+    table["v(x1.chi)"] = np.where(crossed, VDD, 0.0)
+    return table
+
+
+def test_chop_state_alternates_and_gives_the_first_compared():
+    cycles = match.SETTLING_CYCLES + match.COMPARED_CYCLES + 3
+    for first_crossed in (False, True):
+        crossed = match.chop_states(chopped_table(cycles, first_crossed), VDD)
+        assert np.all(crossed[1:] != crossed[:-1])
+        assert match.first_compared(crossed) != match.first_compared(~crossed)
+    assert match.first_compared(match.chop_states(chopped_table(cycles, False), VDD)) != \
+        match.first_compared(match.chop_states(chopped_table(cycles, True), VDD))
+
+
+def test_a_chopper_that_holds_its_state_fails():
+    cycles = match.SETTLING_CYCLES + match.COMPARED_CYCLES + 3
+    table = chopped_table(cycles, False)
+    table["v(x1.chi)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasurementError):
+        match.chop_states(table, VDD)
+
+
+def test_a_chopped_run_without_its_chop_column_fails(tmp_path):
+    cycles = match.SETTLING_CYCLES + match.COMPARED_CYCLES + 3
+    table = run_table(cycles, [0.001] * (cycles + 1))
+    path = tmp_path / "top_match_chop.txt"
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    assert match.read_run(str(path), VDD).crossed is None
+    with pytest.raises(MeasurementError):
+        match.read_run(str(path), VDD, chopped=True)

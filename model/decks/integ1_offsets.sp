@@ -6,6 +6,7 @@
 
 .control
 set num_threads=1
+.include $ROOT/model/decks/integ1_start.ctl
 .include $ROOT/model/decks/integ1_cal_low.ctl
 
 echo "raw_offset_mv = $raw_offset_mv"

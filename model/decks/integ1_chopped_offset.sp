@@ -1,0 +1,22 @@
+* integ1_chopped_offset: first integrator's offset and DAC steps with CHOP high, the op-amps' offsets and integ2's steps
+
+.include $ROOT/benches/supplies.spice
+.include $ROOT/benches/integ1_fixture.spice
+.include $ROOT/model/decks/integ1_cal_low.spice
+
+.control
+set num_threads=1
+.include $ROOT/model/decks/integ1_start.ctl
+.include $ROOT/model/decks/integ1_chopped.ctl
+.include $ROOT/model/decks/integ2_steps.ctl
+
+echo "chopped_offset_mv = $chopped_offset_mv"
+echo "dac_step_straight = $dac_step_straight"
+echo "dac_step_crossed = $dac_step_crossed"
+echo "ota1_offset_mv = $chopped_ota1_offset_mv"
+echo "ota2_offset_mv = $chopped_ota2_offset_mv"
+echo "integ2_c_step = $integ2_c_step"
+echo "integ2_b_step = $integ2_b_step"
+.endc
+
+.end
