@@ -235,21 +235,41 @@ module sdm_integrator #(
       sampling_error = ktc_sigma * $dist_normal(seed_sampling, 0, SCALE) / 1.0e6;
     end
 
+    sign = crossed ? -1.0 : 1.0;
+    summing_error = sign * opamp_error;
+    step_now = !chopped ? settled_step : crossed ? settled_step_crossed : settled_step_straight;
+
+    // Op-amp error e, as the summing nodes see it: Ct takes it as it ends the
+    // integration, and Ci and the wiring take its change since the last one.
+    // The op-amp's own input holds its charge across a swap of the chopper,
+    // so it takes the change of e in the op-amp's own terms. Unchopped, a
+    // steady offset reaches v through Ct alone; chopped, it adds about
+    // (2 Ci + Ct)/Ci e with alternating sign, which two cycles cancel.
+    charge = (c_sample * (x + sampling_error) - c_dac * (y ? reference : -reference)
+              + c_top * summing_error
+              + (c_integrate + c_parasitic) * (summing_error - summing_before)
+              + c_input * sign * (opamp_error - error_before)) / c_integrate;
+
     // Finite gain: with the summing node at -v/A(v), the charge balance of
     // one integration gives v(n+1) (1 + 1/(A(v(n+1)) beta)) = v(n) (1 + (1 +
-    // Cp/Ci)/A(v(n))) + input charge / Ci, so the integrator leaks and its
-    // gain falls, more so at large swing. A(v(n+1)) is found by iterating.
+    // (Cp +/- Cin)/Ci)/A(v(n))) + input charge / Ci, with -Cin when the
+    // chopper has swapped the op-amp since v(n), so the integrator leaks and
+    // its gain falls, more so at large swing. A(v(n+1)) is found by iterating.
     // The settled step measured on the transistors takes up what is left.
-    charge = (c_sample * (x + sampling_error) + c_top * opamp_error
-              - c_dac * (y ? reference : -reference)) / c_integrate;
+    carried = 1.0 + (c_parasitic + sign * sign_before * c_input) / c_integrate;
     gain_now = gain_at(v);
     next = v + charge;
     for (pass = 0; pass < 3; pass++) begin
       gain_next = gain_at(next);
-      settled = settled_step / (1.0 + 1.0 / (gain_next * feedback));
-      pole = (1.0 + (1.0 + c_parasitic / c_integrate) / gain_now) / (1.0 + 1.0 / (gain_next * feedback));
+      settled = step_now / (1.0 + 1.0 / (gain_next * feedback));
+      pole = (1.0 + carried / gain_now) / (1.0 + 1.0 / (gain_next * feedback));
       next = pole * v + settled * charge;
     end
+    sign_before = sign;
+    error_before = opamp_error;
+    summing_before = summing_error;
+    if (chopped)
+      crossed = !crossed;
 
     // clipping where the gain table ends
     if (next > output_range)
