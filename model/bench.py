@@ -25,19 +25,26 @@ CHOP_POINTS_ABOVE = 1
 
 # Each bench runs the block decks that its model parameters need, and no
 # more: the CAL-high run (integ1_offsets_cal) only where the model
-# calibrates, and the CHOP-high runs only where the model chops.
+# calibrates, and the CHOP-high decks only where the model chops. The
+# CHOP-high runs have decks of their own, so that the default mode's benches
+# do not depend on the chopper.
 SNDR_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_steps", "integ1_steps_chop", "integ2_settle",
-              "integ1_offsets_chop", "comparator_offset"]
-OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "comparator_offset"]
+              "integ1_offsets", "integ1_chopped_offset", "comparator_offset"]
+OFFSET_DECKS = ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "integ1_chopped_offset",
+                "comparator_offset"]
 MATCH_DECKS = ["mim_unit", "ota1_loop", "integ1_steps", "integ1_offsets", "top_match"]
 MATCH_CHOP_DECKS = ["mim_unit", "ota1_loop", "integ1_steps_chop", "integ1_chopped_offset", "top_match_chop"]
 
 # The calibration runs at 27 C, so the CAL-high run is made there alone; cold
 # and hot, every other block deck runs again.
 DRIFT_TEMPERATURES = [27, -20, 85]
+DRIFT_REFERENCE_DECKS = {
+    True: OFFSET_DECKS,
+    False: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_cal", "comparator_offset"],
+}
 DRIFT_DECKS = {
     True: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_chopped_offset", "comparator_offset"],
-    False: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets_chop", "comparator_offset"],
+    False: ["mim_unit", "ota1_loop", "ota2_loop", "integ1_offsets", "comparator_offset"],
 }
 
 # the DC input of top_match, +0.4 FS
@@ -144,7 +151,7 @@ def offset_bench(corner):
     params = blocks.parameters(figures, corner, step="dac")
     path = blocks.write_parameters(params, os.path.join(corner.folder, "model_params.txt"), corner,
                                    "from the block runs of this folder")
-    deck = figures["integ1_offsets_cal"]
+    deck = blocks.offsets_run(figures)
     for chopped, suffix in ((False, ""), (True, "_chop")):
         result = calibrate(corner, path, f"words{suffix}.txt", chopped)
         print(f"offset_raw{suffix}_uv = {abs(result.raw_signed_uv):.3f}")
@@ -162,7 +169,7 @@ def drift(corner, chopped):
     """Calibrated at the reference temperature, then run cold and hot with
     the stored offset, every block deck at its own temperature."""
     reference, *others = DRIFT_TEMPERATURES
-    runs = blocks.simulate(corner, OFFSET_DECKS, corner.name, [reference])
+    runs = blocks.simulate(corner, DRIFT_REFERENCE_DECKS[chopped], corner.name, [reference])
     runs.update(blocks.simulate(corner, DRIFT_DECKS[chopped], corner.name, others))
     paths = {}
     for temperature, figures in runs.items():

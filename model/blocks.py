@@ -25,7 +25,6 @@ DECKS = {
     "integ2_settle": "benches/integ2_settle.sp",
     "integ1_steps_chop": "model/decks/integ1_steps_chop.sp",
     "integ1_offsets": "model/decks/integ1_offsets.sp",
-    "integ1_offsets_chop": "model/decks/integ1_offsets_chop.sp",
     "integ1_offsets_cal": "model/decks/integ1_offsets_cal.sp",
     "integ1_chopped_offset": "model/decks/integ1_chopped_offset.sp",
     "comparator_offset": "model/decks/comparator_offset.sp",
@@ -33,11 +32,12 @@ DECKS = {
     "top_match_chop": "model/decks/top_match_chop.sp",
 }
 
-# the decks that give the first integrator's offsets, one of which a bench runs
-OFFSET_RUNS = ["integ1_offsets", "integ1_offsets_chop", "integ1_offsets_cal", "integ1_chopped_offset"]
+# the decks that give the first integrator's offsets: a bench runs one with
+# CHOP low, one with CHOP high, or one of each
+CHOP_LOW_RUNS = ["integ1_offsets", "integ1_offsets_cal"]
+CHOP_HIGH_RUNS = ["integ1_chopped_offset"]
 
-CHOP_LOW = ["raw_offset_mv", "dac_step_ratio", "ota1_offset_mv", "ota2_offset_mv"]
-CHOP_HIGH = ["chopped_offset_mv", "dac_step_straight", "dac_step_crossed", "integ2_c_step", "integ2_b_step"]
+OFFSET_FIGURES = ["ota1_offset_mv", "ota2_offset_mv", "integ2_c_step", "integ2_b_step"]
 
 FIGURES = {
     "mim_unit": ["unit_ff"],
@@ -46,10 +46,9 @@ FIGURES = {
     "integ1_steps": ["step_up_error_pct", "step_down_error_pct"],
     "integ1_steps_chop": ["step_straight_error_pct", "step_crossed_error_pct"],
     "integ2_settle": ["c_step", "b_step"],
-    "integ1_offsets": CHOP_LOW,
-    "integ1_offsets_chop": CHOP_LOW + CHOP_HIGH,
-    "integ1_offsets_cal": CHOP_LOW + CHOP_HIGH + ["cal_input_mv"],
-    "integ1_chopped_offset": CHOP_HIGH + ["ota1_offset_mv", "ota2_offset_mv"],
+    "integ1_offsets": OFFSET_FIGURES + ["raw_offset_mv", "dac_step_ratio"],
+    "integ1_offsets_cal": OFFSET_FIGURES + ["raw_offset_mv", "dac_step_ratio", "cal_input_mv"],
+    "integ1_chopped_offset": OFFSET_FIGURES + ["chopped_offset_mv", "dac_step_straight", "dac_step_crossed"],
     "comparator_offset": ["offset_mv"],
     "top_match": ["match_samples"],
     "top_match_chop": ["match_samples"],
@@ -462,11 +461,17 @@ def integ2_parameters(figures, corner, unit, offsets):
 
 
 def offsets_run(figures):
-    """The figures of whichever offset deck the bench ran."""
-    found = [name for name in OFFSET_RUNS if name in figures]
-    if len(found) != 1:
-        raise SimulationError(f"expected one offset deck among the block runs, found {found or 'none'}")
-    return figures[found[0]]
+    """The figures of the offset decks the bench ran, at most one a mode; the
+    op-amps' offsets and integ2's steps from the CHOP-low run where there is
+    one."""
+    low = [name for name in CHOP_LOW_RUNS if name in figures]
+    high = [name for name in CHOP_HIGH_RUNS if name in figures]
+    if len(low) > 1 or len(high) > 1 or not low + high:
+        raise SimulationError(f"expected one offset deck a mode among the block runs, found {low + high or 'none'}")
+    merged = {}
+    for name in high + low:
+        merged.update(figures[name])
+    return merged
 
 
 def write_parameters(params, path, corner, note):

@@ -44,9 +44,11 @@ def test_no_calibration_input_without_the_cal_high_run():
 
 def test_calibration_input_from_the_run_with_cal_high():
     found = figures()
-    found["integ1_offsets_cal"] = dict(found.pop("integ1_offsets"), cal_input_mv=-0.02, chopped_offset_mv=0.01,
-                                       dac_step_straight=1.0, dac_step_crossed=1.0)
+    found["integ1_offsets_cal"] = dict(found.pop("integ1_offsets"), cal_input_mv=-0.02)
+    found["integ1_chopped_offset"] = {"chopped_offset_mv": 0.01, "dac_step_straight": 1.0, "dac_step_crossed": 1.0,
+                                      "ota1_offset_mv": 0.29, "ota2_offset_mv": -0.2}
     params = blocks.parameters(found, FixedCorner(), step="dac")
+    assert params["integ1_offset"] == pytest.approx(0.3e-3)
     assert params["cal_input"] == pytest.approx(0.78e-3 - 0.3e-3)
     assert params["integ1_switch_offset"] == pytest.approx(0.5e-3)
     assert params["cal_input_chopped"] == pytest.approx(-0.01e-3)

@@ -1,6 +1,7 @@
-* The raw offset over integrations 3 to 7, the DAC step and the op-amps'
-* offsets, from a run of model/decks/integ1_cal_low.spice; the times and
-* figures are also kept as variables for a second run.
+* The raw offset over integrations 3 to 7, the DAC step, the op-amps'
+* offsets and the second integrator's steps, from a run of
+* model/decks/integ1_cal_low.spice; the times and figures are also kept as
+* variables for a second run.
 run
 let half = v(vdda_board)[0]/2
 let d = v(v1p) - v(v1n)
@@ -35,3 +36,4 @@ set raw_offset_mv = "$&raw_offset_mv"
 set dac_step_ratio = "$&dac_step_ratio"
 set ota1_offset_mv = "$&ota1_offset_mv"
 set ota2_offset_mv = "$&ota2_offset_mv"
+.include $ROOT/model/decks/integ2_steps.ctl

@@ -1,4 +1,4 @@
-* integ1_offsets_cal: integ1_offsets, the input the first integrator sees with CAL high, and the run with CHOP high
+* integ1_offsets_cal: integ1_offsets, then the input the first integrator sees with CAL high
 
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/integ1_fixture.spice
@@ -26,9 +26,6 @@ let change_cal = c_c - c_a
 let cal_input_mv = 1e3*(change_cal - $change_raw)/(4*0.25)
 set cal_input_mv = "$&cal_input_mv"
 
-.include $ROOT/model/decks/integ1_chopped.ctl
-.include $ROOT/model/decks/integ2_steps.ctl
-
 echo "raw_offset_mv = $raw_offset_mv"
 echo "dac_step_ratio = $dac_step_ratio"
 echo "ota1_offset_mv = $ota1_offset_mv"
@@ -36,9 +33,6 @@ echo "ota2_offset_mv = $ota2_offset_mv"
 echo "integ2_c_step = $integ2_c_step"
 echo "integ2_b_step = $integ2_b_step"
 echo "cal_input_mv = $cal_input_mv"
-echo "chopped_offset_mv = $chopped_offset_mv"
-echo "dac_step_straight = $dac_step_straight"
-echo "dac_step_crossed = $dac_step_crossed"
 .endc
 
 .end
