@@ -178,23 +178,48 @@ model/sdm_model.sv updates both integrators once a clock cycle, as P2 ends,
 and the comparator 20 ns later, in the order of the phase table. Each
 integrator computes
 
-    v(n+1) = p v(n) + g (Cs/Ci) (x + e_s) + g (Ct/Ci) e_a - g (Cd/Ci) y Vref
+    v(n+1) = p v(n) + g (Cs/Ci) (x + e_s) - g (Cd/Ci) y Vref + g q_a/Ci
 
-clipped where its op-amp's gain table ends. Cs samples the input, Cd
-takes the DAC charge and Ct is all that switches onto the summing node (Cs1
-is all three in the first integrator; Cs2, Cs3 and both in the second). The
-finite gain A and the feedback factor beta = Ci/(Ci + Ct + Cp) give
-g = k/(1 + 1/(A beta)) and p = (1 + (1 + Cp/Ci)/A)/(1 + 1/(A beta)), where k,
-the settled step, takes up what the transistors' measured step adds. A is
-not one number: each integrator carries a table of its op-amp's gain against
-output swing a side, from the unity-feedback sweep at the corner (25 mV steps,
-down to where the gain falls to 20 dB or the sweep ends). The v(n) term of p
-takes A at v(n), and the v(n+1) terms take A at v(n+1), found in three passes,
+clipped where its op-amp's gain table ends. Cs samples the input, Cd takes
+the DAC charge and Ct is all that switches onto the summing node (Cs1 is all
+three in the first integrator; Cs2, Cs3 and both in the second). Cp is the
+wiring at the summing node and Cin the op-amp's input. The finite gain A and
+the feedback factor beta = Ci/(Ci + Ct + Cp + Cin) give g = k/(1 + 1/(A beta))
+and p = (1 + (1 + (Cp + Cin)/Ci)/A)/(1 + 1/(A beta)), where k, the settled
+step, takes up what the transistors' measured step adds. A is not one
+number: each integrator carries a table of its op-amp's gain against output
+swing a side, from the unity-feedback sweep at the corner (25 mV steps, down
+to where the gain falls to 20 dB or the sweep ends). The v(n) term of p takes
+A at v(n), and the v(n+1) terms take A at v(n+1), found in three passes,
 because the summing-node error at the end of each integration is the output
 over the gain at that output. So the SNDR rows see the gain fall with swing,
-and the integrator clips only where the table ends. e_s is
-kT/C noise, sqrt(4kT Ct)/Cs, and e_a is the op-amp's offset, white noise and
-1/f noise. The model benches take these from block runs at their own corner
+and the integrator clips only where the table ends. e_s is kT/C noise,
+sqrt(4kT Ct)/Cs. q_a is the charge that the op-amp's own error e (offset,
+white and 1/f noise) leaves on Ci:
+
+    q_a = Ct e(n) + (Ci + Cp) (e(n) - e(n-1)) + Cin (e(n) - e(n-1))
+
+A steady offset reaches v through Ct alone, and the noise's change from
+cycle to cycle is shaped away from the band.
+
+With CHOP high the chopper swaps OTA1's inputs and outputs between
+integrations, so the summing nodes see s(n) e(n), with s = +1 when the
+chopper is straight and -1 when it is crossed. Cin moves with the op-amp, so
+it keeps seeing e in the op-amp's own terms:
+
+    q_a = Ct s(n) e(n) + (Ci + Cp) (s(n) e(n) - s(n-1) e(n-1)) + Cin s(n) (e(n) - e(n-1))
+
+and p takes Cp - Cin in place of Cp + Cin. OTA1's offset then moves v by
+about (2 Ci + Ct)/Ci times the offset with alternating sign, which two cycles
+cancel; this ripple is what model_match_chop compares. The transistors also
+give the first integrator a different step in each chop state, so the model
+carries k for each state. With y following the chop state, as it does at
+zero input, that difference reads as offset, and with a signal it folds the
+quantization noise near fs/2 into the band. The model takes +chop, and
++chop_start=1 to start crossed, because the circuit's divider may start in
+either state.
+
+The model benches take their parameters from block runs at their own corner
 and mismatch sample:
 
 .. list-table::
@@ -205,39 +230,48 @@ and mismatch sample:
    * - unit capacitor
      - model/decks/mim_unit.sp (AC current of one unit)
    * - unit counts of Cs1, Ci1, Cs2, Cs3, Ci2
-     - the cells file: the extractions of integ1 and integ2
-   * - Cp of the first integrator
-     - extracted capacitance on the summing node and Cs1's top plate
+     - the cells file: the extractions of integ1 and integ2, or their schematics
+   * - fringe of each capacitor, Cp of each integrator
+     - the extracted capacitors at each summing node, sorted by their far end (blocks.summing_node): between the two plates of a capacitor, part of it; to the other side's far plate, less of it and twice at the node; to the other summing node, twice at the node; within the nets joined while integrating, not seen; every other one, Cp. A schematic holds none
+   * - Cin of each op-amp
+     - model/decks/ota1_loop.sp and ota2_loop.sp: gate current of the voltage injection at 100 kHz, one side (ota2 in its P1 configuration)
    * - A at balance, white and 1/f noise of each op-amp
-     - model/decks/ota1_loop.sp and ota2_loop.sp: ota1_ac's and ota2_ac's circuits, differential loops and .noise, without their common-mode loops and supply current
+     - the same decks: ota1_ac's and ota2_ac's circuits, differential loops and .noise, without their common-mode loops and supply current
    * - A against output swing of each op-amp
      - the same decks' unity-feedback DC sweep (ota1_gain.txt and ota2_gain.txt), the worse of OTA2's two configurations
-   * - settled step of the second integrator
-     - integ2_settle (steps against c and b, mean of the two) for model and model_match; model_offset and model_drift run no integ2_settle and take 1, because the second integrator's errors reach the input only through the first integrator's gain
-   * - Cp of the second integrator
-     - 20 fF, an estimate, not yet taken from integ2's extraction
-   * - settled step k of the first integrator
-     - model/decks/integ1_steps.sp (integ1_settle's input and reading of its two full-scale steps from v1 near zero, run to cycle 12) for model and model_match; the DAC step of model/decks/integ1_offsets.sp for model_offset and model_drift
-   * - raw offset, OTA1 and OTA2 offsets
-     - model/decks/integ1_offsets.sp (CAL low, integrations 3 to 7), and model/decks/integ1_settled_offset.sp (integrations 21 to 29) for model_match
+   * - k of the second integrator
+     - integ2_settle (steps against c and b, mean of the two) in model; elsewhere integ2's steps in the CHOP-low run of the offset deck (P2s of integrations 2 and 3, P1s after integrations 2 and 4), read against v1 at the end of integration as the model has it
+   * - k of the first integrator, CHOP low
+     - model/decks/integ1_steps.sp (integ1_settle's input and reading of its two full-scale steps from v1 near zero, run to cycle 12) in model and model_match; the DAC step of the CHOP-low offset run in model_offset, model_cal and model_drift
+   * - k of the first integrator in each chop state
+     - model/decks/integ1_steps_chop.sp (the same steps with CHOP high, each read against the integration two before it, in the same chop state and at the same y) in model and model_match_chop; the DAC steps of the CHOP-high offset run in model_offset, model_cal and model_drift
+   * - raw offset, OTA1 and OTA2 offsets, CHOP low
+     - model/decks/integ1_offsets.sp (CAL low, integrations 3 to 7, started with the CMFB gates settled)
+   * - offset left by chopping
+     - model/decks/integ1_chopped_offset.sp: CHOP high, integrations 4 to 7 with y in pairs, so that each chop state takes both DAC levels
    * - input with CAL high
-     - model/decks/integ1_offsets_cal.sp: integ1_offsets, then the same run with CAL high and +FS at the pins in the same ngspice start, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C)
+     - model/decks/integ1_offsets_cal.sp: integ1_offsets, then the same run with CAL high and +FS at the pins in the same ngspice start, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C); with CHOP high, the offset left by chopping plus the same CAL-high input
    * - comparator offset
      - model/decks/comparator_offset.sp (slow ramp)
 
-The raw offset settles for some tens of cycles after switch-on (at ff_hot from
-0.64 mV in cycles 5 to 7 to 0.27 mV from cycle 25), so model_match, which
-compares 64 integrations after 16, takes it from integrations 21 to 29. The
-calibration benches need only the difference between the CAL-high input and
-the raw offset, which two runs of the same timing give within a microvolt.
-The model reads the CAL-high input only when a calibration first samples it,
-so the benches that never calibrate (model, model_match, and model_drift at
--20 and 85 C, where the offset stored at 27 C is used) run integ1_offsets
-alone, without the CAL-high run.
+Every offset deck first runs two cycles and starts its measured runs with
+both op-amps' CMFB gates where those cycles leave them. From the operating
+point the gates sit near 1 V, both op-amps pull their outputs to about
+0.25 V as they switch on, and Ci1 drags the summing nodes' common mode with
+them to 0.40 V. Only the Cs1 top plates bring it back, by about 14% a cycle, so
+the raw offset then moves for some 25 cycles (ff_hot sample 1, integ1 on its
+schematic: 0.92 mV over integrations 3 to 7 against 1.04 mV from integration
+7 on). Started settled, integrations 3 to 7 read 1.043 mV, and two runs of
+the same timing still give the CAL-high input as their difference. The
+first two cycles cost about 5 CPU-seconds at a 100 ns step.
+
+The calibration benches need only the difference between the CAL-high input
+and the raw offset, which two runs of the same timing give within a
+microvolt. The model reads the CAL-high input only when a calibration first
+samples it, so the benches that never calibrate run integ1_offsets alone.
 In the first integrator the sampling and top-plate capacitors are the same
-Cs1, so the model's input switch offset and OTA1's offset enter in one place,
-and only their sum, the raw offset, reaches V1; model_match takes both from
-its settled run.
+Cs1, so the model's input switch offset and OTA1's offset enter in one place
+with CHOP low, and only their sum, the raw offset, reaches V1.
 
 The calibration bench also runs once more at nominal mismatch alone, as the
 bench model_cal, and its residual is a row of our own (offset_cal_nominal,

@@ -402,3 +402,54 @@ None removes the stepping, and none was kept. Fewer points would move the
 gain tables that the model reads (central differences on 25 and 50 mV steps),
 so the sweeps keep their steps. Without the compatibility mode the same sweep
 takes 0.8 s, but the sign-off's mode is not the decks' to change.
+
+Offset decks read while the common-mode loops settled
+-----------------------------------------------------
+
+The raw offset of integ1_offsets moved for some 25 cycles after switch-on
+(0.64 mV over integrations 5 to 7 falling to 0.27 mV from integration 25 at
+ff_hot, nominal), and a deck run to integration 29 would have cost four
+times as much. A 114 us run at ff_hot sample 1 (integ1 and ota1 on their
+schematics) showed the cause. The operating point leaves both op-amps' CMFB
+gates near 1.05 V, because at DC they hang on capacitors alone, against
+0.67 V settled. As the op-amps switch on, their sinks pull both outputs to
+0.24 V, and Ci1 drags the summing nodes' common mode from 0.90 to 0.40 V.
+The CMFB gates settle within three cycles, but the summing nodes' common mode
+comes back only through the Cs1 top plates, by about 14% a cycle, and the
+raw offset follows it: 0.92 mV over integrations 3 to 7, 1.04 mV from
+integration 7 on.
+
+Every offset deck now runs two cycles at a 100 ns step, reads both CMFB
+gates at the phase of time zero, and starts its measured runs there through
+.ic and alterparam (the mismatch draw is kept across the reset). Integrations
+3 to 7 then read 1.043 mV, against 1.04 mV settled, and gates started 10 mV
+off in either direction moved the reading by under 10 uV. The two cycles
+cost about 5 CPU-seconds a deck. The 114 us deck that model_match used
+(integ1_settled_offset, about 140 CPU-seconds at tt) is gone.
+
+The op-amp decks' operating points were tried as the starting levels first
+and dropped: each deck draws its own mismatch, so OTA1's CMFB gate sat at
+0.672 V in ota1_loop against 0.666 V in the fixture at ff_hot sample 1.
+
+Chop divider toggling twice a cycle
+-----------------------------------
+
+With CHOP high at tt and at ss_cold (nominal, integ1 and ota1 on their
+schematics), the input chopper stops alternating after a few cycles and
+stays straight in every integration: integ1_steps_chop at tt read CHI low in
+the middle of both measured steps, and integ1_chopped_offset at tt and
+ss_cold read CHI low in integrations 4 and 5. Over a 50 us run of the steps
+deck at tt, CHI in the middle of each integration was 0 1 0 0 1 0 0 0 0 0
+0 0. At ff_hot it alternated over all 16 integrations of a 64 us run.
+
+In clockgen's divider, the master's input gate and the slave's keeper both
+join the node toggle while chop_clk is low, and toggle is driven by a weak
+inverter (0.42/0.5 um). As chop_clk falls the master, still holding the
+opposite level, pulls toggle and with it the slave towards the chop_state
+inverter's threshold (toggle to 1.38 V and the slave to 1.40 V at 15.638 us
+at tt); in some cycles the slave flips, the divider toggles again as EN1
+rises, and the chopper swaps back before the integration. The fix belongs in
+clockgen. The model's CHOP-high decks void their run when CHI does not change
+between the two integrations they read, so every bench that runs one
+(model, model_offset, model_cal, model_drift, model_match_chop) fails at tt
+and ss_cold until then.

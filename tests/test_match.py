@@ -65,12 +65,11 @@ def chopped_table(cycles, first_crossed):
 
 def test_chop_state_alternates_and_gives_the_first_compared():
     cycles = match.SETTLING_CYCLES + match.COMPARED_CYCLES + 3
-    for first_crossed in (False, True):
-        crossed = match.chop_states(chopped_table(cycles, first_crossed), VDD)
-        assert np.all(crossed[1:] != crossed[:-1])
-        assert match.first_compared(crossed) != match.first_compared(~crossed)
-    assert match.first_compared(match.chop_states(chopped_table(cycles, False), VDD)) != \
-        match.first_compared(match.chop_states(chopped_table(cycles, True), VDD))
+    straight_first = match.chop_states(chopped_table(cycles, False), VDD)
+    crossed_first = match.chop_states(chopped_table(cycles, True), VDD)
+    assert np.all(straight_first[1:] != straight_first[:-1])
+    assert np.all(crossed_first == ~straight_first)
+    assert match.first_compared(crossed_first) != match.first_compared(straight_first)
 
 
 def test_a_chopper_that_holds_its_state_fails():
