@@ -44,11 +44,11 @@ FIGURES = {
     "ota1_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz", "input_ff"],
     "ota2_loop": ["gain_db", "noise_1f_uv", "noise_thermal_uv", "ugf_mhz", "input_ff"],
     "integ1_steps": ["step_up_error_pct", "step_down_error_pct"],
-    "integ1_steps_chop": ["step_straight_error_pct", "step_crossed_error_pct"],
+    "integ1_steps_chop": ["step_error_chop_pct", "chopped_leak"],
     "integ2_settle": ["c_step", "b_step"],
     "integ1_offsets": OFFSET_FIGURES + ["raw_offset_mv", "dac_step_ratio"],
     "integ1_offsets_cal": OFFSET_FIGURES + ["raw_offset_mv", "dac_step_ratio", "cal_input_mv"],
-    "integ1_chopped_offset": OFFSET_FIGURES + ["chopped_offset_mv", "dac_step_straight", "dac_step_crossed"],
+    "integ1_chopped_offset": OFFSET_FIGURES + ["chopped_offset_mv", "dac_step_chopped", "chopped_leak"],
     "comparator_offset": ["offset_mv"],
     "top_match": ["match_samples"],
     "top_match_chop": ["match_samples"],
@@ -348,8 +348,8 @@ def parameters(figures, corner, temperature=None, step="settle"):
     """Model parameters from the block figures, in volts and farads. The
     first integrator's offsets and steps are given for each mode whose runs
     the bench made: CHOP low (settled step, switch offset, calibration input)
-    and CHOP high (a step for each chop state, the offset left by chopping,
-    and its calibration input)."""
+    and CHOP high (settled step, the share of v1 lost each cycle, the offset
+    left by chopping, and its calibration input)."""
     temperature = corner.temperature if temperature is None else temperature
     unit = figures["mim_unit"]["unit_ff"] * 1e-15
     ota1 = figures["ota1_loop"]
@@ -405,13 +405,13 @@ def parameters(figures, corner, temperature=None, step="settle"):
     if "chopped_offset_mv" in offsets:
         if step == "settle":
             steps = figures["integ1_steps_chop"]
-            straight = 1.0 + 0.01 * steps["step_straight_error_pct"]
-            crossed = 1.0 + 0.01 * steps["step_crossed_error_pct"]
+            measured = 1.0 + 0.01 * steps["step_error_chop_pct"]
+            leak = steps["chopped_leak"]
         else:
-            straight = offsets["dac_step_straight"]
-            crossed = offsets["dac_step_crossed"]
-        params["integ1_settled_step_straight"] = straight / predicted
-        params["integ1_settled_step_crossed"] = crossed / predicted
+            measured = offsets["dac_step_chopped"]
+            leak = offsets["chopped_leak"]
+        params["integ1_settled_step_chopped"] = measured / predicted
+        params["integ1_chopped_leak"] = leak
         params["integ1_chopped_offset"] = offsets["chopped_offset_mv"] * 1e-3
         if "cal_input_mv" in offsets:
             params["cal_input_chopped"] = (offsets["chopped_offset_mv"] + offsets["cal_input_mv"]) * 1e-3

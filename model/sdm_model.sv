@@ -87,10 +87,11 @@ module sdm_integrator #(
   real c_parasitic;
   real c_input;
 
-  // op-amp and block figures at the corner; chopped, the step of each chop state
+  // op-amp and block figures at the corner; chopped, the integrator's own
+  // step and the share of v it loses each cycle
   real settled_step;
-  real settled_step_straight;
-  real settled_step_crossed;
+  real settled_step_chopped;
+  real chopped_leak;
   real offset;
   real white_sigma;
   real flicker_kf;
@@ -164,10 +165,11 @@ module sdm_integrator #(
     c_parasitic = model_param(path, {NAME, "_c_parasitic"});
     c_input = model_param(path, {NAME, "_c_input"});
     if (chopped) begin
-      settled_step_straight = model_param(path, {NAME, "_settled_step_straight"});
-      settled_step_crossed = model_param(path, {NAME, "_settled_step_crossed"});
+      settled_step_chopped = model_param(path, {NAME, "_settled_step_chopped"});
+      chopped_leak = model_param(path, {NAME, "_chopped_leak"});
     end else begin
       settled_step = model_param(path, {NAME, "_settled_step"});
+      chopped_leak = 0.0;
     end
     offset = model_param(path, {NAME, "_offset"});
     white_sigma = model_param(path, {NAME, "_white_sigma"});
@@ -237,7 +239,7 @@ module sdm_integrator #(
 
     sign = crossed ? -1.0 : 1.0;
     summing_error = sign * opamp_error;
-    step_now = !chopped ? settled_step : crossed ? settled_step_crossed : settled_step_straight;
+    step_now = chopped ? settled_step_chopped : settled_step;
 
     // Op-amp error e, as the summing nodes see it: Ct takes it as it ends the
     // integration, and Ci and the wiring take its change since the last one.
@@ -262,7 +264,7 @@ module sdm_integrator #(
     for (pass = 0; pass < 3; pass++) begin
       gain_next = gain_at(next);
       settled = step_now / (1.0 + 1.0 / (gain_next * feedback));
-      pole = (1.0 + carried / gain_now) / (1.0 + 1.0 / (gain_next * feedback));
+      pole = (1.0 + carried / gain_now) / (1.0 + 1.0 / (gain_next * feedback)) - chopped_leak;
       next = pole * v + settled * charge;
     end
     sign_before = sign;

@@ -45,7 +45,7 @@ def test_no_calibration_input_without_the_cal_high_run():
 def test_calibration_input_from_the_run_with_cal_high():
     found = figures()
     found["integ1_offsets_cal"] = dict(found.pop("integ1_offsets"), cal_input_mv=-0.02)
-    found["integ1_chopped_offset"] = {"chopped_offset_mv": 0.01, "dac_step_straight": 1.0, "dac_step_crossed": 1.0,
+    found["integ1_chopped_offset"] = {"chopped_offset_mv": 0.01, "dac_step_chopped": 1.0, "chopped_leak": 0.0,
                                       "ota1_offset_mv": 0.29, "ota2_offset_mv": -0.2}
     params = blocks.parameters(found, FixedCorner(), step="dac")
     assert params["integ1_offset"] == pytest.approx(0.3e-3)
@@ -114,14 +114,15 @@ def test_schematic_holds_no_wiring():
 
 
 def test_chopped_parameters_from_the_chop_high_run():
-    chopped = {"chopped_offset_mv": 0.05, "dac_step_straight": 1.0002, "dac_step_crossed": 1.0018,
+    chopped = {"chopped_offset_mv": 0.05, "dac_step_chopped": 1.0002, "chopped_leak": 0.0016,
                "integ2_c_step": 0.5, "integ2_b_step": 0.25, "ota1_offset_mv": 0.3, "ota2_offset_mv": -0.2}
     found = figures(integ1_chopped_offset=chopped)
     del found["integ1_offsets"]
     params = blocks.parameters(found, FixedCorner(), step="dac")
     assert params["integ1_chopped_offset"] == pytest.approx(0.05e-3)
-    assert params["integ1_settled_step_crossed"] / params["integ1_settled_step_straight"] == \
-        pytest.approx(1.0018 / 1.0002)
+    assert params["integ1_chopped_leak"] == pytest.approx(0.0016)
+    # Cs1 2 units and Ci1 4 predict a step twice a's, 1/(A beta) short
+    assert params["integ1_settled_step_chopped"] == pytest.approx(1.0002 / 2 * (1 + 1.97e-12 / 1e-12 / 1e4))
     assert "integ1_switch_offset" not in params and "integ1_settled_step" not in params
 
 

@@ -1,10 +1,9 @@
 * CHOP high with both pins at VCM and CAL low: the offset that chopping
-* leaves over integrations 4 to 7, the DAC step in each chop state, and the
-* op-amps' offsets.
+* leaves over integrations 4 to 7, the first integrator's step, the share of
+* v1 that it loses each cycle, and the op-amps' offsets.
 * y runs in pairs (+1 +1 -1 -1), so that each chop state takes both DAC
 * levels within the four integrations. With y alternating, y would follow the
-* chop state, and a DAC step that differs between the states would read as
-* offset.
+* chop state and v1's level, and the loss would read as offset.
 alter vcal dc=0
 alter vinp dc=0.9
 alter vinn dc=0.9
@@ -54,27 +53,34 @@ let select5 = 2*(chopped_y5 gt half) - 1
 let select6 = 2*(chopped_y6 gt half) - 1
 let select7 = 2*(chopped_y7 gt half) - 1
 
-* four integrations of a = 0.25, two in each chop state and two at each y;
-* a chopper that did not move between integrations 4 and 5 voids the run
-let chop_moved = abs((chi4 gt half) - (chi5 gt half))
-let chopped_offset_mv = 1e3*(chopped_d7 - chopped_d3)/(4*0.25)/chop_moved
-
 * Integrations 4 and 6 share a chop state, as do 5 and 7, and each pair has
-* opposite y: the difference of its steps is the DAC step, 0.225 V times
-* the change of y.
+* opposite y, so a pair's steps differ by the DAC step, k 0.225 V times the
+* change of y, less the loss L times the change of v1 where they start: the
+* pair 4 and 6 starts near zero and the pair 5 and 7 at about +/-0.225 V.
+* A difference between the chop states' steps would read as L; with y one
+* cycle later the two pairs swap their starting levels, and at ff_hot the
+* states' steps then agreed within 0.01% (doc/failures.rst).
 let step4 = chopped_d4 - chopped_d3
 let step5 = chopped_d5 - chopped_d4
 let step6 = chopped_d6 - chopped_d5
 let step7 = chopped_d7 - chopped_d6
-let dac_even = (step6 - step4)/(-0.225*(select6 - select4))
-let dac_odd = (step7 - step5)/(-0.225*(select7 - select5))
-let dac_step_straight = dac_even
-let dac_step_crossed = dac_odd
-let sign7 = -1
-if chi4 > half
-  let dac_step_straight = dac_odd
-  let dac_step_crossed = dac_even
-  let sign7 = 1
+let first_dac = -0.225*(select6 - select4)
+let first_start = -(chopped_d5 - chopped_d3)
+let second_dac = -0.225*(select7 - select5)
+let second_start = -(chopped_d6 - chopped_d4)
+let pairs = first_dac*second_start - second_dac*first_start
+let dac_step_chopped = ((step6 - step4)*second_start - (step7 - step5)*first_start)/pairs
+let chopped_leak = (first_dac*(step7 - step5) - second_dac*(step6 - step4))/pairs
+
+* four integrations of a = 0.25, two in each chop state and two at each y,
+* with the loss at each one's start put back; a chopper that did not move
+* between integrations 4 and 5 voids the run
+let chop_moved = abs((chi4 gt half) - (chi5 gt half))
+let lost = chopped_leak*(chopped_d3 + chopped_d4 + chopped_d5 + chopped_d6)
+let chopped_offset_mv = 1e3*(chopped_d7 - chopped_d3 + lost)/(4*0.25)/chop_moved
+let sign7 = 1
+if chi5 > half
+  let sign7 = -1
 end
 
 * op-amp inputs at the end of integration 7; OTA1's as it sees them itself,
@@ -84,7 +90,7 @@ meas tran chopped_s2 find sum2 at=$&chopped_at7
 let chopped_ota1_offset_mv = 1e3*sign7*chopped_s1
 let chopped_ota2_offset_mv = 1e3*chopped_s2
 set chopped_offset_mv = "$&chopped_offset_mv"
-set dac_step_straight = "$&dac_step_straight"
-set dac_step_crossed = "$&dac_step_crossed"
+set dac_step_chopped = "$&dac_step_chopped"
+set chopped_leak = "$&chopped_leak"
 set chopped_ota1_offset_mv = "$&chopped_ota1_offset_mv"
 set chopped_ota2_offset_mv = "$&chopped_ota2_offset_mv"

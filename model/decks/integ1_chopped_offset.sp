@@ -1,4 +1,4 @@
-* integ1_chopped_offset: first integrator's offset and DAC steps with CHOP high, the op-amps' offsets and integ2's steps
+* integ1_chopped_offset: first integrator's offset, DAC step and loss with CHOP high, the op-amps' offsets and integ2's steps
 
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/integ1_fixture.spice
@@ -11,8 +11,8 @@ set num_threads=1
 .include $ROOT/model/decks/integ2_steps.ctl
 
 echo "chopped_offset_mv = $chopped_offset_mv"
-echo "dac_step_straight = $dac_step_straight"
-echo "dac_step_crossed = $dac_step_crossed"
+echo "dac_step_chopped = $dac_step_chopped"
+echo "chopped_leak = $chopped_leak"
 echo "ota1_offset_mv = $chopped_ota1_offset_mv"
 echo "ota2_offset_mv = $chopped_ota2_offset_mv"
 echo "integ2_c_step = $integ2_c_step"

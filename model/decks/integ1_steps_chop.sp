@@ -20,7 +20,8 @@ run
 * With CHOP high each integration adds OTA1's offset with the chop state's
 * sign, a few millivolts, so each step is read against the integration two
 * before it, in the same chop state, at the same y and with x = 0: their
-* difference is the input's share alone, -0.225 V down and +0.225 V up.
+* difference is the input's share, k times -0.225 V down and +0.225 V up,
+* less the loss L times the difference of v1 where they start.
 meas tran end9 when v(p2e)=$&half fall=1 from=31e-6
 meas tran end10 when v(p2e)=$&half fall=1 from=35e-6
 let at9 = end9 - 2e-9
@@ -29,24 +30,22 @@ meas tran final9 find d at=$&at9
 meas tran final10 find d at=$&at10
 let idle10 = final10 - final9
 let idle11 = start1 - final10
-let down_error_pct = 100*((step1 - idle10)/(-0.225) - 1)
-let up_error_pct = 100*((step2 - idle11)/0.225 - 1)
+let down_start = -(start1 - final9)
+let up_start = -(final1 - final10)
+let pairs = -0.225*up_start - 0.225*down_start
+let step_chopped = ((step1 - idle10)*up_start - (step2 - idle11)*down_start)/pairs
+let chopped_leak = (-0.225*(step2 - idle11) - 0.225*(step1 - idle10))/pairs
 
-* CHI high in the middle of the step down: crossed
+* the chopper must be in another state for the second step
 let mid1 = on1 + 1e-6
 let mid2 = on2 + 1e-6
 meas tran chi1 find v(chi) at=$&mid1
 meas tran chi2 find v(chi) at=$&mid2
 let chop_moved = abs((chi1 gt half) - (chi2 gt half))
-let step_straight_error_pct = down_error_pct/chop_moved
-let step_crossed_error_pct = up_error_pct/chop_moved
-if chi1 > half
-  let step_straight_error_pct = up_error_pct/chop_moved
-  let step_crossed_error_pct = down_error_pct/chop_moved
-end
+let step_error_chop_pct = 100*(step_chopped - 1)/chop_moved
 
-echo "step_straight_error_pct = $&step_straight_error_pct"
-echo "step_crossed_error_pct = $&step_crossed_error_pct"
+echo "step_error_chop_pct = $&step_error_chop_pct"
+echo "chopped_leak = $&chopped_leak"
 .endc
 
 .end
