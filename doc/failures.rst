@@ -409,8 +409,11 @@ A chop divider that toggled twice a cycle
 The first chop divider was a transmission-gate master-slave flip-flop clocked
 by a local inverter from EN1. EN1 has slow edges under OTA1's switches, and
 while the clock crossed mid-rail both latches were partly open, so the new
-state raced through to the output: at EN1's rise the input chopper swapped
-back, in the middle of a cycle and after the output chopper had moved the
+state raced through to the output. The master's input gate and the slave's
+keeper also shared one node, driven by a weak inverter, so as the clock fell
+the master pulled the slave towards its threshold (the slave at 1.40 V at tt
+in one run of the model's chopped steps deck). At EN1's rise the input chopper
+swapped back, in the middle of a cycle and after the output chopper had moved the
 floating summing nodes apart. integ1_settle's chopped steps lost about 2.5%
 of v1 at each swap (schematic, tt). Two long-channel inverters in the
 feedback did not stop it on the extracted integ1, because the race runs
@@ -488,3 +491,31 @@ on how long the loop is positive, and is most likely the input chopper's own
 charge injection. It misses integ1_step_chop's 0.5% by 0.03 points at ff_hot,
 and the row stays on signoff/pending. Smaller input chopper gates are the next
 thing to try; they need integ1 drawn again.
+
+Offset decks read while the common-mode loops settled
+-----------------------------------------------------
+
+The raw offset of integ1_offsets moved for some 25 cycles after switch-on
+(0.64 mV over integrations 5 to 7 falling to 0.27 mV from integration 25 at
+ff_hot, nominal), and a deck run to integration 29 would have cost four
+times as much. A 114 us run at ff_hot sample 1 (integ1 and ota1 on their
+schematics) showed the cause. The operating point leaves both op-amps' CMFB
+gates near 1.05 V, because at DC they hang on capacitors alone, against
+0.67 V settled. As the op-amps switch on, their sinks pull both outputs to
+0.24 V, and Ci1 drags the summing nodes' common mode from 0.90 to 0.40 V.
+The CMFB gates settle within three cycles, but the summing nodes' common mode
+comes back only through the Cs1 top plates, by about 14% a cycle, and the
+raw offset follows it: 0.92 mV over integrations 3 to 7, 1.04 mV from
+integration 7 on.
+
+Every offset deck now runs two cycles at a 100 ns step, reads both CMFB
+gates at the phase of time zero, and starts its measured runs there through
+.ic and alterparam (the mismatch draw is kept across the reset). Integrations
+3 to 7 then read 1.043 mV, against 1.04 mV settled, and gates started 10 mV
+off in either direction moved the reading by under 10 uV. The two cycles
+cost about 5 CPU-seconds a deck. The 114 us deck that model_match used
+(integ1_settled_offset, about 140 CPU-seconds at tt) is gone.
+
+The op-amp decks' operating points were tried as the starting levels first
+and dropped: each deck draws its own mismatch, so OTA1's CMFB gate sat at
+0.672 V in ota1_loop against 0.666 V in the fixture at ff_hot sample 1.
