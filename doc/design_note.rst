@@ -146,7 +146,9 @@ The chop divider in clockgen is a master-slave flip-flop clocked by P1E and
 by P1 delayed 40 to 70 ns through an RC. Its master is open while both are
 high and its slave while both are low, so the two latches are never open
 within 50 ns of each other, and the state moves as the slave opens, 40 to 70
-ns after P1 falls. Its next state is CHOP AND NOT state, so with CHOP low
+ns after P1 falls. Both latches are gated NAND latches, and each latch node carries
+about 35 fF of MOS capacitance to each rail, because ngspice settled a closed latch of
+bare gates on the wrong side at a clock edge in the long transients (doc/failures.rst). Its next state is CHOP AND NOT state, so with CHOP low
 it clears and both choppers are straight after the next P1, and with CHOP
 high it toggles every cycle from the first, also when the operating point
 leaves it undecided (the clock bench starts it from mid-rail). Both chop

@@ -430,12 +430,20 @@ chopped step, and the clock bench counts the chop phase's moves against EN1.
 A latch that ngspice settled in its other state
 -----------------------------------------------
 
-With keepers of l = 0.5 um, the divider's slave latch flipped at ss_cold in
-integ1_settle about 10 ns after it closed, with nothing driving it: the
-integration step had grown to the deck's 10 ns, and ngspice settled the
-closed latch in its other stable state. The keepers are now full-strength
-inverters behind gates that open only while their latch is closed, and no
-flip has been seen since at any corner.
+Twice more the chop state moved out of turn in the long transients, while the
+clock bench, at 0.5 ns steps, never showed it. With keepers of l = 0.5 um the
+slave latch flipped at ss_cold in integ1_settle about 10 ns after it closed,
+with nothing driving it, and with full-strength keepers top_chop still counted
+63, 66 and 65 moves of the chop phase where 64 were due. Clocking the divider
+from P1 delayed by 40 to 70 ns and building it of gated NAND latches mended
+ss_cold and ff_hot but not tt (69 moves in top_chop, and three chopped steps
+of integ1_settle in the wrong state). At tt the master latch took its input
+as P1E rose, with its enable low throughout. The same integ1_settle at tt
+with a 3 ns step in place of 10 ns put every chopped step in its state, and
+the clock bench at 10 and 20 ns steps toggled correctly, so this is the
+simulator settling a closed latch on the wrong side at a clock edge, with the
+latch nodes' few femtofarads no weight against a long step. Each latch node
+now carries about 35 fF of MOS capacitance to each rail.
 
 A chopper that leaked v1
 ------------------------

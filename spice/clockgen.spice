@@ -184,6 +184,20 @@ XMPslave_b slave chop_state VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 XMNslave_a slave slave_reset slave_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNslave_b slave_stack chop_state VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* latch node loads, 35 fF each way
+* With bare gate loads a 10 ns time step at a clock edge let ngspice settle a
+* closed latch in its other state at tt (integ1_settle, top_chop), which a
+* 3 ns step did not do. The MOS caps keep each node's charge large against
+* a step of that length, and slow the latches by well under a nanosecond.
+XCNmaster master VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPmaster master VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNmaster_b master_b VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPmaster_b master_b VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNslave slave VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPslave slave VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNchop_state chop_state VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPchop_state chop_state VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * chop phase, as the slave opens
 * Both choppers swap together inside the restore gap, once OTA1 is back on
 * and has pulled its floating inputs to the virtual ground, so that the two
