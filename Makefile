@@ -54,9 +54,9 @@ model: layout
 	signoff sim $(CONFIG) model_match_chop --corner tt
 
 # the calibrated drift with CHOP low, which no row judges (model_drift judges
-# it with CHOP high), at nominal mismatch
+# it with CHOP high), over the 10 mismatch samples of model_drift's row
 drift_default: layout
-	signoff sim $(CONFIG) model_drift_default --corner $(CORNER)
+	signoff sim $(CONFIG) model_drift_default --corner $(CORNER) --samples 10
 
 # decimator testbench and reset test in Icarus
 decim:

@@ -189,6 +189,59 @@ sampling, and the 1/f part is a bank of first-order sections shaped to the
 .noise spectrum between 4 and 500 Hz. kT/C noise is 4kT/C of every switched
 capacitor at the corner's temperature.
 
+CHOP mode
+---------
+
+With CHOP high the first integrator's chopper swaps OTA1's inputs and outputs
+every cycle, so OTA1's offset and 1/f noise move to fs/2, where the sinc3
+decimator has a null. The figures below come from signoff sim runs of the
+model benches at nominal mismatch, with integ1 and ota1 on their schematics
+(their layout is being redrawn), integ2, ota2 and the comparator extracted,
+and bias, clockgen and daclogic on their schematics. At tt and ss_cold the
+chop divider toggles twice a cycle and the chopper stays straight
+(doc/failures.rst), so the CHOP-high runs void themselves there and every
+CHOP-high figure is from ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - CHOP low
+     - CHOP high
+     - Bench, corner
+   * - Peak SNDR in 500 Hz, model
+     - 90.50 dB at -3.0 dBFS
+     - 88.17 dB at -2.5 dBFS
+     - model, ff_hot
+   * - First integrator's raw offset, transistors
+     - 0.0175 mV
+     - 0.0133 mV
+     - model_cal (integ1_offsets_cal, integ1_chopped_offset), ff_hot
+   * - Input-referred offset before and after calibration, model
+     - 14.9 uV and 15.8 uV
+     - 7.9 uV and 7.7 uV
+     - model_cal, ff_hot
+   * - Share of v1 the first integrator loses each cycle, transistors
+     - about 0.01% (OTA1's finite gain)
+     - 0.171% (0.177% in integ1_steps_chop, model bench)
+     - model_cal (integ1_chopped_offset), ff_hot
+   * - Model against V1 at the end of each of 64 integrations at +0.4 FS
+     - 1.26 mV (tt)
+     - 5.79 mV (ff_hot), over the 5 mV of its row
+     - model_match, model_match_chop
+
+With CHOP high the transistors lose about 0.15% of v1 each cycle, ten times
+what OTA1's finite gain costs, and the model carries that loss as measured.
+Its cause in the circuit is not known yet. The peak SNDR with CHOP high is
+2.3 dB below the default mode's rather than above it, and the whole
+modulator's run loses 0.12% a cycle against the decks' 0.17%, which is what
+model_match_chop misses by (doc/failures.rst).
+
+The calibrated drift with CHOP low, which no row judges, is run by
+``make drift_default`` (bench model_drift_default, tt, the same netlists):
+0.569 uV/C at nominal mismatch, and 0.104, 0.453, 1.013 and 0.368 uV/C for
+samples 1 to 4 of its ten; the run was stopped there for time.
+
 Plots
 -----
 

@@ -211,13 +211,12 @@ it keeps seeing e in the op-amp's own terms:
 
 and p takes Cp - Cin in place of Cp + Cin. OTA1's offset then moves v by
 about (2 Ci + Ct)/Ci times the offset with alternating sign, which two cycles
-cancel; this ripple is what model_match_chop compares. The transistors also
-give the first integrator a different step in each chop state, so the model
-carries k for each state. With y following the chop state, as it does at
-zero input, that difference reads as offset, and with a signal it folds the
-quantization noise near fs/2 into the band. The model takes +chop, and
-+chop_start=1 to start crossed, because the circuit's divider may start in
-either state.
+cancel; this ripple is what model_match_chop compares. With CHOP high the
+transistors also lose a share L of v1 each cycle, about 0.15% at ff_hot
+against 0.01% from OTA1's finite gain, and the model takes it into p as
+measured (p - L); its cause in the circuit is not known yet. The model takes
++chop, and +chop_start=1 to start crossed, because the circuit's divider may
+start in either state.
 
 The model benches take their parameters from block runs at their own corner
 and mismatch sample:
@@ -243,12 +242,12 @@ and mismatch sample:
      - integ2_settle (steps against c and b, mean of the two) in model; elsewhere integ2's steps in the CHOP-low run of the offset deck (P2s of integrations 2 and 3, P1s after integrations 2 and 4), read against v1 at the end of integration as the model has it
    * - k of the first integrator, CHOP low
      - model/decks/integ1_steps.sp (integ1_settle's input and reading of its two full-scale steps from v1 near zero, run to cycle 12) in model and model_match; the DAC step of the CHOP-low offset run in model_offset, model_cal and model_drift
-   * - k of the first integrator in each chop state
-     - model/decks/integ1_steps_chop.sp (the same steps with CHOP high, each read against the integration two before it, in the same chop state and at the same y) in model and model_match_chop; the DAC steps of the CHOP-high offset run in model_offset, model_cal and model_drift
+   * - k and L of the first integrator, CHOP high
+     - model/decks/integ1_steps_chop.sp (the same steps with CHOP high, each read against the integration two before it, in the same chop state and at the same y, and the two solved for k and L from where each pair starts) in model and model_match_chop; the DAC steps of the CHOP-high offset run (integrations 4 and 6, and 5 and 7, solved the same way) in model_offset, model_cal and model_drift
    * - raw offset, OTA1 and OTA2 offsets, CHOP low
      - model/decks/integ1_offsets.sp (CAL low, integrations 3 to 7, started with the CMFB gates settled)
    * - offset left by chopping
-     - model/decks/integ1_chopped_offset.sp: CHOP high, integrations 4 to 7 with y in pairs, so that each chop state takes both DAC levels
+     - model/decks/integ1_chopped_offset.sp: CHOP high, integrations 4 to 7 with y in pairs, so that each chop state takes both DAC levels, with L at each integration's start put back
    * - input with CAL high
      - model/decks/integ1_offsets_cal.sp: integ1_offsets, then the same run with CAL high and +FS at the pins in the same ngspice start, in the benches that calibrate (model_offset, model_cal, and model_drift at 27 C); with CHOP high, the offset left by chopping plus the same CAL-high input
    * - comparator offset

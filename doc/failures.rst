@@ -453,3 +453,28 @@ clockgen. The model's CHOP-high decks void their run when CHI does not change
 between the two integrations they read, so every bench that runs one
 (model, model_offset, model_cal, model_drift, model_match_chop) fails at tt
 and ss_cold until then.
+
+Chop-state steps that were v1's loss
+------------------------------------
+
+The first CHOP-high decks read the first integrator's step in each chop
+state, from two integrations of the same state and opposite y, and found the
+crossed state's step 0.17% larger at ff_hot (0.99973 and 1.00144 of a(x - y)
+in integ1_chopped_offset, -0.015% and +0.162% in integ1_steps_chop). With
+that difference the model gave 79.7 dB of peak SNDR with CHOP high against
+90.5 dB with CHOP low, and model_match_chop missed by 14.9 mV at ff_hot, the
+model gaining about 0.22 mV a cycle on the transistors. Fitted over the 64
+integrations, the error followed v1's level at the start of each
+integration (about -1 mV per volt a cycle) rather than the chop state. In
+both decks the crossed state's pair happened to start from v1 near 0.225 V
+and the straight one's from near zero. With y one cycle later, which swaps
+the pairs' starting levels, the offset deck read 1.00107 for the straight
+state and 0.99981 for the crossed one. Solved for a step and a loss
+proportional to v1 where each integration starts, the two y patterns give
+steps of 0.99975 and 0.99981 and losses of 0.17% and 0.13% a cycle. The
+decks and the model now carry one step and that loss. With it the model's
+peak SNDR with CHOP high is 88.2 dB at ff_hot, and model_match_chop reads
+5.79 mV there, over its 5 mV: the top-level run itself loses 0.12% of v1 a
+cycle (fitted over its 64 integrations, 50 uV rms left), against the decks'
+0.17%, so the loss depends on the operating point in a way that the decks do
+not capture yet. Its cause in the circuit is not known.

@@ -337,8 +337,8 @@ flow (into build/flow, GDS included, nothing committed):
     make flow
 
 `make model` also runs model_match_chop at tt. The calibrated drift with CHOP
-low, which no row judges (model_drift judges it with CHOP high), is
-`make drift_default CORNER=tt`.
+low, which no row judges (model_drift judges it with CHOP high), over 10
+mismatch samples is `make drift_default CORNER=tt`.
 
 One bench at one corner is `make bench BENCH=integ1_settle CORNER=ss_cold`, and
 the whole sign-off is `make signoff` (signoff/integ1.toml, integ2.toml and
