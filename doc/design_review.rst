@@ -8,8 +8,9 @@ fault below was shown with its failing case, and the plan was changed before the
 first circuit. A second reading later added SR1, and a review of the first
 transistor-level cut added CR1 to CR4. A review of the built modulator added
 RV1 to RV7, and a review of the plan beyond the specification (the CHOP and PD
-modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7 and BR1
-to BR4 belong to the two modes and are open until they are built. A reading of
+modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7, BR1 and
+BR3's CHOP case were taken up with the CHOP mode, and BR2, BR3's PD case and
+BR4 stay open for the PD mode and the rest of the core. A reading of
 a clean-clone CI added RV8 and RV9, and one of the current budget RV10. Severity
 says what the fault would have done if left in. The last column gives where
 each stands now, with both integrators, their op-amps and the comparator
@@ -182,15 +183,26 @@ a run is named.
      - integ2's settled step now comes from integ2_settle in the model and
        model_match benches. The rest belongs to the next piece of work.
      - model_params.txt of the model bench (integ2_settled_step)
-     - in part: the offset benches take integ2's step as 1, integ2's parasitic
-       is still a 20 fF estimate, and the drift and parasitic split are open
+     - met by signoff sim at tt and ff_hot (integ1 on its schematic): integ2's
+       steps come from integ2_settle in the model bench and from the offset
+       deck's own run in the offset benches (integ2_settle's 63 runs would
+       have cost about 4,400 CPU-seconds); integ2's summing-node capacitance
+       from its extraction (103 fF against the 20 fF estimate); integ1's
+       extracted capacitors sorted by their far end; OTA1's and OTA2's input
+       capacitance (358 to 361 fF, 200 to 243 fF) from the gate current in
+       the op-amp decks; model_drift runs every deck at every temperature.
+       Every deck-given parameter differs between tt and ff_hot
    * - RV4
      - The raw offset is read over integrations 3 to 7, while it still
        settles.
      - a reported figure read early
      - The offset decks read the settled offset.
      - integ1_offset over its samples
-     - open, for the CHOP mode's work
+     - met: the offsets lagged because the operating point leaves the CMFB
+       gates near 1.05 V against 0.67 V settled; every offset deck now starts
+       its measured runs from the CMFB gates that two short cycles leave
+       (1.043 mV over integrations 3 to 7 against 1.04 mV settled, ff_hot
+       sample 1, signoff sim), and the 114 us settled-offset deck is gone
    * - RV5
      - The clock bench loaded every phase with 150 fF.
      - timing rows on the wrong load
@@ -296,7 +308,8 @@ a run is named.
      - A CPU line for each new bench, short chopped runs, faults at LVS or
        short benches.
      - CI's stage times
-     - open, for the two modes and the rest of the core
+     - in part: the CHOP mode added about 7,000 CPU-seconds, far over its
+       2,000 (README, "CPU time"); PD and the rest of the core are open
    * - BR5
      - The headroom repair's binding case ran only in the crossings, outside
        CI.

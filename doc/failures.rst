@@ -443,7 +443,11 @@ with a 3 ns step in place of 10 ns put every chopped step in its state, and
 the clock bench at 10 and 20 ns steps toggled correctly, so this is the
 simulator settling a closed latch on the wrong side at a clock edge, with the
 latch nodes' few femtofarads no weight against a long step. Each latch node
-now carries about 35 fF of MOS capacitance to each rail.
+now carries about 35 fF of MOS capacitance to each rail, and integ1_settle at
+tt then put every chopped step in its state. top_chop at tt still counted 71
+moves where 64 were due, with its steps capped at 10 ns instead of 20 ns and
+its tolerance at reltol 1e-3; that is not explained yet, and its row
+(top_chop_moves) stays on signoff/pending.
 
 A chopper that leaked v1
 ------------------------
