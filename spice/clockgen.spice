@@ -204,8 +204,12 @@ XCPchop_state chop_state VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 
 * gates that trade places hold the same charge. Anywhere in P1 the gates
 * would carry charge across: OTA1's own switch-off moves its summing nodes
 * apart by about 8% of v1 at ff_hot before any chopper moves.
-XMPchi_b chi_b chop_state VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNchi_b chi_b chop_state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CHOP gates the phase as well as the divider's next state, so that with CHOP
+* low the chopper is straight whatever the divider's latches do.
+XMPchi_a chi_b chop_state VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPchi_b chi_b CHOP VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNchi_a chi_b chop_state chi_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNchi_b chi_stack CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPchi_late chi_late chi_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNchi_late chi_late chi_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPchi_lb chi_lb chi_late VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
