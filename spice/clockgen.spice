@@ -113,7 +113,7 @@ XMNclkc CLKC clkc_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * chop divider
 * A master-slave flip-flop that toggles while CHOP is high and clears while it
 * is low. It is clocked by P1E and by P1 delayed 40 to 70 ns (112 kohm and
-* 560 fF, the lead delays' RC scaled by 4.5): the master is open while both
+* 560 fF, the RC of the P1E-to-P1 delay scaled by 4.5): the master is open while both
 * are high and the slave while both are low, so the state moves only after the
 * op-amp has been back on for that delay, and the two latches are never open
 * within 50 ns of each other. Both are gated NAND latches with every node
