@@ -22,9 +22,10 @@ CY y 0 10f
 .ic v(x1.v1p)=0.9 v(x1.v1n)=0.9 v(x1.v2p)=0.9 v(x1.v2n)=0.9
 + v(x1.xi1.sump)=0.9 v(x1.xi1.sumn)=0.9 v(x1.xi2.sump)=0.9 v(x1.xi2.sumn)=0.9
 
-* as top_dc, but with steps of 10 ns at most: at 20 ns the chop divider moved
-* out of turn at tt (doc/failures.rst)
-.option reltol=1e-3 klu
+* as top_dc, but with steps of 10 ns at most and Gear's rule: with the
+* trapezoidal rule the chop divider's latches rang at clock edges and the chop
+* phase moved 67 to 71 times in 64 cycles at tt (doc/failures.rst)
+.option reltol=1e-3 klu method=gear
 
 * 16 settling and 64 averaged cycles, after half a period in the integrating phase
 .tran 10n {period/2 + 80*period} 0 10n

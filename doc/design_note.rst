@@ -146,12 +146,17 @@ The chop divider in clockgen is a master-slave flip-flop clocked by P1E and
 by P1 delayed 40 to 70 ns through an RC. Its master is open while both are
 high and its slave while both are low, so the two latches are never open
 within 50 ns of each other, and the state moves as the slave opens, 40 to 70
-ns after P1 falls. Both latches are gated NAND latches, and each latch node carries
-about 35 fF of MOS capacitance to each rail, because ngspice settled a closed latch of
-bare gates on the wrong side at a clock edge in the long transients (doc/failures.rst). Its next state is CHOP AND NOT state, so with CHOP low
-it clears and both choppers are straight after the next P1, and with CHOP
-high it toggles every cycle from the first, also when the operating point
-leaves it undecided (the clock bench starts it from mid-rail). Both chop
+ns after P1 falls. Both latches are gated NAND latches, and each latch node
+carries about 35 fF of MOS capacitance to each rail. Its next state is CHOP
+AND NOT state, and CHOP also gates the chop phase after the last latch, so
+with CHOP low both choppers are straight whatever the latches hold, and with
+CHOP high the divider toggles every cycle from the first, also when the
+operating point leaves it undecided (the clock bench starts it from
+mid-rail). With ngspice's default trapezoidal rule the latches rang at clock
+edges in the long transients and the chop phase moved out of turn, which Gear's rule does not
+do, so every CHOP-high deck (top_chop, top_match_chop and the model's chopped
+decks) runs with method=gear (doc/failures.rst, "A latch that ngspice settled
+in its other state"). Both chop
 phases move together 36 to 57 ns after EN1 rises (ff_hot and ss_cold on the
 clock bench), inside the restore gap and 90 to 136 ns before P2E rises, with
 the input chopper 0.3 to 0.5 ns ahead of the output one.
@@ -174,9 +179,12 @@ sampling and top-plate gates and the calibration mux), and the charge that the
 input chopper's own gates inject into the summing nodes at each swap. The
 latter shows as a step error only in an integration that follows a swap:
 integ1_settle makes each of its two steps from the walked state in both chop
-states, and the worst of them is 0.509% at tt, 0.439% at ss_cold and 0.525% at
-ff_hot (integ1_settle, extracted integ1, schematic clockgen), against 0.01 to
-0.02% for the unchopped steps. That is just over the 0.5% of integ1_step, so
+states, and the worst of them is 0.514% at tt, 0.520% at ss_cold and 0.539% at
+ff_hot (integ1_settle, extracted integ1, schematic clockgen, clean-clone CI of
+e3a7263), against 0.01 to 0.02% for the unchopped steps. The step that
+follows no swap is as good as an unchopped one; a swap from straight to
+crossed moves v1 by about -0.9 mV less 0.2% of v1, and the swap back by about
++0.5 mV (doc/failures.rst). That is just over the 0.5% of integ1_step, so
 the chopped steps have a row of their own (integ1_step_chop), which stays on
 signoff/pending. The chopper also costs integ1_settle 11 ns at ss_cold
 (0.7146 to 0.7254 us), from its gates' load on the loop.

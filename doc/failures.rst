@@ -446,8 +446,36 @@ latch nodes' few femtofarads no weight against a long step. Each latch node
 now carries about 35 fF of MOS capacitance to each rail, and integ1_settle at
 tt then put every chopped step in its state. top_chop at tt still counted 71
 moves where 64 were due, with its steps capped at 10 ns instead of 20 ns and
-its tolerance at reltol 1e-3; that is not explained yet, and its row
-(top_chop_moves) stays on signoff/pending.
+its tolerance at reltol 1e-3.
+
+The trapezoidal rule, ngspice's default, was the cause: it rings on stiff
+nodes, and a latch node that rings past its trip point at a clock edge settles
+on the other side. top_chop at tt, signoff sim, with its steps and tolerance
+unchanged: with trtol 1 in place of 7 the chop phase still moved 67 times;
+with Gear's rule (method=gear) it moved 64 times, as it did at ss_cold and
+ff_hot, and dc_quarter_chop read the same 0.00189 at tt as with the
+trapezoidal rule. The run took 10 min 19 s against 13 min 6 s with trtol 1,
+side by side on the same machine. top_chop now runs with Gear's rule, and its
+row top_chop_moves counts the moves from both sides (64 at least and at most).
+
+A calibration that the chop divider spoiled with CHOP low
+---------------------------------------------------------
+
+The first whole sign-off of the CHOP mode (clean-clone CI of a4fc338) failed
+the locked offset_cal row in the default mode: 1767, 3625 and 2810 uV after
+calibration at tt samples 1, 5 and 9, and 423 uV at ss_cold sample 1, where
+the mode had read tens of microvolts before. The tt sample 1 decks read a
+calibration input of -1.758 mV against a raw offset of under 1 mV. With CHOP
+low the divider shifts in zeros, but the chop phases were taken from its last
+latch alone, and in the long calibration transients that latch moved out of
+turn (the same move as in "A latch that ngspice settled in its other state"),
+so one of the runs integrated with the chopper crossed and carried OTA1's
+offset with the wrong sign. CHOP now gates the chop phase itself (a NAND of
+the last latch and CHOP before the phase drivers), so that with CHOP low the
+chopper is straight whatever the latches do. Checked by signoff sim:
+clockgen at the three corners meets every chop row, and model_offset at tt,
+samples 1 to 5, reads 9.8 to 24.6 uV after calibration with integ1_offset
+at 2.83 mV or less.
 
 A chopper that leaked v1
 ------------------------
@@ -503,6 +531,38 @@ on how long the loop is positive, and is most likely the input chopper's own
 charge injection. It misses integ1_step_chop's 0.5% by 0.03 points at ff_hot,
 and the row stays on signoff/pending. Smaller input chopper gates are the next
 thing to try; they need integ1 drawn again.
+
+The four chopped steps of the kept timing, in the clean-clone CI of e3a7263
+(integ1_settle, extracted integ1), read +0.51, +0.11, +0.00 and -0.30% at tt
+(down swapped, up straight, down straight, up swapped), and the same signs at
+ss_cold and ff_hot. The step with no swap before it is as good as an unchopped
+one; each swap from straight to crossed moves v1 by about -0.9 mV less 0.2% of
+v1, and the swap back by about +0.5 mV. So what is left is a kick at each
+swap, part of it fixed and part of it a loss that follows v1. The fixed part
+is several times what OTA1's offset would give: the first integrator's raw
+offset at tt nominal is 0.10 mV (model bench, same CI), so the kick is most
+likely the chopper switches' own charge, which differs between the two
+directions of a swap.
+
+A seventh try drew the far lines of the chopper so that each gate net crosses
+the op-amp at the height that balances the two nets' capacitance to VSS
+(11.17 and 10.87 fF, from 3.6 fF apart). integ1_settle, signoff sim at the
+three corners: the chopped steps were within 0.16 to 0.28%, but the unchopped
+steps grew from 0.01-0.02% to 0.08-0.11%, because OTAINP then passes under
+OTAOUTP with 3.8 fF between them, and the up-straight step at tt settled in
+1.048 us, over the locked integ1_settle's 1 us. It was not kept.
+
+An eighth try drew the input chopper's gates at 1/2 um in place of 5/10 um
+(a fifth of their gate area), so that their own charge at a swap would be a
+fifth. signoff run of signoff/integ1.toml (DRC, LVS and integ1_settle at the
+three corners): the worst chopped step read 0.529% at tt, 0.582% at ss_cold
+and 0.554% at ff_hot, no better than 0.507, 0.511 and 0.541% at 5/10 um in
+the same configuration's CI run, so the input chopper's own charge is not what
+is left. The four steps split as before into a kick of about 0.9 mV whose
+sign follows the direction of the swap, which two cycles cancel as they
+cancel OTA1's offset, and a loss of about 0.2% of v1 at each swap, which they
+do not. The row judges each step alone, so the kick counts against it; the
+loss is what the model carries. It was not kept.
 
 Offset decks read while the common-mode loops settled
 -----------------------------------------------------

@@ -48,6 +48,8 @@ meas tran chopped_y6 find v(y) at=$&chopped_mid6
 meas tran chopped_y7 find v(y) at=$&chopped_mid7
 meas tran chi4 find v(chi) at=$&chopped_mid4
 meas tran chi5 find v(chi) at=$&chopped_mid5
+meas tran chi6 find v(chi) at=$&chopped_mid6
+meas tran chi7 find v(chi) at=$&chopped_mid7
 let select4 = 2*(chopped_y4 gt half) - 1
 let select5 = 2*(chopped_y5 gt half) - 1
 let select6 = 2*(chopped_y6 gt half) - 1
@@ -74,8 +76,9 @@ let chopped_leak = (first_dac*(step7 - step5) - second_dac*(step6 - step4))/pair
 
 * four integrations of a = 0.25, two in each chop state and two at each y,
 * with the loss at each one's start put back; a chopper that did not move
-* between integrations 4 and 5 voids the run
-let chop_moved = abs((chi4 gt half) - (chi5 gt half))
+* between each two of integrations 4 to 7 voids the run
+let chop_moved = abs((chi4 gt half) - (chi5 gt half)) * abs((chi5 gt half) - (chi6 gt half))
+let chop_moved = chop_moved * abs((chi6 gt half) - (chi7 gt half))
 let lost = chopped_leak*(chopped_d3 + chopped_d4 + chopped_d5 + chopped_d6)
 let chopped_offset_mv = 1e3*(chopped_d7 - chopped_d3 + lost)/(4*0.25)/chop_moved
 let sign7 = 1

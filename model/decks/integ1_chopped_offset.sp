@@ -3,6 +3,9 @@
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/integ1_fixture.spice
 .include $ROOT/model/decks/integ1_cal_low.spice
+* Gear's rule: with the trapezoidal rule the chop divider's latches rang at
+* clock edges and the chop phase moved out of turn (doc/failures.rst)
+.option method=gear
 
 .control
 set num_threads=1

@@ -7,7 +7,9 @@
 .include $ROOT/benches/integ1_steps.spice
 VCHOP chop 0 0
 
-.option klu
+* Gear's rule: with the trapezoidal rule the chop divider's latches rang at
+* clock edges and the chop phase moved out of turn (doc/failures.rst)
+.option klu method=gear
 .tran 1n {12.5*period+200n} 0 10n
 .save v(v1p) v(v1n) v(en1) v(p2e) v(vdda_board) v(chi)
 

@@ -2,6 +2,9 @@
 
 .param chop_level = {vdd}
 .include $ROOT/model/decks/top_match.spice
+* Gear's rule: with the trapezoidal rule the chop divider's latches rang at
+* clock edges and the chop phase moved out of turn (doc/failures.rst)
+.option method=gear
 
 .control
 set num_threads=1
