@@ -19,7 +19,8 @@ Performance
 -----------
 
 Every figure below comes from one CI run of ``signoff run
-signoff/mus2sdm.toml`` on a clean clone (the CI run of commit c4089a9). The corners are tt
+signoff/mus2sdm.toml`` on a clean clone (the CI run of commit 34027cf), with CHOP
+low; the CHOP mode has its own section below. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 85 C, low). "Extracted" means that both integrators, their
 op-amps and the comparator are simulated from the capacitance extraction of
@@ -38,50 +39,50 @@ made by the same bench at the same corner and mismatch sample.
      - Bench
    * - Peak SNDR in 500 Hz (97.7 Hz sine, 65,536 samples)
      - 78 dB min (84 stretch)
-     - 90.43 dB (91.45 tt, 92.41 ss_cold)
+     - 90.62 dB (91.43 tt, 92.52 ss_cold)
      - ff_hot
      - model
      - model
    * - Input amplitude of the peak
      -
-     - -2.5 dBFS (-3.0 tt, -3.0 ss_cold)
+     - -3.0 dBFS (-3.0 tt, -3.5 ss_cold)
      - ff_hot
      - model
      - model
    * - Largest v1 and v2 at the peak, per side, against the end of each op-amp's gain table
      -
-     - v1 0.362 of 0.675 V, v2 0.369 of 0.650 V
+     - v1 0.353 of 0.675 V, v2 0.338 of 0.650 V
      - ss_cold
      - model
      - model
    * - Input-referred offset after calibration, 10 mismatch samples a corner
      - 50 uV max
-     - 25.5 uV (22.2 tt, 14.7 ss_cold)
-     - ff_hot sample 4
+     - 28.6 uV (24.6 tt, 13.7 ss_cold)
+     - ff_hot sample 1
      - model
      - model_offset
    * - Input-referred offset before calibration, 30 samples
      - reported
-     - 2.75 mV (0.38 mV least)
-     - ff_hot sample 7
+     - 3.57 mV (0.35 mV least)
+     - ff_hot sample 8
      - model
      - model_offset
-   * - Calibrated offset drift, -20 to 85 C, 10 samples
+   * - Calibrated offset drift, -20 to 85 C, 10 samples, judged with CHOP high
      - 1 uV/C max (stretch)
-     - 1.17 uV/C, missed (0.20 uV/C least)
-     - tt sample 2
+     - 8.82 uV/C, missed (4.26 uV/C least)
+     - tt sample 10
      - model
      - model_drift
    * - Model against the first integrator's V1, 64 integrations at +0.4 FS
      - 5 mV max
-     - 1.18 mV (1.05 tt, 0.94 ss_cold)
+     - 1.09 mV (0.45 tt, 0.72 ss_cold)
      - ff_hot
      - model and extracted
      - model_match
    * - Bitstream mean error at +0.25 FS, 256 cycles after 16
      - 0.02 max
-     - 0.00000
-     - every corner
+     - 0.00036 (0.00012 tt, 0.00024 ff_hot)
+     - ss_cold
      - extracted
      - top_dc
    * - VDDA current, averaged over the run
@@ -92,7 +93,7 @@ made by the same bench at the same corner and mismatch sample.
      - top_dc
    * - First integrator settling to 0.1% from bias switch-on
      - 1 us max
-     - 0.715 us (worse of the start near zero and the start from v1 at 0.34 V a side)
+     - 0.727 us (worst of the start near zero, the start from v1 at 0.34 V a side and the chopped steps)
      - ss_cold
      - extracted
      - integ1_settle
@@ -116,7 +117,7 @@ made by the same bench at the same corner and mismatch sample.
      - ota1_ac
    * - Second integrator settling to 0.1% within its phase
      - 1 us max (ours)
-     - 0.337 us
+     - 0.338 us
      - ss_cold
      - extracted
      - integ2_settle
@@ -128,7 +129,7 @@ made by the same bench at the same corner and mismatch sample.
      - comparator
    * - OTA1 phase margin, loaded
      - 60 deg min
-     - 77.6 deg
+     - 77.7 deg
      - ss_cold
      - extracted
      - ota1_ac
@@ -152,7 +153,7 @@ made by the same bench at the same corner and mismatch sample.
      - ota1_ac
    * - Decimator testbench: failures, words compared
      - 0 max, 64 min
-     - 0, 82
+     - 0, 102
      - tt
      - RTL and model
      - decim_bench
@@ -170,12 +171,12 @@ made by the same bench at the same corner and mismatch sample.
      - decim_flow
    * - Decimator flow: worst setup and hold slack, 5% derate
      - 0 ns min
-     - 1170.7 ns and 0.208 ns
+     - 1170.5 ns and 0.147 ns
      - slow and fast
      - sky130hd
      - decim_flow
 
-The decimator is 2,450 sky130_fd_sc_hd cells (435 of them taps) with 19,686
+The decimator is 2,481 sky130_fd_sc_hd cells (taps included) with 19,852
 um2 of cell area on a 188.5 x 188.5 um die, timed at ss 100 C 1.60 V and ff
 -40 C 1.95 V, the kit's Liberty corners nearest the specification's range.
 Every row above is held by signoff; the drift row is a stretch row, printed and
@@ -194,13 +195,11 @@ CHOP mode
 
 With CHOP high the first integrator's chopper swaps OTA1's inputs and outputs
 every cycle, so OTA1's offset and 1/f noise move to fs/2, where the sinc3
-decimator has a null. The figures below come from signoff sim runs of the
-model benches at nominal mismatch, with integ1 and ota1 on their schematics
-(their layout is being redrawn), integ2, ota2 and the comparator extracted,
-and bias, clockgen and daclogic on their schematics. At tt and ss_cold the
-chop divider toggles twice a cycle and the chopper stays straight
-(doc/failures.rst), so the CHOP-high runs void themselves there and every
-CHOP-high figure is from ff_hot.
+decimator has a null. Every figure below is from the clean-clone CI run of
+34027cf (integ1 and ota1, integ2, ota2 and the comparator extracted; bias,
+clockgen and daclogic on their schematics); the model's figures take their
+parameters from the transistor decks at the same corner and mismatch sample,
+and the CHOP-high decks run on Gear's rule (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -208,45 +207,67 @@ CHOP-high figure is from ff_hot.
    * - Figure
      - CHOP low
      - CHOP high
-     - Bench, corner
-   * - Peak SNDR in 500 Hz, model
-     - 90.50 dB at -3.0 dBFS
-     - 88.17 dB at -2.5 dBFS
-     - model, ff_hot
-   * - First integrator's raw offset, transistors
-     - 0.0175 mV
-     - 0.0133 mV
-     - model_cal (integ1_offsets_cal, integ1_chopped_offset), ff_hot
-   * - Input-referred offset before and after calibration, model
-     - 14.9 uV and 15.8 uV
-     - 7.9 uV and 7.7 uV
-     - model_cal, ff_hot
-   * - Share of v1 the first integrator loses each cycle, transistors
+     - Bench
+   * - Peak SNDR in 500 Hz, model, tt / ss_cold / ff_hot
+     - 91.43 / 92.52 / 90.62 dB
+     - 89.77 / 90.87 / 88.25 dB (78 dB min, ours)
+     - model
+   * - First integrator's raw offset, transistors, nominal mismatch, tt / ss_cold / ff_hot
+     - 0.097 / 0.109 / 0.106 mV
+     - 0.137 / 0.049 / 0.202 mV
+     - model_cal
+   * - The same, 10 mismatch samples at each corner, largest
+     - 3.42 / 3.15 / 3.57 mV
+     - 0.56 / 0.44 / 0.71 mV
+     - model_offset
+   * - Input-referred offset after calibration, nominal mismatch, tt / ss_cold / ff_hot
+     - 9.0 / 4.8 / 23.9 uV
+     - 1.7 / 1.8 / 16.3 uV
+     - model_cal
+   * - The same, 10 mismatch samples at each corner, largest
+     - 24.6 / 13.7 / 28.6 uV (50 uV max)
+     - 16.9 / 7.2 / 20.3 uV
+     - model_offset
+   * - Calibrated drift from -20 to 85 C, 10 samples at tt
+     - 0.22 to 1.42 uV/C (1.42 and 1.08 at samples 1 and 2, the other eight within 0.79)
+     - 4.26 to 8.82 uV/C (1 uV/C stretch, missed)
+     - model_drift_default, model_drift
+   * - Share of v1 the first integrator loses each cycle, transistors, tt / ss_cold / ff_hot
      - about 0.01% (OTA1's finite gain)
-     - 0.171% (0.177% in integ1_steps_chop, model bench)
-     - model_cal (integ1_chopped_offset), ff_hot
-   * - Model against V1 at the end of each of 64 integrations at +0.4 FS
-     - 1.26 mV (tt)
-     - 5.79 mV (ff_hot), over the 5 mV of its row
+     - 0.127 / 0.202 / 0.149%
+     - model (integ1_steps_chop)
+   * - Whole circuit at +0.25 FS, triangular mean of 64 cycles after 16, distance from 0.25
+     - top_dc's 256 cycles: 0.00012 / 0.00036 / 0.00024
+     - 0.00189 / 0.00000 / 0.00758 (0.02 max, ours), the chop phase moving 64 times in 64 cycles at each corner
+     - top_dc, top_chop
+   * - Model against V1 at the end of each of 64 integrations, tt
+     - 0.45 mV (5 mV max)
+     - 6.47 mV (5 mV max, ours), missed; the model gains about 0.1 mV a cycle on the transistors
      - model_match, model_match_chop
 
-With CHOP high the transistors lose about 0.15% of v1 each cycle, ten times
-what OTA1's finite gain costs, and the model carries that loss as measured.
-Its cause in the circuit is not known yet. The peak SNDR with CHOP high is
-2.3 dB below the default mode's rather than above it, and the whole
-modulator's run loses 0.12% a cycle against the decks' 0.17%, which is what
-model_match_chop misses by (doc/failures.rst).
+With CHOP high OTA1's offset no longer reaches the bitstream, and the raw
+offset under mismatch falls about fivefold. What is left is the chopper's own
+kick at each swap (doc/failures.rst, "A chopper that leaked v1"): it leaves a
+residual offset of up to 0.71 mV that moves with temperature several times as
+much as the default mode's calibrated residual, and a loss of 0.13 to 0.20% of
+v1 a cycle, ten or more times what OTA1's finite gain costs, which costs the
+modulator 1.7 to 2.4 dB of peak SNDR against the default mode rather than
+gaining it. So the default mode is the better one for a calibrated channel
+that must hold over temperature, and CHOP high gives the lower offset before
+calibration. Calibrate in the mode you convert in.
 
 The calibrated drift with CHOP low, which no row judges, is run by
-``make drift_default`` (bench model_drift_default, tt, the same netlists):
-0.569 uV/C at nominal mismatch, and 0.104, 0.453, 1.013 and 0.368 uV/C for
-samples 1 to 4 of its ten; the run was stopped there for time.
+``make drift_default`` (bench model_drift_default, tt, 10 mismatch samples,
+the same netlists as the sign-off). At 34027cf it read 1.416, 1.079, 0.791,
+0.219, 0.559, 0.739, 0.249, 0.370, 0.375 and 0.320 uV/C for samples 1 to 10
+(signoff sim through the make target, on 8 cores, about 11 minutes).
 
 Plots
 -----
 
 The plots are made by ``make plots`` (doc/plots/datasheet.py) from the files
-that the sign-off run leaves under build/signoff/mus2sdm/spec.
+that the sign-off run leaves under build/signoff/mus2sdm/spec; the ones here
+are from the clean-clone CI run of 34027cf, with CHOP low.
 
 .. image:: plots/spectrum_peak.png
 
@@ -347,12 +368,12 @@ Calibrate in the mode you convert in.
    * - CHOP
      - the first op-amp chopped
      - whole circuit at +0.25 FS, triangular mean of 64 cycles after 16, distance from 0.25 (0.02 max, ours)
-     - see the CI table in README.md
+     - 0.00189 tt, 0.00000 ss_cold, 0.00758 ff_hot (CI of 34027cf)
      - top_chop, transistors, every corner
    * - CHOP
      -
      - settled full-scale steps from v1 at 0.34 V a side, each in both chop states (0.5% max, ours)
-     - 0.509% tt, 0.439% ss_cold, 0.525% ff_hot, unmet (signoff/pending)
+     - 0.514% tt, 0.520% ss_cold, 0.539% ff_hot (CI of 34027cf), unmet (signoff/pending)
      - integ1_settle, extracted integ1
 
 Decimator

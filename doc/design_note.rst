@@ -181,7 +181,7 @@ latter shows as a step error only in an integration that follows a swap:
 integ1_settle makes each of its two steps from the walked state in both chop
 states, and the worst of them is 0.514% at tt, 0.520% at ss_cold and 0.539% at
 ff_hot (integ1_settle, extracted integ1, schematic clockgen, clean-clone CI of
-e3a7263), against 0.01 to 0.02% for the unchopped steps. The step that
+34027cf), against 0.01 to 0.02% for the unchopped steps. The step that
 follows no swap is as good as an unchopped one; a swap from straight to
 crossed moves v1 by about -0.9 mV less 0.2% of v1, and the swap back by about
 +0.5 mV (doc/failures.rst). That is just over the 0.5% of integ1_step, so
@@ -275,9 +275,13 @@ it keeps seeing e in the op-amp's own terms:
 and p takes Cp - Cin in place of Cp + Cin. OTA1's offset then moves v by
 about (2 Ci + Ct)/Ci times the offset with alternating sign, which two cycles
 cancel; this ripple is what model_match_chop compares. With CHOP high the
-transistors also lose a share L of v1 each cycle, about 0.15% at ff_hot
+transistors also lose a share L of v1 each cycle, 0.13, 0.20 and 0.15% at
+tt, ss_cold and ff_hot (model bench, integ1_steps_chop, CI of 34027cf)
 against 0.01% from OTA1's finite gain, and the model takes it into p as
-measured (p - L); its cause in the circuit is not known yet. The model takes
+measured (p - L). It comes at the swaps, with a kick whose sign follows the
+swap (doc/failures.rst, "A chopper that leaked v1"); its cause in the circuit
+is not known yet, and model_match_chop shows the top-level run losing about
+0.05% a cycle more than the decks (6.47 mV at tt, over its 5 mV). The model takes
 +chop, and +chop_start=1 to start crossed, because the circuit's divider may
 start in either state.
 

@@ -8,9 +8,10 @@ fault below was shown with its failing case, and the plan was changed before the
 first circuit. A second reading later added SR1, and a review of the first
 transistor-level cut added CR1 to CR4. A review of the built modulator added
 RV1 to RV7, and a review of the plan beyond the specification (the CHOP and PD
-modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7, BR1 and
-BR3's CHOP case were taken up with the CHOP mode, and BR2, BR3's PD case and
-BR4 stay open for the PD mode and the rest of the core. A reading of
+modes and the rest of the core drawn) added BR1 to BR5; RV3, RV4, RV7 and
+BR3's CHOP case were closed with the CHOP mode, BR1 stays in part with two
+rows pending, and BR2, BR3's PD case and BR4 stay open for the PD mode and
+the rest of the core. A reading of
 a clean-clone CI added RV8 and RV9, and one of the current budget RV10. Severity
 says what the fault would have done if left in. The last column gives where
 each stands now, with both integrators, their op-amps and the comparator
@@ -183,7 +184,10 @@ a run is named.
      - integ2's settled step now comes from integ2_settle in the model and
        model_match benches. The rest belongs to the next piece of work.
      - model_params.txt of the model bench (integ2_settled_step)
-     - met by signoff sim at tt and ff_hot (integ1 on its schematic): integ2's
+     - met (CI of 34027cf): between tt, ss_cold and ff_hot every parameter
+       that a deck gives differs in the model bench's model_params.txt; only
+       the clock, the reference, the gain tables' swing points and the
+       extracted wiring capacitances are the same. integ2's
        steps come from integ2_settle in the model bench and from the offset
        deck's own run in the offset benches (integ2_settle's 63 runs would
        have cost about 4,400 CPU-seconds); integ2's summing-node capacitance
@@ -198,7 +202,8 @@ a run is named.
      - a reported figure read early
      - The offset decks read the settled offset.
      - integ1_offset over its samples
-     - met: the offsets lagged because the operating point leaves the CMFB
+     - met (signoff sim, ff_hot sample 1; every offset deck of the CI of
+       34027cf starts this way): the offsets lagged because the operating point leaves the CMFB
        gates near 1.05 V against 0.67 V settled; every offset deck now starts
        its measured runs from the CMFB gates that two short cycles leave
        (1.043 mV over integrations 3 to 7 against 1.04 mV settled, ff_hot
@@ -227,7 +232,7 @@ a run is named.
      - decim_bench and decim_reset
      - met in the decimator: the first word comes 1,025 cycles after reset and
        1,028 after a CHOP change, and a change during a calibration aborts it
-       (decim_bench, 102 words, no failure)
+       (decim_bench, 102 words, no failure, CI of 34027cf)
    * - RV8
      - CI failed on a clean clone of bfb6747: model_match gave no value at
        any corner, its runs past a 12-minute time-out set with 26% of
@@ -284,10 +289,14 @@ a run is named.
        "Chopping the first op-amp").
      - integ1_settle in both chop states (integ1_step_chop, integ1_chop_states),
        the clock bench's chop rows, top_chop, model_match_chop
-     - in part: the chopped steps miss 0.5% by up to 0.03 points (0.509% tt,
-       0.439% ss_cold, 0.525% ff_hot, signoff sim of integ1_settle), so
-       integ1_step_chop stays on signoff/pending; the chopped whole circuit
-       converts at every corner (top_chop)
+     - in part (CI of 34027cf): the chopped whole circuit converts at every
+       corner (top_chop: 0.00758 worst against 0.02, the chop phase moving 64
+       times in 64 cycles), and the clock bench meets every chop row; the
+       chopped steps miss 0.5% by up to 0.04 points (0.514% tt, 0.520%
+       ss_cold, 0.539% ff_hot), a kick at each swap whose sign follows the
+       swap, after eight recorded tries (doc/failures.rst), and the model
+       misses the chopped transistors by 6.47 mV at tt (model_match_chop);
+       both rows stay on signoff/pending
    * - BR2
      - A wake-up from an operating point shows none of a real sleep's drifted
        nodes, and clockgen would fire P2 at once on release.
@@ -300,16 +309,20 @@ a run is named.
      - a wrong stored offset accepted
      - CHOP and PD are inputs of the decimator.
      - decim_bench cases
-     - in part: CHOP is an input, offset_stale marks an offset measured in the
-       other mode (decim_bench); PD is open
+     - CHOP's case met: CHOP is an input, a change restarts the filter and
+       aborts a calibration, and offset_stale marks an offset measured in the
+       other mode (decim_bench, CI of 34027cf); PD is open
    * - BR4
      - The modes and the rest of the core add 7,000 to 9,000 CPU-seconds.
      - misses CI's 30-minute aim
      - A CPU line for each new bench, short chopped runs, faults at LVS or
        short benches.
      - CI's stage times
-     - in part: the CHOP mode added about 7,000 CPU-seconds, far over its
-       2,000 (README, "CPU time"); PD and the rest of the core are open
+     - in part: the CHOP mode added about 5,300 CPU-seconds to the
+       whole-circuit sign-off in the CI of 34027cf (3,223 of them the chopped
+       offset deck in model_drift and model_offset), far over its 2,000
+       (README, "CPU time"); its planted fault runs the clock bench alone;
+       PD and the rest of the core are open
    * - BR5
      - The headroom repair's binding case ran only in the crossings, outside
        CI.

@@ -564,6 +564,15 @@ cancel OTA1's offset, and a loss of about 0.2% of v1 at each swap, which they
 do not. The row judges each step alone, so the kick counts against it; the
 loss is what the model carries. It was not kept.
 
+A 0.9 mV kick on v1 is about 3.5 fC on Ci1, which coupling from the chop
+phase lines could give with 2 fF of difference between the two sides at
+1.8 V. The extraction of the kept integ1 (CI of 34027cf) rules that out: each
+of CHI, CHIB, CHO and CHOB couples to SUMP and SUMN within 0.04 fF of each
+other, and the two phases of each pair move the other way. What the
+extraction does show unequal is the op-amp's side of the input chopper:
+OTAINP has 12.8 fF to VSS and OTAINN 9.2 fF, the imbalance that the seventh
+try removed, and that try's kick was about half as large.
+
 Offset decks read while the common-mode loops settled
 -----------------------------------------------------
 

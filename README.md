@@ -30,19 +30,19 @@ Y, P2, CAL -> DACLOGIC -> DP DPB DN DNB, CALI CALIB        BIAS -> IB1, IB2
 
 ## Results
 
-The drawn cells (integ1 with ota1, integ2 with ota2, and the comparator) are DRC
-clean in the kit's KLayout deck and in Magic's full rules and LVS matched
-(`signoff/integ1.toml`, `signoff/integ2.toml`, `signoff/comparator.toml`), and
-every bench simulates them from their capacitance extraction. Bias, clockgen
-and daclogic are simulated from their schematics. Every figure below is from
-the CI run of `signoff run` on a clean clone (commit c4089a9), with ngspice
-and, for the model, Icarus. The clean-clone CI of 7c60bae, after the model
-benches' decks were cut, gave every row's value at every corner and sample
-equal to that of the unchanged sign-off of bfb6747 (run on the same machine)
-to the digits that signoff records, for every row that run finished; the
-model's SNDR, model_match and the drift, which it did not finish, equal this
-table's figures; the CI of 65fc22a gave the same values again. No figure
-moved.
+The drawn cells (integ1 with ota1 and its choppers, integ2 with ota2, and the
+comparator) are DRC clean in the kit's KLayout deck and in Magic's full rules
+and LVS matched (`signoff/integ1.toml`, `signoff/integ2.toml`,
+`signoff/comparator.toml`), and every bench simulates them from their
+capacitance extraction. Bias, clockgen and daclogic are simulated from their
+schematics. Every figure below is from the CI run of `signoff run` on a clean
+clone of 34027cf (the CHOP mode), with ngspice and, for the model, Icarus,
+with CHOP low unless the row says otherwise. The CI of e3a7263, the same
+circuit before its CHOP-high decks ran on Gear's rule (doc/failures.rst, "A
+latch that ngspice settled in its other state"), gave every CHOP-low figure
+equal to the digit. The figures of the CI of c4089a9, before the CHOP mode,
+are in the git history of this file; the margins that the CHOP mode cost are
+listed below the table.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low). The model's figures are from the
 real-number model, with its parameters from block runs (integ1 and ota1
@@ -51,21 +51,23 @@ extracted) made by the same bench at the same corner and sample. The datasheet
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00000 | 0.00000 | 0.00000 | top_dc | extracted |
+| Bitstream mean error at +0.25 FS (triangular, 256 cycles after 16) | 0.02 max | 0.00012 | 0.00036 | 0.00024 | top_dc | extracted |
 | VDDA current, averaged over the run | 110 uA max at tt | 56.7 uA | 39.7 uA | 82.4 uA | top_dc | extracted |
-| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 17.0 mV | 4.6 mV | 30.1 mV | top_dc | extracted |
-| First integrator settling to 0.1% from bias switch-on, worse of the two starts | 1 us max | 0.403 us | 0.715 us | 0.260 us | integ1_settle | extracted |
-| The same from v1 walked to 0.34 V a side | | 0.403 us | 0.660 us | 0.260 us | integ1_settle | extracted |
-| Settled full-scale steps against a(x - y), larger distance, both starts | 0.5% max (ours) | 0.072% | 0.055% | 0.081% | integ1_settle | extracted |
-| OTA1 output common mode at bias switch-on, start near zero | | 0.973 V | 0.973 V | 0.968 V | integ1_settle | extracted |
-| Highest OTA1 output at bias switch-on, start near zero and walked start | | 1.196 and 1.303 V | 1.196 and 1.305 V | 1.181 and 1.304 V | integ1_settle | extracted |
-| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 2.63 mV | 2.47 mV | 2.76 mV | model_offset | extracted |
+| OTA1 output common mode at the end of P2, from VCM | 50 mV max (ours) | 15.9 mV | 4.5 mV | 29.7 mV | top_dc | extracted |
+| First integrator settling to 0.1% from bias switch-on, worst of every start and chop state | 1 us max | 0.400 us | 0.727 us | 0.285 us | integ1_settle | extracted |
+| The same from v1 walked to 0.34 V a side, unchopped | | 0.398 us | 0.676 us | 0.284 us | integ1_settle | extracted |
+| The same, chopped steps | | 0.400 us | 0.676 us | 0.285 us | integ1_settle | extracted |
+| Settled full-scale steps against a(x - y), larger distance, both starts | 0.5% max (ours) | 0.018% | 0.015% | 0.021% | integ1_settle | extracted |
+| The same with CHOP high, each step in both chop states | 0.5% max (ours) | 0.514%, missed | 0.520%, missed | 0.539%, missed | integ1_settle | extracted |
+| OTA1 output common mode at bias switch-on, start near zero | | 0.948 V | 0.952 V | 0.942 V | integ1_settle | extracted |
+| Highest OTA1 output at bias switch-on, start near zero and walked start | | 1.170 and 1.283 V | 1.174 and 1.287 V | 1.162 and 1.280 V | integ1_settle | extracted |
+| First integrator input-referred offset, 10 mismatch samples | 4.5 mV max (ours) | 3.42 mV | 3.15 mV | 3.57 mV | model_offset | extracted |
 | OTA1 DC gain, loaded (AC) | 60 dB min | 79.7 dB | 79.7 dB | 78.8 dB | ota1_ac | extracted |
 | OTA1 gain at 0.36 V a side (DC sweep) | 60 dB min (ours) | 77.8 dB | 76.4 dB | 74.7 dB | ota1_ac | extracted |
 | The same with the supply at 1.62 V | 60 dB min (ours) | 73.3 dB | 76.4 dB | 67.2 dB | ota1_ac | extracted |
 | OTA1 gain at 0.40 V a side, nominal and 1.62 V supply | | 77.1 and 70.1 dB | 74.6 dB | 70.8 and 60.2 dB | ota1_ac | extracted |
 | OTA1 range where the gain falls to 60 dB, per side, nominal and 1.62 V supply | | 0.571 and 0.456 V | 0.494 V | 0.474 and 0.401 V | ota1_ac | extracted |
-| OTA1 phase margin, loaded | 60 deg min | 80.2 deg | 77.6 deg | 79.4 deg | ota1_ac | extracted |
+| OTA1 phase margin, loaded | 60 deg min | 80.2 deg | 77.7 deg | 79.4 deg | ota1_ac | extracted |
 | OTA1 common-mode loop gain, mid-band | | 32.6 dB | 32.3 dB | 31.4 dB | ota1_ac | extracted |
 | OTA1 common-mode loop phase margin | 60 deg min (ours) | 87.6 deg | 79.6 deg | 88.6 deg | ota1_ac | extracted |
 | OTA1 input noise, 1/f from 4 to 500 Hz (.noise) | | 7.3 uV | 6.5 uV | 8.1 uV | ota1_ac | extracted |
@@ -76,26 +78,41 @@ extracted) made by the same bench at the same corner and sample. The datasheet
 | OTA2 phase margin, loaded | 60 deg min | 82.6 deg | 82.0 deg | 81.0 deg | ota2_ac | extracted |
 | OTA2 common-mode loop gain, mid-band | | 32.2 dB | 32.1 dB | 31.2 dB | ota2_ac | extracted |
 | OTA2 common-mode loop phase margin | 60 deg min (ours) | 85.5 deg | 82.7 deg | 86.6 deg | ota2_ac | extracted |
-| Second integrator settling to 0.1% within its phase | 1 us max (ours) | 0.115 us | 0.337 us | 0.085 us | integ2_settle (signoff/integ2.toml) | extracted |
-| Second integrator steps against c and b, larger distance | 2% max (ours) | 0.55% | 0.52% | 0.73% | integ2_settle (signoff/integ2.toml) | extracted |
-| Bias current within 5% after the supply ramp, worst of 1, 10 and 100 us ramps | 10 us max | 0.46 us | 0.71 us | 0 us | bias_startup | schematic |
+| Second integrator settling to 0.1% within its phase | 1 us max (ours) | 0.114 us | 0.338 us | 0.084 us | integ2_settle (signoff/integ2.toml) | extracted |
+| Second integrator steps against c and b, larger distance | 2% max (ours) | 0.55% | 0.49% | 0.73% | integ2_settle (signoff/integ2.toml) | extracted |
+| Bias current within 5% after the supply ramp, worst of 1, 10 and 100 us ramps | 10 us max | 0.47 us | 0.71 us | 0 us | bias_startup | schematic |
 | Bias output current (IB1) | | 4.00 uA | 3.04 uA | 5.45 uA | bias_startup | schematic |
 | Restore gap, P1 falling to P2E rising | 100 to 250 ns (ours) | 154 ns | 194 ns | 127 ns | clockgen | schematic, gate loads |
 | Non-overlap gap after P2 | 10 to 100 ns (ours) | 19.3 ns | 25.3 ns | 15.4 ns | clockgen | schematic, gate loads |
 | Early leads of P1E and P2E | 5 ns min (ours) | 10.9 ns | 15.3 ns | 8.6 ns | clockgen | schematic, gate loads |
-| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.1 ns | 19.3 ns | 12.0 ns | clockgen | schematic, gate loads |
+| Comparator evaluate window (CLKC high) | 10 ns min (ours) | 15.1 ns | 19.3 ns | 12.1 ns | clockgen | schematic, gate loads |
 | Comparator decision at 1 mV | 10 ns max (ours) | 1.22 ns | 2.14 ns | 0.99 ns | comparator | extracted |
-| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0029 mV | 0.013 mV | 0.0006 mV | cal_short | extracted |
-| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0029 mV | 0.0003 mV | 0.0050 mV | cal_short | extracted |
-| Peak SNDR in 500 Hz | 78 dB min (84 stretch) | 91.45 dB | 92.41 dB | 90.43 dB | model | model |
-| Input amplitude of the peak | | -3.0 dBFS | -3.0 dBFS | -2.5 dBFS | model | model |
-| Largest v1 per side at the peak, against the end of OTA1's gain table | | 0.337 of 0.675 V | 0.362 of 0.675 V | 0.355 of 0.675 V | model | model |
-| Largest v2 per side at the peak, against the end of OTA2's gain table | | 0.293 of 0.675 V | 0.369 of 0.650 V | 0.364 of 0.675 V | model | model |
-| Offset after calibration, 10 mismatch samples | 50 uV max | 22.2 uV | 14.7 uV | 25.5 uV | model_offset | model |
-| Offset after calibration, nominal mismatch | 50 uV max (ours) | 12.6 uV | 11.8 uV | 24.3 uV | model_cal | model |
-| Offset before calibration, 10 mismatch samples | reported | 0.41 to 2.63 mV | 0.38 to 2.47 mV | 0.42 to 2.75 mV | model_offset | model |
-| Calibrated offset drift, -20 to 85 C, 10 samples at tt | 1 uV/C max (stretch) | 1.17 uV/C, missed | | | model_drift | model |
-| Model against V1 at the end of each of 64 integrations | 5 mV max | 1.05 mV | 0.94 mV | 1.18 mV | model_match | extracted and model |
+| Calibration short, bottom plates against VCM | 1 mV max (ours) | 0.0028 mV | 0.013 mV | 0.0007 mV | cal_short | extracted |
+| Calibration short, input seen by the first integrator | 0.05 mV max (ours) | 0.0038 mV | 0.0010 mV | 0.0054 mV | cal_short | extracted |
+| Peak SNDR in 500 Hz | 78 dB min (84 stretch) | 91.43 dB | 92.52 dB | 90.62 dB | model | model |
+| Input amplitude of the peak | | -3.0 dBFS | -3.5 dBFS | -3.0 dBFS | model | model |
+| Largest v1 per side at the peak, against the end of OTA1's gain table | | 0.345 of 0.675 V | 0.353 of 0.675 V | 0.347 of 0.675 V | model | model |
+| Largest v2 per side at the peak, against the end of OTA2's gain table | | 0.312 of 0.675 V | 0.338 of 0.650 V | 0.324 of 0.675 V | model | model |
+| Offset after calibration, 10 mismatch samples | 50 uV max | 24.6 uV | 13.7 uV | 28.6 uV | model_offset | model |
+| Offset after calibration, nominal mismatch | 50 uV max (ours) | 9.0 uV | 4.8 uV | 23.9 uV | model_cal | model |
+| Offset before calibration, 10 mismatch samples | reported | 0.38 to 3.42 mV | 0.35 to 3.15 mV | 0.38 to 3.57 mV | model_offset | model |
+| Calibrated offset drift, -20 to 85 C, 10 samples at tt, CHOP high | 1 uV/C max (stretch) | 4.26 to 8.82 uV/C, missed | | | model_drift | model |
+| The same with CHOP low, 10 samples at tt (make drift_default at 34027cf) | no row | 0.22 to 1.42 uV/C | | | model_drift_default | model |
+| Model against V1 at the end of each of 64 integrations | 5 mV max | 0.45 mV | 0.72 mV | 1.09 mV | model_match | extracted and model |
+| CHOP high: bitstream mean error at +0.25 FS (triangular, 64 cycles after 16) | 0.02 max (ours) | 0.00189 | 0.00000 | 0.00758 | top_chop | extracted |
+| CHOP high: chop phase moves in those 64 cycles | 64 (ours) | 64 | 64 | 64 | top_chop | extracted |
+| CHOP high: peak SNDR in 500 Hz | 78 dB min (ours) | 89.77 dB | 90.87 dB | 88.25 dB | model | model |
+| CHOP high: model against V1 at the end of each of 64 integrations | 5 mV max (ours, tt) | 6.47 mV, missed | | | model_match_chop | extracted and model |
+
+The CHOP mode cost these margins in the default mode, between the CIs of
+c4089a9 and 34027cf: the first integrator's offset under mismatch rose from
+2.63, 2.47 and 2.76 mV to 3.42, 3.15 and 3.57 mV (4.5 mV max, so the margin
+fell from 1.74 to 0.93 mV), with both the chopper's gates in the loop and the
+offset decks' settled reading (RV4) between the two runs, which were not
+separated; the offset after calibration under mismatch rose from 22.2, 14.7
+and 25.5 uV to 24.6, 13.7 and 28.6 uV (50 uV max); ss_cold settling from
+0.715 to 0.727 us (1 us max), from the choppers' load on the loop. Every other
+row kept its margin within a few percent.
 
 A start time of 0 us means that the bias current was already within 5% when
 the supply ramp ended; only the 1 us ramp leaves a start time at any corner.
@@ -114,8 +131,8 @@ decim_flow, no corner). The offset drift is a stretch row and is not met (doc/fa
 
 The configurations of the drawn cells hold one row each on the block alone, at
 the same three corners, with the benches' other blocks on their schematics:
-integ1_settle (signoff/integ1.toml) gave 0.246 to 0.714 us (ss_cold worst),
-integ2_settle (signoff/integ2.toml) 0.085 to 0.337 us with steps within 0.73%
+integ1_settle (signoff/integ1.toml) gave 0.276 to 0.724 us (ss_cold worst),
+integ2_settle (signoff/integ2.toml) 0.084 to 0.338 us with steps within 0.73%
 of c and b, and the comparator (signoff/comparator.toml) decided at 1 mV in
 0.99 to 2.14 ns with no wrong decision. Sizes are in the blocks table.
 
@@ -171,72 +188,88 @@ points and 23,251 iterations. The 20 ns maximum steps bind little: the clock
 edges set the steps.
 
 Longest run of each bench, from its run folder's first and last file times,
-in three clean-clone CIs on 8 cores with every bench side by side, against its
+in clean-clone CIs on 8 cores with every bench side by side, against its
 time-out. top_dc, model_match and decim_flow ran within half their time-outs
 in the CI of 7c60bae by 9 to 16% only, so their time-outs were raised after
-it; the CI of 65fc22a ran with the raised ones, and every bench's time-out is
-at least twice its longest run in both:
+it; every bench's time-out is at least twice its longest run in each CI since.
+The CI of 34027cf ran on this machine alone; top_chop and model_match_chop
+are the CHOP mode's benches.
 
-| Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Longest, CI of 65fc22a | Time-out |
-|---|---|---|---|---|---|
-| top_dc | 3 | 454 s | 1,231 s | 1,390 s | 60 min |
-| model_match | 3 | 570 s | 1,212 s | 1,004 s | 60 min |
-| model | 3 | 329 s | 670 s | 735 s | 30 min |
-| decim_flow | 1 | 249 s | 505 s | 419 s | 30 min |
-| integ1_settle | 3 | 127 s | 301 s | 393 s | 30 min (deck default) |
-| model_drift | 10 | 232 s | 463 s | 369 s | 30 min |
-| cal_short | 3 | 172 s | 457 s | 359 s | 30 min (deck default) |
-| model_offset | 30 | 104 s | 268 s | 307 s | 15 min |
-| bias_startup | 3 |  | 159 s | 188 s | 30 min (deck default) |
-| model_cal | 3 | 91 s | 230 s | 184 s | 15 min |
-| ota2_ac | 3 | 37 s | 69 s | 103 s | 30 min (deck default) |
-| ota1_ac | 6 |  | 23 s | 50 s | 30 min (deck default) |
-| comparator | 3 |  | 33 s | 40 s | 30 min (deck default) |
-| clockgen | 3 |  | 24 s | 32 s | 30 min (deck default) |
-| decim_bench | 1 |  | 24 s | 19 s | 30 min (default) |
-| decim_reset | 1 |  | 2 s | 2 s | 30 min (default) |
+| Bench | Runs | Longest, CI of c4089a9 | Longest, CI of 7c60bae | Longest, CI of 65fc22a | Longest, CI of 34027cf | Time-out |
+|---|---|---|---|---|---|---|
+| model_match_chop | 1 | | | | 747 s | 60 min |
+| top_dc | 3 | 454 s | 1,231 s | 1,390 s | 725 s | 60 min |
+| model_match | 3 | 570 s | 1,212 s | 1,004 s | 627 s | 60 min |
+| model | 3 | 329 s | 670 s | 735 s | 538 s | 30 min |
+| model_drift | 10 | 232 s | 463 s | 369 s | 357 s | 30 min |
+| top_chop | 3 | | | | 331 s | 30 min |
+| decim_flow | 1 | 249 s | 505 s | 419 s | 257 s | 30 min |
+| cal_short | 3 | 172 s | 457 s | 359 s | 236 s | 30 min (deck default) |
+| integ1_settle | 3 | 127 s | 301 s | 393 s | 230 s | 30 min (deck default) |
+| model_offset | 30 | 104 s | 268 s | 307 s | 193 s | 15 min |
+| model_cal | 3 | 91 s | 230 s | 184 s | 163 s | 15 min |
+| bias_startup | 3 |  | 159 s | 188 s | 87 s | 30 min (deck default) |
+| ota2_ac | 3 | 37 s | 69 s | 103 s | 48 s | 30 min (deck default) |
+| clockgen | 3 |  | 24 s | 32 s | 37 s | 30 min (deck default) |
+| comparator | 3 |  | 33 s | 40 s | 20 s | 30 min (deck default) |
+| ota1_ac | 6 |  | 23 s | 50 s | 16 s | 30 min (deck default) |
+| decim_bench | 1 |  | 24 s | 19 s | 12 s | 30 min (default) |
+| decim_reset | 1 |  | 2 s | 2 s | 2 s | 30 min (default) |
 
 The CI of 7c60bae ran on a machine that runs these decks about 2.3 times as
 slowly as the one of c4089a9's CI: the unchanged sign-off of bfb6747
 (`signoff run signoff/mus2sdm.toml` alone, with scratch runs beside it for
 part of the time) took 58 min 49 s and 20,087 CPU-seconds there, and failed,
 with model, model_match and 8 of the 10 model_drift runs past their 10- and
-12-minute time-outs and top_dc at 1,080 s a run. The clean-clone CIs on that
-machine (time and CPU as .ci/run prints them, CPU as user plus sys):
+12-minute time-outs and top_dc at 1,080 s a run. The clean-clone CIs (time and
+CPU as .ci/run prints them, CPU as user plus sys):
 
-| CI of | What it ran | Whole CI | CPU-s | Whole-circuit sign-off (spec, faults) |
+| CI of | What it ran | Whole CI | CPU-s | Whole-circuit sign-off |
 |---|---|---|---|---|
 | 8b23d20 | CAL-high run in a start of its own | 3,122 s | 21,351 | |
-| 7c60bae | CAL-high run back in the CAL-low run's start | 3,550 s | 24,516 | 3,530 s (3,270 s, 259 s) |
-| 65fc22a | 7c60bae with the raised time-outs | 3,486 s | 23,955 | 3,463 s (3,203 s, 259 s) |
+| 7c60bae | CAL-high run back in the CAL-low run's start | 3,550 s | 24,516 | 3,530 s |
+| 65fc22a | 7c60bae with the raised time-outs | 3,486 s | 23,955 | 3,463 s |
+| e3a7263 | the CHOP mode, with scratch simulations beside it for most of the run | 3,867 s | 20,566 | 3,838 s |
+| 34027cf | the CHOP mode, CHOP-high decks on Gear's rule, alone on the machine | 3,074 s | 18,707 | 3,061 s |
 
-So runs of the same work differ by about 15% there. The two later CIs gave
-every row's value at every corner and sample equal to the digit. Over the
-runs of the unchanged sign-off that finished, the benches whose decks were cut
-took less: model_drift up to 463 s a run against 684 to 718 s (8 of those
-runs cut at 720 s), model_match 1,212 s against no finished run, model 670 s
-against 600 s cut short.
+The first three ran on the slower machine, where runs of the same work
+differ by about 15%; the last two on another, so only their CPU compares with
+each other.
 
-CPU of the whole-circuit sign-off by deck in the CI of 7c60bae, summed over
-every bench, corner and sample from each deck's file times in the run folders
-(22,451 s of the 23,511 CPU-seconds; the rest is the model's Icarus runs,
-Python and the planted faults):
+CPU of the whole-circuit sign-off by deck in the CI of 34027cf, summed over
+every bench, corner and sample: the model benches' decks from the CPU that
+each bench records for its decks (model/bench.py, deck_cpu.csv), the other
+benches from their run folders' file times, which for a one-thread ngspice
+run stand for its CPU. The decks come to 16,716 s; with the decimator's
+benches (271 s) and the model benches' Icarus runs and Python (931 s) the run
+folders account for 17,919 of the 17,996 CPU-seconds that .ci/run printed for
+that stage, which also holds the planted faults:
 
-| Deck | Runs | CPU-s | Kind |
-|---|---|---|---|
-| integ1_offsets_cal (CAL low and high) | 43 | 5,527 | transient |
-| top_dc | 3 | 3,561 | transient |
-| integ1_offsets (CAL low), at 27 C (model), -20 and 85 C | 23 | 1,659 | transient |
-| ota2_loop and ota2_ac | 49 | 2,315 | 85% DC sweep |
-| top_match | 3 | 2,030 | transient |
-| integ1_steps and integ1_settle | 9 | 1,828 | transient |
-| ota1_loop and ota1_ac | 75 | 1,710 | 93% DC sweep |
-| cal_short | 3 | 1,314 | transient |
-| integ1_settled_offset | 3 | 924 | transient |
-| comparator_offset and comparator | 49 | 758 | transient |
-| bias_startup, integ2_settle, clockgen, mim_unit | 78 | 821 | transient, AC |
+| Deck | Runs | CPU-s | Kind | CHOP mode |
+|---|---|---|---|---|
+| integ1_chopped_offset | 67 | 3,223 | transient | added |
+| integ1_offsets_cal (CAL low and high) | 43 | 2,669 | transient | |
+| top_dc | 3 | 2,119 | transient | |
+| top_match | 3 | 1,456 | transient | |
+| ota2_loop and ota2_ac | 69 | 1,283 | 85% DC sweep | |
+| top_chop | 3 | 958 | transient | added |
+| ota1_loop and ota1_ac | 76 | 890 | 93% DC sweep | |
+| integ1_settle | 3 | 658 | transient | 4 cycles added |
+| cal_short | 3 | 663 | transient | |
+| comparator_offset and comparator | 69 | 655 | transient | |
+| top_match_chop | 1 | 579 | transient | added |
+| integ1_steps | 6 | 432 | transient | |
+| integ1_steps_chop | 4 | 414 | transient | added |
+| integ1_offsets, integ2_settle, bias_startup, clockgen, mim_unit | 85 | 717 | transient, AC | |
 
-On this machine the sign-off stays over the 26 minutes and 7,500
+So the CHOP mode added about 5,300 CPU-seconds to the whole-circuit sign-off
+(its four decks, and about 110 s of integ1_settle's added cycles), besides its
+Icarus runs and one planted fault on the clock bench, against the 2,000 that
+it was to add; integ1_chopped_offset alone is 3,223 of it, because
+model_drift runs it at three temperatures for each of its ten samples and
+model_offset for each of its thirty.
+
+On both machines the sign-off stays over the 26 minutes and 7,500
 CPU-seconds aimed at (ci_time and ci_cpu in signoff/pending). About 82% of
 its CPU is in transients whose figures may move by no more than the
 tolerances above, and the shorter steps and ramps that were tried moved them
@@ -304,7 +337,7 @@ data_valid low for three words, marks the stored offset stale
 
 | Pin | Low (default) | High | Figures |
 |---|---|---|---|
-| CHOP | OTA1 unchopped; every row of the specification as signed off | choppers in integ1 swap OTA1's inputs and outputs every cycle, both in the restore gap after P1, so OTA1's offset and 1/f noise land at fs/2, a null of the sinc3 | top_chop at every corner (dc_quarter_chop); integ1_step_chop, just missed (signoff/pending); the model's figures with CHOP high in doc/datasheet.rst |
+| CHOP | OTA1 unchopped; every row of the specification as signed off | choppers in integ1 swap OTA1's inputs and outputs every cycle, both in the restore gap after P1, so OTA1's offset and 1/f noise land at fs/2, a null of the sinc3 | top_chop at every corner (dc_quarter_chop, top_chop_moves), met; sndr_peak_chop, met (88.25 dB worst); integ1_step_chop (0.539% worst) and model_match_chop (6.47 mV at tt), missed (signoff/pending); raw offset under mismatch 0.71 mV worst against 3.57 mV with CHOP low, but calibrated drift 4.3 to 8.8 uV/C at tt (CI of 34027cf); the rest in doc/datasheet.rst |
 
 ## Running it
 
@@ -354,11 +387,13 @@ mismatch samples is `make drift_default CORNER=tt`.
 
 One bench at one corner is `make bench BENCH=integ1_settle CORNER=ss_cold`, and
 the whole sign-off is `make signoff` (signoff/integ1.toml, integ2.toml and
-comparator.toml, then signoff/mus2sdm.toml), which CI runs through `.ci/run`. Each block's shortest
+comparator.toml, then signoff/mus2sdm.toml), which CI runs through `.ci/run`;
+on a clean clone of 34027cf the whole CI took 3,074 s and 18,707
+CPU-seconds (user plus sys) on 8 cores ("CPU time" above). Each block's shortest
 bench at the crossings of the specification's ranges, outside CI, is
 `make crossings` (results in doc/crossings.rst).
 
-Five planted faults are [[fault]] entries:
+Six planted faults are [[fault]] entries:
 
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
@@ -367,6 +402,7 @@ Five planted faults are [[fault]] entries:
 | fault_circuit_model | tests/faults/cal_mux_vcm_on_refn.patch | N-side VCM leg of the calibration mux on REFN, in schematic and layout | offset_cal_nominal, the calibration bench at nominal mismatch (model_cal) |
 | fault_layout (integ2) | tests/faults/layout_missing_ci2_unit.patch | one P-side Ci2 unit drawn as a dummy | LVS of integ2 |
 | fault_logic | tests/faults/decim_offset_added.patch | decimator adds the stored offset | decim_bench |
+| fault_chop_phase | tests/faults/chop_same_phase.patch | both choppers driven from the same chop phase (the output chopper's drivers fed from the input chopper's) | chop_order, the clock bench |
 
 ## Documents
 
