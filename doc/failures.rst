@@ -568,10 +568,27 @@ A 0.9 mV kick on v1 is about 3.5 fC on Ci1, which coupling from the chop
 phase lines could give with 2 fF of difference between the two sides at
 1.8 V. The extraction of the kept integ1 (CI of 34027cf) rules that out: each
 of CHI, CHIB, CHO and CHOB couples to SUMP and SUMN within 0.04 fF of each
-other, and the two phases of each pair move the other way. What the
-extraction does show unequal is the op-amp's side of the input chopper:
-OTAINP has 12.8 fF to VSS and OTAINN 9.2 fF, the imbalance that the seventh
-try removed, and that try's kick was about half as large.
+other, and the two phases of each pair move the other way. On integ1's
+schematic the chopped steps are within 0.012% at every corner (integ1_settle,
+signoff sim with --schematic), so the kick is the layout's. What the
+extraction shows unequal is the coupling across the op-amp between its own
+inputs and outputs: OTAINN to OTAOUTP 5.12 fF, OTAINP to OTAOUTN 1.46 fF,
+where the far lines cross over the op-amp on metal4 (OTAINN's line 2.8 um
+from OTAOUTP's, OTAINP's 4.4 um from OTAOUTN's). Such a capacitance sits
+beside Ci1 of one side while the chopper is straight and of the other side
+while it is crossed, so each swap carries 3.66 fF of difference, holding the
+gap between v1's and the summing nodes' common modes plus half of v1, to the
+other side: about 3.5 fC, 0.9 mV on v1, with the sign of the swap, and about
+0.1% of v1 a side, which is the kick and the loss above.
+
+The ninth try, kept, draws a metal4 VSS shield across the op-amp between the
+input lines and the output lines, tied to both chopper halves' VSS risers.
+The extraction then reads 1.62 and 1.41 fF for the two pairs. signoff run of
+signoff/integ1.toml (DRC, LVS, integ1_settle at the three corners): the worst
+chopped step 0.257% at tt, 0.322% at ss_cold and 0.175% at ff_hot, settling
+0.402, 0.728 and 0.275 us, and the unchopped steps within 0.053, 0.038 and
+0.058% against 0.018, 0.015 and 0.021% before, from the shield's capacitance
+on the op-amp's nodes (OTAINP and OTAINN 13.4 and 15.7 fF to VSS).
 
 Offset decks read while the common-mode loops settled
 -----------------------------------------------------
