@@ -175,16 +175,19 @@ charge, and OTA1 settles it before P2E rises (85 to 134 ns later). The
 attempts on the way are in doc/failures.rst ("A chopper that leaked v1").
 
 What chopping leaves is the offset of the gates outside the chopper (the
-sampling and top-plate gates and the calibration mux), and the charge that the
-input chopper's own gates inject into the summing nodes at each swap. The
-latter shows as a step error only in an integration that follows a swap:
+sampling and top-plate gates and the calibration mux), the charge that the
+input chopper's own gates inject into the summing nodes at each swap, and any
+difference between the two cross pairs of capacitance from OTA1's inputs to
+its outputs (see the layout section below). The last shows as a step error
+only in an integration that follows a swap:
 integ1_settle makes each of its two steps from the walked state in both chop
 states, and the worst of them is 0.514% at tt, 0.520% at ss_cold and 0.539% at
 ff_hot (integ1_settle, extracted integ1, schematic clockgen, clean-clone CI of
 34027cf), against 0.01 to 0.02% for the unchopped steps. The step that
 follows no swap is as good as an unchopped one; a swap from straight to
 crossed moves v1 by about -0.9 mV less 0.2% of v1, and the swap back by about
-+0.5 mV (doc/failures.rst). That is just over the 0.5% of integ1_step, so
++0.5 mV (doc/failures.rst); on integ1's schematic the chopped steps are
+within 0.012%. That is just over the 0.5% of integ1_step, so
 the chopped steps have a row of their own (integ1_step_chop), which stays on
 signoff/pending. The chopper also costs integ1_settle 11 ns at ss_cold
 (0.7146 to 0.7254 us), from its gates' load on the loop.
@@ -203,6 +206,17 @@ in metal 4 trunks beside the array, the summing nodes innermost. The P-side swit
 left and the N-side switches mirror them on the right. ota1's input pair is an
 A B B A row of four halves with a dummy at each end, and its two output
 branches mirror each other about the pair's axis.
+
+The chopper is drawn in two mirrored halves beside ota1, each holding the
+gates on its own summing node and its own output, so the op-amp nets of the
+far side cross over ota1 on metal4. Whatever capacitance joins OTA1's own
+inputs and outputs, the chopper moves from beside one side's Ci1 to the
+other's at each swap, so the two cross pairs (OTAINN with OTAOUTP, OTAINP with
+OTAOUTN) must match. The crossing lines give 5.12 against 1.46 fF, which is
+what kicks v1 at each swap and costs the chopped steps their 0.5%. A metal4
+VSS shield between the input and the output lines, tried, brought the two to
+1.62 and 1.41 fF and met the chopped steps, but its sign-off failed in top_chop
+and it was not kept (doc/failures.rst, "A chopper that leaked v1").
 
 On the extraction each summing node carries about 347 fF, most of it the fringe
 between each MIM unit's plates, which adds to Cs1 and Ci1 in the same

@@ -457,6 +457,10 @@ ff_hot, and dc_quarter_chop read the same 0.00189 at tt as with the
 trapezoidal rule. The run took 10 min 19 s against 13 min 6 s with trtol 1,
 side by side on the same machine. top_chop now runs with Gear's rule, and its
 row top_chop_moves counts the moves from both sides (64 at least and at most).
+Gear's rule is not the whole cure: with integ1 drawn with a shield (the ninth
+try in "A chopper that leaked v1", CI of 72c0228), top_chop at ss_cold again
+counted 65 moves in 64 cycles. What is left of the latch's behaviour in the
+long transients is not yet understood.
 
 A calibration that the chop divider spoiled with CHOP low
 ---------------------------------------------------------
@@ -578,17 +582,24 @@ from OTAOUTP's, OTAINP's 4.4 um from OTAOUTN's). Such a capacitance sits
 beside Ci1 of one side while the chopper is straight and of the other side
 while it is crossed, so each swap carries 3.66 fF of difference, holding the
 gap between v1's and the summing nodes' common modes plus half of v1, to the
-other side: about 3.5 fC, 0.9 mV on v1, with the sign of the swap, and about
-0.1% of v1 a side, which is the kick and the loss above.
+other side: about 3.5 fC, 0.9 mV on v1, with the sign of the swap, and a part
+that follows v1, which fits the kick and the loss above.
 
-The ninth try, kept, draws a metal4 VSS shield across the op-amp between the
-input lines and the output lines, tied to both chopper halves' VSS risers.
-The extraction then reads 1.62 and 1.41 fF for the two pairs. signoff run of
+The ninth try drew a metal4 VSS shield across the op-amp between the input
+lines and the output lines, tied to both chopper halves' VSS risers. The
+extraction then read 1.62 and 1.41 fF for the two pairs. signoff run of
 signoff/integ1.toml (DRC, LVS, integ1_settle at the three corners): the worst
-chopped step 0.257% at tt, 0.322% at ss_cold and 0.175% at ff_hot, settling
-0.402, 0.728 and 0.275 us, and the unchopped steps within 0.053, 0.038 and
-0.058% against 0.018, 0.015 and 0.021% before, from the shield's capacitance
-on the op-amp's nodes (OTAINP and OTAINN 13.4 and 15.7 fF to VSS).
+chopped step 0.257% at tt, 0.322% at ss_cold and 0.175% at ff_hot, and the
+unchopped steps within 0.053, 0.038 and 0.058% against 0.018, 0.015 and
+0.021% before, from the shield's capacitance on the op-amp's nodes. Its
+clean-clone CI (72c0228) met integ1_step_chop (0.234, 0.325 and 0.178%) and
+model_match_chop (1.84 mV at tt, against 6.47 mV without the shield), and the
+chopped loss fell to 0.05 to 0.11% a cycle, but the sign-off failed: in
+top_chop at tt Y glitched for 2 ns 175 ns after the sampling edge of cycle 22,
+so the bench gave no value, and at ss_cold the chop phase moved 65 times in 64
+cycles. Neither was looked into before the session's end, so the shield was
+taken out again and integ1 is as before; it is the first thing to take up
+again, with those two runs.
 
 Offset decks read while the common-mode loops settled
 -----------------------------------------------------

@@ -344,15 +344,6 @@ proc chopper_half {side} {
 chopper_half 1
 chopper_half -1
 
-# VSS shield on metal4 between the op-amp's input and output lines where the
-# far lines cross over it, tied to the chopper halves' VSS risers. Without it
-# OTAINN's line ran 2.8 um from OTAOUTP's and OTAINP's 4.4 um from OTAOUTN's,
-# 5.1 fF against 1.5 fF; the chopper moves that pair from one side of the
-# integrator to the other at every swap, which kicked v1 by about 0.9 mV and
-# lost 0.2% of it.
-set shield_y [expr {$chopper_nmos_y + 4.4}]
-hline metal4 [expr {[mirror_x 1 $chopper_x] - 2.4}] [expr {[mirror_x -1 $chopper_x] + 2.4}] $shield_y 0.4 extended
-
 # node lines and gate buses
 node_lines {VINP VCM REFP REFN VDDA VSS} VINN
 gate_buses

@@ -141,7 +141,9 @@ of c and b, and the comparator (signoff/comparator.toml) decided at 1 mV in
 The picture (made by `make plots` from the built GDS) shows the 40-unit
 common-centroid MIM array with its ring of dummies on top, the transmission
 gates of the P side on the left and of the N side on the right, and ota1 at
-the bottom, its input pair in an A B B A row with a dummy at each end.
+the bottom, its input pair in an A B B A row with a dummy at each end. The
+two halves of the chopper sit beside ota1, mirror images of each other, and
+the lines of the far side's op-amp nets cross over ota1 on metal4.
 
 ### Peak SNDR before and after the gain table
 
