@@ -233,6 +233,7 @@ CPU as .ci/run prints them, CPU as user plus sys):
 | 65fc22a | 7c60bae with the raised time-outs | 3,486 s | 23,955 | 3,463 s |
 | e3a7263 | the CHOP mode, with scratch simulations beside it for most of the run | 3,867 s | 20,566 | 3,838 s |
 | 34027cf | the CHOP mode, CHOP-high decks on Gear's rule, alone on the machine | 3,074 s | 18,707 | 3,061 s |
+| 4041773 | the same circuit as 34027cf, alone on the machine; every bench within half its time-out (top_dc 893 s, model_match_chop 875 s against 60 min) | 3,487 s | 21,282 | |
 
 The first three ran on the slower machine, where runs of the same work
 differ by about 15%; the last two on another, so only their CPU compares with
