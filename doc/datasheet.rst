@@ -7,9 +7,9 @@ battery-management chip, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It
 samples at 256 kHz with an oversampling ratio of 256, so its band is 500 Hz,
 and full scale is +/-0.9 V differential against a 0.9 V reference pair. The
 first integrator's op-amp is switched: it is biased only from the end of
-sampling to the end of integration, which halves its average current. A sinc3
-decimator by 256 in SystemVerilog turns the bitstream into 25-bit words at
-1 kS/s and runs a zero-scale calibration on request.
+sampling to the end of integration, which saves about a third of its current.
+A sinc3 decimator by 256 in SystemVerilog turns the bitstream into 25-bit words
+at 1 kS/s and runs a zero-scale calibration on request.
 
 The loop is v1(n+1) = v1(n) + a (x(n) - y(n)), v2(n+1) = v2(n) + c v1(n) - b y(n),
 y = sign(v2), with a = 0.25, c = 0.5 and b = 0.25, so the noise transfer is
